@@ -1,0 +1,42 @@
+# delmash build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/delmash.toml
+
+SCHEMATICS := $(wildcard circuits/*.sch)
+NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist loop test rtl signoff clean
+
+all: netlist
+
+# Netlist each leaf cell
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+	    -o build/netlist -N $*.spice $<
+	@test -s $@
+
+# Run the transistor loop at the typical corner
+loop: netlist
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Unit tests and the RTL benches
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+rtl:
+	$(MAKE) -C tests/rtl
+
+# The whole sign-off
+signoff: netlist
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

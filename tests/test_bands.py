@@ -1,0 +1,112 @@
+# Band table checks
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import bands  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "bands.py")
+
+
+def synthetic(low=0.9, mid=1.0, high=1.1):
+    # Bands 10 MHz apart at 0.85 V, each 200 MHz wide
+    table = {}
+    for band in range(bands.BANDS):
+        centre = 2.0 - 0.01 * band * 10
+        table[(band, 0.5)] = centre * low
+        table[(band, 0.85)] = centre * mid
+        table[(band, 1.2)] = centre * high
+    return table
+
+
+def write(path, table, skip=None, garble=None):
+    with open(path, "w") as handle:
+        for (band, vctrl), freq in sorted(table.items()):
+            if (band, vctrl) == skip:
+                continue
+            line = f"band {band} vctrl {vctrl} f_ghz {freq:.6f} duty_pct 50.0"
+            if (band, vctrl) == garble:
+                line = f"band {band} vctrl {vctrl} f_ghz  duty_pct "
+            handle.write(line + "\n")
+
+
+def run(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+
+
+def test_known_overlap():
+    print("checking overlap of a uniform table")
+    table = synthetic()
+    # Pair 0: step 0.1, reach 1.9 * 1.1 - 2.0 * 0.9 = 0.29
+    assert bands.overlaps(table)[0] == pytest.approx(290, rel=1e-6)
+    result = bands.figures(table)
+    # Narrowest pair is the last: 0.5 * 1.1 - 0.6 * 0.9 = 0.01 over 0.1
+    assert result["overlap_pct"] == pytest.approx(10, rel=1e-6)
+    assert result["f_high_ghz"] == pytest.approx(2.2)
+    assert result["f_low_ghz"] == pytest.approx(0.45)
+    assert result["band0_1v2_ghz"] == pytest.approx(2.2)
+    assert result["band15_0v5_ghz"] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("first", [6, 7])
+def test_swapped_pair_is_negative(first):
+    print(f"swapping band {first} with its neighbour")
+    table = synthetic()
+    for vctrl in (0.5, 0.85, 1.2):
+        table[(first, vctrl)], table[(first + 1, vctrl)] = table[(first + 1, vctrl)], table[(first, vctrl)]
+    assert bands.figures(table)["overlap_pct"] < 0
+
+
+def test_swapped_pair_either_order():
+    print("moving band 9 above band 8 and band 8 below band 9")
+    up = synthetic()
+    down = synthetic()
+    for vctrl in (0.5, 0.85, 1.2):
+        up[(9, vctrl)] = up[(8, vctrl)] * 1.05
+        down[(8, vctrl)] = down[(9, vctrl)] * 0.95
+    assert bands.figures(up)["overlap_pct"] < 0
+    assert bands.figures(down)["overlap_pct"] < 0
+
+
+def test_script_prints_figures(tmp_path):
+    print("running the script on a full table")
+    write(tmp_path / "bands.txt", synthetic())
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "overlap_pct = 10" in result.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    print("running the script with no table")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "no band table" in result.stderr
+
+
+def test_missing_band_fails(tmp_path):
+    print("dropping band 5 at 0.85 V")
+    write(tmp_path / "bands.txt", synthetic(), skip=(5, 0.85))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "band 5" in result.stderr
+
+
+def test_garbled_line_fails(tmp_path):
+    print("blanking the frequency of band 3 at 1.2 V")
+    write(tmp_path / "bands.txt", synthetic(), garble=(3, 1.2))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "cannot parse" in result.stderr or "not a number" in result.stderr
+
+
+def test_text_line_fails(tmp_path):
+    print("adding a stray line")
+    write(tmp_path / "bands.txt", synthetic())
+    with open(tmp_path / "bands.txt", "a") as handle:
+        handle.write("Error: measure failed\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
