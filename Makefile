@@ -9,9 +9,17 @@ CONFIG := signoff/delmash.toml
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist loop test rtl signoff clean
+.PHONY: all deps netlist loop test rtl signoff clean
 
 all: netlist
+
+# Python packages the scripts import
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # Netlist each leaf cell
 netlist: $(NETLISTS)
@@ -24,18 +32,18 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym)
 	@test -s $@
 
 # Run the transistor loop at the typical corner
-loop: netlist
+loop: deps netlist
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # Unit tests and the RTL benches
-test: netlist
+test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
 rtl:
 	$(MAKE) -C tests/rtl
 
 # The whole sign-off
-signoff: netlist
+signoff: deps netlist
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -65,11 +65,13 @@ shell python3 $ROOT/benches/divcount.py states states.in
 let half = vsup / 2
 
 * fastest ring setting
-tran 10p 40n
-meas tran ta when v(cka)=half rise=2 td=20n
-meas tran tb when v(cka)=half rise=6 td=20n
+* The slowest setting takes up to 45 ns to settle after the supply ramp, so the
+* period is measured after that and the run covers one whole modulus sequence.
+tran 10p 75n
+meas tran ta when v(cka)=half rise=2 td=45n
+meas tran tb when v(cka)=half rise=6 td=45n
 let period = (tb - ta) / 4
-let tstop = 410 * period + 20n
+let tstop = 430 * period + 45n
 let tstep = period / 60
 set ringstop = "$&tstop"
 set ringstep = "$&tstep"
@@ -89,11 +91,11 @@ alter vb0 dc = $&vsup
 alter vb1 dc = $&vsup
 alter vb2 dc = $&vsup
 alter vb3 dc = $&vsup
-tran 10p 40n
-meas tran ta when v(cka)=half rise=2 td=20n
-meas tran tb when v(cka)=half rise=6 td=20n
+tran 10p 75n
+meas tran ta when v(cka)=half rise=2 td=45n
+meas tran tb when v(cka)=half rise=6 td=45n
 let period = (tb - ta) / 4
-let tstop = 410 * period + 20n
+let tstop = 430 * period + 45n
 let tstep = period / 60
 set ringstop = "$&tstop"
 set ringstep = "$&tstep"

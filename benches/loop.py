@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FREF = 100e6
 RATIO = 12
 TARGET = RATIO * FREF
-STOP = 4e-6
+STOP = 3e-6
 PHASE_RUN = 80e-9
 ARM = 50e-9
 LAG = 1e-9
@@ -24,6 +24,7 @@ START_OFFSET = -0.03
 ICP_CODE = 14
 BAND_VCTRL = 0.85
 BANDS = list(range(16))
+STEPS_PER_CYCLE = 50
 
 # word 12 as m3..m0, pump code as icp5..icp0
 WORD = {"m0": 0, "m1": 0, "m2": 1, "m3": 1}
@@ -164,6 +165,9 @@ class Bench:
         ports.update({f"b{bit}": rail((band >> bit) & 1) for bit in range(4)})
         ports.update({name: rail(level) for name, level in {**ICP, **WORD, **FORCE}.items()})
         lines = self.preamble("Closed loop at word 12")
+
+        # The sine starts at its mean so that the coupling capacitor of refbuf starts balanced.
+        # Holding p1 low at the operating point starts the ring.
         lines += [
             f"vref refsrc 0 sin(0 0.5 {FREF:g} {delay:.6e})",
             "rref refsrc ref_in 50",
@@ -259,7 +263,7 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed loop at word 12")
-    parser.add_argument("--step", default="16p", help="maximum time step of the loop run")
+    parser.add_argument("--step", default=f"{1 / (STEPS_PER_CYCLE * TARGET):.4g}", help="maximum time step")
     parser.add_argument("--stop", type=float, default=STOP)
     arguments = parser.parse_args(argv)
 

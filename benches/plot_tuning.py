@@ -1,5 +1,6 @@
 # Ring tuning plot
 import argparse
+import io
 import os
 import sys
 
@@ -7,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(__file__))
 import bands  # noqa: E402
@@ -56,7 +58,11 @@ def main():
     figure.tight_layout()
 
     os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    figure.savefig(args.output, dpi=120)
+    # Save as a 128-colour palette to keep the file small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=100, format="png")
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(args.output, optimize=True)
     print(f"wrote {args.output}")
     return 0
 

@@ -360,3 +360,68 @@ C {devices/lab_pin.sym} 2000 1530 0 0 {name=l251 lab=vssa}
 C {devices/capa.sym} 2400 1500 0 0 {name=Cw4 value=5f}
 C {devices/lab_pin.sym} 2400 1470 0 0 {name=l252 lab=vctrl}
 C {devices/lab_pin.sym} 2400 1530 0 0 {name=l253 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=Miap W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l254 lab=upb}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l255 lab=vdda}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l256 lab=upe}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=l257 lab=vdda}
+T {local inverters time the complementary switches, make before break, four times the code inverters for matched delay} 440 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=Mian W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l258 lab=upb}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=l259 lab=upe}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=l260 lab=vssa}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=l261 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=Mibp W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l262 lab=up}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l263 lab=vdda}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l264 lab=upbe}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l265 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=Mibn W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l266 lab=up}
+C {devices/lab_pin.sym} 1620 1770 0 1 {name=l267 lab=upbe}
+C {devices/lab_pin.sym} 1620 1830 0 1 {name=l268 lab=vssa}
+C {devices/lab_pin.sym} 1620 1800 0 1 {name=l269 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=Micp W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l270 lab=dn}
+C {devices/lab_pin.sym} 2020 1770 0 1 {name=l271 lab=vdda}
+C {devices/lab_pin.sym} 2020 1830 0 1 {name=l272 lab=dnl}
+C {devices/lab_pin.sym} 2020 1800 0 1 {name=l273 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=Micn W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l274 lab=dn}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=l275 lab=dnl}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=l276 lab=vssa}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=l277 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1800 0 0 {name=Midp W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 1800 0 0 {name=l278 lab=dnb}
+C {devices/lab_pin.sym} 2820 1770 0 1 {name=l279 lab=vdda}
+C {devices/lab_pin.sym} 2820 1830 0 1 {name=l280 lab=dnbl}
+C {devices/lab_pin.sym} 2820 1800 0 1 {name=l281 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1800 0 0 {name=Midn W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3180 1800 0 0 {name=l282 lab=dnb}
+C {devices/lab_pin.sym} 3220 1770 0 1 {name=l283 lab=dnbl}
+C {devices/lab_pin.sym} 3220 1830 0 1 {name=l284 lab=vssa}
+C {devices/lab_pin.sym} 3220 1800 0 1 {name=l285 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=Mpun W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=l286 lab=upe}
+C {devices/lab_pin.sym} 420 2070 0 1 {name=l287 lab=vctrl}
+C {devices/lab_pin.sym} 420 2130 0 1 {name=l288 lab=psum}
+C {devices/lab_pin.sym} 420 2100 0 1 {name=l289 lab=vssa}
+T {NMOS beside the source switch, triode at the low end where the PMOS only follows} 440 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=Mpxn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2100 0 0 {name=l290 lab=upbe}
+C {devices/lab_pin.sym} 820 2070 0 1 {name=l291 lab=dump}
+C {devices/lab_pin.sym} 820 2130 0 1 {name=l292 lab=psum}
+C {devices/lab_pin.sym} 820 2100 0 1 {name=l293 lab=vssa}
+T {its twin on the dump side} 840 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=Mnup W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=l294 lab=dnl}
+C {devices/lab_pin.sym} 1220 2070 0 1 {name=l295 lab=vctrl}
+C {devices/lab_pin.sym} 1220 2130 0 1 {name=l296 lab=nsum}
+C {devices/lab_pin.sym} 1220 2100 0 1 {name=l297 lab=vdda}
+T {PMOS beside the sink switch, triode at the top end, narrow for little channel charge} 1240 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2100 0 0 {name=Mnxp W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=l298 lab=dnbl}
+C {devices/lab_pin.sym} 1620 2070 0 1 {name=l299 lab=dump}
+C {devices/lab_pin.sym} 1620 2130 0 1 {name=l300 lab=nsum}
+C {devices/lab_pin.sym} 1620 2100 0 1 {name=l301 lab=vdda}
+T {its twin on the dump side} 1640 2040 0 0 0.15 0.15 {}
