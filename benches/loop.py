@@ -62,7 +62,9 @@ class Bench:
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         library = standard_cells(self.includes, self.netlist, self.folder / "standard_cells.spice")
         lines += [f".include {path}" for path in library + self.includes]
-        lines += ["", "vdda vdda 0 {vdd}"]
+        # A 5 % supply step at 50 ps starts the ring from its operating point. Holding a ring node
+        # at the operating point instead leaves ngspice without a solution at ff.
+        lines += ["", "vdda vdda 0 pwl(0 {0.95*vdd} 50p {0.95*vdd} 100p {vdd})"]
         return lines
 
     def run(self, name, lines):
@@ -96,7 +98,6 @@ class Bench:
             "cload clk_out 0 500f",
             "xretime p2 divout ckbuf fb vdda 0 retime",
             "xdivider ckbuf " + " ".join(rail(WORD[f"m{bit}"]) for bit in range(4)) + " divout vdda 0 divider",
-            ".ic v(p1)=0",
         ]
         return lines
 
@@ -167,14 +168,13 @@ class Bench:
         lines = self.preamble("Closed loop at word 12")
 
         # The sine starts at its mean so that the coupling capacitor of refbuf starts balanced.
-        # Holding p1 low at the operating point starts the ring.
         lines += [
             f"vref refsrc 0 sin(0 0.5 {FREF:g} {delay:.6e})",
             "rref refsrc ref_in 50",
             f"ven pfd_en 0 pulse(0 {{vdd}} {arm:.6e} 100p 100p 1 2)",
             "xcore " + " ".join(ports[name] for name in CORE_PORTS) + " delmash_core",
             "cload clk_out 0 500f",
-            f".ic v(xcore.vctrl)={vstart:.5f} v(xcore.vc1)={vstart:.5f} v(xcore.p1)=0",
+            f".ic v(xcore.vctrl)={vstart:.5f} v(xcore.vc1)={vstart:.5f}",
         ]
         return lines
 

@@ -34,9 +34,9 @@ difference correlated with the net charge (0.73). The minimum-width gates of the
 ## Attempt 3, wider detector gates
 
 Every width in the detector was made four times larger (lengths unchanged), and the pump's local inverters with it.
-The ss pulse width fell to 470 ps and the delay mismatch roughly halves. Over 16 samples (schematic, scratch
+The nominal ss pulse width fell to 470 ps, and the delay mismatch should halve. Over 16 samples (schematic, scratch
 configuration running benches/pump.sp) the worst static phase is 113.4 ps at ss (sample 15, 0.85 V, sigma 23.9 ps),
-82.6 ps at tt (sample 15, 0.85 V, sigma 16.0 ps) and FFRESULT. The row is met, but the 90 ps aim is not. The worst samples are all at 0.85 V, where the nominal
-figure is about -40 ps at ss. The remaining spread comes from the up and dn current mismatch over the pulse and the
-detector's residual timing mismatch. Shorter pulses (less reset delay, which current steering allows) and a centred
+82.6 ps at tt (sample 15, 0.85 V, sigma 16.0 ps) and 36.9 ps at ff (sigma 8.5 ps). The row is met, but the 90 ps aim is not. The worst samples are all at 0.85 V, where the nominal
+figure is about -40 ps at ss. The remaining spread is most likely the up and dn current mismatch over the pulse and the
+detector's residual timing mismatch, which were not separated. Shorter pulses (less reset delay, which current steering allows) and a centred
 mid-rail figure are the next steps.
