@@ -9,7 +9,7 @@ CONFIG := signoff/delmash.toml
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist loop test rtl signoff clean
+.PHONY: all deps netlist loop test rtl signoff plots clean
 
 all: netlist
 
@@ -41,6 +41,15 @@ test: deps netlist
 
 rtl:
 	$(MAKE) -C tests/rtl
+
+# Plots of the tuning curves and the lock transient at tt
+plots: deps netlist
+	$(SIGNOFF) sim $(CONFIG) tuning --corner tt
+	$(PYTHON) benches/plot_tuning.py build/signoff/delmash.sim.tuning/spec/tuning/tt \
+	    --name "signoff sim signoff/delmash.toml tuning --corner tt, schematic"
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py build/signoff/delmash.sim.loop/spec/loop/tt/loop.txt \
+	    --run "signoff sim signoff/delmash.toml loop --corner tt, schematic"
 
 # The whole sign-off
 signoff: deps netlist

@@ -65,6 +65,10 @@ class Bench:
         # A 5 % supply step at 50 ps starts the ring from its operating point. Holding a ring node
         # at the operating point instead leaves ngspice without a solution at ff.
         lines += ["", "vdda vdda 0 pwl(0 {0.95*vdd} 50p {0.95*vdd} 100p {vdd})"]
+
+        # A 1 TOhm shunt on every node lets the operating point converge at ff, where gmin and
+        # source stepping fail; it draws under 2 pA from any node.
+        lines += [".option rshunt=1e12"]
         return lines
 
     def run(self, name, lines):

@@ -24,7 +24,11 @@ each finding, or says that the part is not built yet.
      - Size at the worst corner with wire loads: band 0 at 1.2 V at least
        1.6 GHz at ss, band 15 at 0.5 V at most 0.45 GHz at ff, switching pair
        at minimum length, bank ratio about 3.5.
-     - RING_STATUS
+     - Ring bench at tt, ss and ff (band0_1v2_ghz, band15_0v5_ghz). On the
+       schematic with wire loads band 0 at 1.2 V runs at 1.84 GHz at ss and
+       band 15 at 0.5 V at 0.37 GHz at ff. The bank ratio is 2.75 to 3.1,
+       under the planned 3.5, with band overlap above 180 %. The extracted
+       ring is not built yet.
    * - DR2
      - In lock at word 12 clk_div is edge-aligned with clk_ref, so a
        synchronised copy of the reference reads constant and REF_LOST fires.
@@ -40,7 +44,10 @@ each finding, or says that the part is not built yet.
      - REF_LOST in the clk_div domain drives the error pin, clears LOCK and
        disables the PFD; bias and ring run from power-up; the reference
        buffer's second stage has hysteresis.
-     - DR3_STATUS
+     - Bias bench (startup_ok from a supply ramp at every corner), ring
+       bench (every band starts from a supply ramp) and refbuf bench
+       (stopped_level_v with the input held at either peak ends at a
+       rail). The logic cases are not built yet.
    * - DR4
      - A lock detector on clk_ref that samples clk_div counts an alias.
      - Blocks lock and logic rows
@@ -62,14 +69,20 @@ each finding, or says that the part is not built yet.
      - Blocks bandwidth at ss and ff
      - Pump unit from a V/R reference on res_high_po matched to R1, a 6-bit DAC
        of 0.5 uA units, code clamped to 1..63.
-     - DR6_STATUS
+     - Bias bench prints unit_r1_mv, 9.96, 9.46 and 10.45 mV at tt, ss
+       and ff against 10 mV within 10 %. The pump's DAC of 0.5 uA units is
+       in its schematic. The code clamp belongs to the sequencer and the
+       model cases belong to the model, both not built yet.
    * - DR7
      - No block makes the forcing voltages, and an NMOS switch cannot pass
        1.0 V at ss.
      - Blocks bandwidth
      - The vforce block, a res_high_po ladder with transmission gates onto
        vctrl and C1, off in lock.
-     - DR7_STATUS
+     - vforce bench and the rows vforce_settle and vforce_error of
+       signoff/delmash.toml. vctrl settles within 1 mV in 175, 230 and
+       130 ns at tt, ss and ff. The model's use of this settling is not
+       built yet.
    * - DR8
      - MASH quantisation jitter was budgeted five times too small.
      - Degrades jitter margin
@@ -101,26 +114,35 @@ each finding, or says that the part is not built yet.
      - Blocks static_phase_mismatch
      - A complementary input pair holding the dump node within 5 mV from
        0.35 V to vdd - 0.35 V.
-     - DR12_STATUS
+     - The pump's replica amplifier has NMOS and PMOS input pairs. The
+       pump bench prints dump_offset_mv beside static_phase_ps over 16
+       mismatch samples at every corner (worst 2.9, 3.0 and 2.8 mV). The
+       crossings are not run.
    * - DR13
      - A fault planted on bit 0 or 1 of one bank stage leaves the overlap far
        above 25 %, so the fault check could not fail.
      - Blocks CI
      - Plant the fault on bit 3; overlap_pct is signed and taken in code
        order.
-     - DR13_STATUS
+     - benches/bands.py takes overlap_pct signed and in code order.
+       tests/test_bands.py covers a swapped pair in both orders, a missing
+       band and a garbled line. The planted bit-3 fault is not built yet.
    * - DR14
      - The CI time table was mis-added.
      - Degrades margin
      - Rebuild the table from point counts and measure the loop's real rate.
-     - DR14_STATUS
+     - The README's CI section lists each bench's measured CPU minutes
+       at tt and the wall time of a whole CI run.
    * - R1
      - At word 7.5 the moduli cross 7/8. The bypassed third divider cell keeps
        running, so a division of 8 can end after 4 cycles.
      - Blocks fractional words 6 to 9
      - Hold the third cell in its start-of-cycle state while it is bypassed,
        and count every period of sequences that cross 7/8.
-     - R1_STATUS
+     - circuits/divider.spice holds the third cell through its enable
+       while m3 is 0. The divider bench counts every period of modulus
+       sequences across 7 and 8 into wrong_moduli (0 at tt, ss and ff).
+       The loop at fractional words is not built yet.
    * - R2
      - A word written between the two trim counts sets ICP from a difference
        of 14 instead of 36, so the loop locks near 3.5 MHz with no error.

@@ -27,7 +27,37 @@ Every figure below comes from the schematic netlists with estimated wire loads (
 `signoff sim signoff/delmash.toml BENCH --corner C` or the CI run of `signoff run signoff/delmash.toml`, as named.
 Rows that are not met or not built stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| range_low (slowest band at 0.5 V) | at most 0.6 GHz | 0.325 | 0.296 | 0.374 | ring | met |
+| range_high (band 0 at 1.2 V) | at least 1.2 GHz | 2.461 | 1.841 | 3.339 | ring | met |
+| band_overlap | at least 25 % | 317 | 181 | 318 | ring | met |
+| divider_moduli (wrong moduli and periods) | 0 | 0 | 0 | 0 | divider | met |
+| bias_startup | 1 | 1 | 1 | 1 | bias | met |
+| ref_chatter | at most 10 MHz | 0.038 | 0.037 | 0.041 | refbuf | met |
+| static_phase_mismatch, worst of 16 samples | at most 120 ps | 82.6 | 113.4 | 36.9 | pump | met |
+| lock_tt | locked | 1 | | | loop | met |
+| lock_all | locked | 1 | 1 | FF_LOCK | loop | FF_LOCK_STATUS |
+| static_phase | at most 120 ps | 11.5 | 19.1 | FF_STATIC | loop | FF_STATIC_STATUS |
+| ref_spur | at most -30 dBc | -79.0 | -84.4 | FF_SPUR | loop | FF_SPUR_STATUS |
+| power at 1.2 GHz | at most 18 mW | 3.45 | | | loop | met |
+| duty (stretch) | 45 to 55 % | 48.1 | 52.2 | FF_DUTY | loop | printed |
+| lock_time, relock_time, bandwidth, phase_margin, frac_spur (stretch) | | | | | model | not built yet |
+| agree_phase_step, agree_freq_step | at most 20 % | | | | agree | not built yet |
+| jitter, 10 kHz to 50 MHz | at most 35 ps | | | | noise | not built yet |
+| logic_failures, logic_cases, reset_unknowns | | | | | logic | not built yet |
+| route_violations, setup_slack, hold_slack | | | | | flow | not built yet |
+| vforce_settle (own row, DR7) | at most 320 ns | 174.6 | 230.2 | 130.1 | vforce | met |
+| vforce_error (own row, DR7) | at most 1 mV | 0.007 | 0.095 | 0.0002 | vforce | met |
+
+The figures come from the CI run RUN_NAME. The loop bench is the transistor loop at integer word 12:
+every analog block is transistors, the band is preset from a short ring run at the same corner, vctrl starts 30 mV
+below its lock value with a 1 ns phase error, and the run lasts 3 us. Locked means that over the last 20
+reference cycles the ref-to-fb offset spreads less than 20 ps and the mean ring period is within 0.1 % of
+1/(12 fref). The run lasts 3 us rather than the plan's 4 us because 4 us took 34 CPU minutes at tt, over the 30
+minutes that a corner may take; the loop settles within 20 ps of spread by 1.6 us at tt
+(`doc/lock_transient.png`). Jitter has no figure yet, and a noiseless
+transient gives none.
 
 ## Tools
 

@@ -35,10 +35,27 @@ The subcircuit `delmash_core` in `circuits/delmash.spice` has these ports.
 
 ## Results
 
-Each figure comes from the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes
-from an extracted layout. The run that made each figure is named beside it.
+The README's results table gives every row of the specification with its limit, corner and bench. The
+characteristics below come from the same CI run (RUN_NAME), on the schematic netlists with estimated wire
+loads. No block is drawn yet, so no figure comes from an extracted layout.
 
-DATASHEET_TABLE
+| Characteristic | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Band locking at 1.2 GHz | 6 | 3 | FF_BAND | loop |
+| vctrl in lock (V) | 0.825 | 0.862 | FF_VCTRL | loop |
+| Ring gain at lock (GHz/V) | 1.42 | 0.65 | FF_KVCO | loop |
+| Band 0 at 1.2 V (GHz) | 2.46 | 1.84 | 3.34 | ring |
+| Band 15 at 0.5 V (GHz) | 0.325 | 0.296 | 0.374 | ring |
+| Pump reference ipump (uA, nominal 5) | 4.98 | 4.08 | 6.06 | bias |
+| Pump unit current times R1 (mV, nominal 10) | 9.96 | 9.46 | 10.45 | bias |
+| Ring and amplifier bias currents (uA, nominal 10) | 9.7 | 10.7 | 9.5 | bias |
+| Bias supply current including its sinks (uA) | 43 | 44 | 45 | bias |
+| Reference buffer duty, worst of 0.4 and 1.8 Vpp (%) | 51.1 | 48.3 | 52.7 | refbuf |
+| Retimer setup margin (ps) | 212 | 291 | 151 | divider |
+| Forcing ladder current while forcing (uA) | 382 | 311 | 472 | vforce |
+
+The ring's gain spread over corners (0.6 to 1.6 times the frequency per volt near 0.85 V) is left to the pump trim, which belongs
+to the sequencer and is not built yet. The loop bench runs with pump code 14 at every corner.
 
 ## Area
 
@@ -47,4 +64,12 @@ No block is drawn, so the area is not measured. The MIM capacitors of the schema
 
 ## What was run and what was not
 
-RUN_NOTES
+Run, on the schematic at tt, ss and ff: every block bench of the README's table, the pump bench over 16 mismatch
+samples, the transistor loop at word 12, the MASH 1-1 RTL bench in Icarus and Verilator with its Icarus reset test
+and a Yosys synthesis check, and the unit tests of the measurement scripts. The bias, vforce and refbuf benches
+were also run once at the crossings (ss at -40 C, ff at 125 C, ff at 1.71 V and 125 C for the bias), where
+vforce leaks 3.3 nA onto vctrl at ff and 125 C (listed in `signoff/pending`).
+
+Not run: any layout, DRC, LVS or extracted netlist; the loop at fractional words; the sequencer, counters,
+watchdog, registers and their bench; the loop model and its agreement with the transistors; the noise budget; the
+stock flow; the planted faults; the crossings of the ring, divider, pump and loop.
