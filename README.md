@@ -37,11 +37,11 @@ Rows that are not met or not built stand in `signoff/pending`.
 | ref_chatter | at most 10 MHz | 0.038 | 0.037 | 0.041 | refbuf | met |
 | static_phase_mismatch, worst of 16 samples | at most 120 ps | 82.6 | 113.4 | 36.9 | pump | met |
 | lock_tt | locked | 1 | | | loop | met |
-| lock_all | locked | 1 | 1 | FF_LOCK | loop | FF_LOCK_STATUS |
-| static_phase | at most 120 ps | 11.5 | 19.1 | FF_STATIC | loop | FF_STATIC_STATUS |
-| ref_spur | at most -30 dBc | -79.0 | -84.4 | FF_SPUR | loop | FF_SPUR_STATUS |
+| lock_all | locked | 1 | 1 | 1 | loop | met |
+| static_phase | at most 120 ps | 8.0 | 3.5 | 5.3 | loop | met |
+| ref_spur | at most -30 dBc | -77.9 | -73.9 | -77.7 | loop | met |
 | power at 1.2 GHz | at most 18 mW | 3.45 | | | loop | met |
-| duty (stretch) | 45 to 55 % | 48.1 | 52.2 | FF_DUTY | loop | printed |
+| duty (stretch) | 45 to 55 % | 48.1 | 52.2 | 44.9 | loop | printed, missed at ff |
 | lock_time, relock_time, bandwidth, phase_margin, frac_spur (stretch) | | | | | model | not built yet |
 | agree_phase_step, agree_freq_step | at most 20 % | | | | agree | not built yet |
 | jitter, 10 kHz to 50 MHz | at most 35 ps | | | | noise | not built yet |
@@ -50,13 +50,15 @@ Rows that are not met or not built stand in `signoff/pending`.
 | vforce_settle (own row, DR7) | at most 320 ns | 174.6 | 230.2 | 130.1 | vforce | met |
 | vforce_error (own row, DR7) | at most 1 mV | 0.007 | 0.095 | 0.0002 | vforce | met |
 
-The figures come from the CI run RUN_NAME. The loop bench is the transistor loop at integer word 12:
+The figures come from the CI run of commit 8cf2b09 (`.ci/run` on a clean clone, `signoff run signoff/delmash.toml`). The loop bench is the transistor loop at integer word 12:
 every analog block is transistors, the band is preset from a short ring run at the same corner, vctrl starts 30 mV
 below its lock value with a 1 ns phase error, and the run lasts 3 us. Locked means that over the last 20
 reference cycles the ref-to-fb offset spreads less than 20 ps and the mean ring period is within 0.1 % of
-1/(12 fref). The run lasts 3 us rather than the plan's 4 us because 4 us took 34 CPU minutes at tt, over the 30
-minutes that a corner may take; the loop settles within 20 ps of spread by 1.6 us at tt
-(`doc/lock_transient.png`). Jitter has no figure yet, and a noiseless
+1/(12 fref). The run lasts 3 us rather than the plan's 4 us, and the loop settles within 20 ps of spread by
+1.6 us at tt (`doc/lock_transient.png`). Even so a corner of the loop bench takes 32 to 34 CPU minutes in CI, over
+the 30 minutes a corner that the specification allows before the closed loop is split into a behavioural settling
+run and ten reference cycles on transistors. That split is not built yet and stands in `signoff/pending`
+(loop_runtime); the bench's time-out is set to 60 minutes meanwhile. Jitter has no figure yet, and a noiseless
 transient gives none.
 
 ## Tools
@@ -91,7 +93,21 @@ While you work on one block, run its bench at one corner with `signoff sim signo
 `.ci/run` installs the packages it uses, netlists every schematic, runs `make test`, runs `signoff run
 signoff/delmash.toml` whole, and prints `signoff/pending`. It fails on SIGNOFF FAIL.
 
-CPU_TABLE
+Measured CPU minutes of each bench at tt, from the CI run of commit 8cf2b09 (`.ci/run` on a clean clone; each run is one ngspice thread, timed by
+its log files while eight ran side by side, so these are upper bounds):
+
+| Bench | CPU minutes at tt |
+|---|---|
+| ring | 2.2 |
+| divider | 9.3 |
+| bias | under 0.1 |
+| refbuf | 1.2 |
+| vforce | 0.4 |
+| pump, 16 mismatch samples | 21.7 |
+| loop (band search, phase preset and 3 us run) | 32 |
+
+The benches run at tt, ss and ff side by side on every core. The loop starts last, because its rows come last, so a
+whole CI run took 47 minutes on 8 cores.
 
 ## Documents
 

@@ -36,14 +36,14 @@ The subcircuit `delmash_core` in `circuits/delmash.spice` has these ports.
 ## Results
 
 The README's results table gives every row of the specification with its limit, corner and bench. The
-characteristics below come from the same CI run (RUN_NAME), on the schematic netlists with estimated wire
+characteristics below come from the same CI run (`.ci/run` on a clean clone of commit 8cf2b09), on the schematic netlists with estimated wire
 loads. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Characteristic | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band locking at 1.2 GHz | 6 | 3 | FF_BAND | loop |
-| vctrl in lock (V) | 0.825 | 0.862 | FF_VCTRL | loop |
-| Ring gain at lock (GHz/V) | 1.42 | 0.65 | FF_KVCO | loop |
+| Band locking at 1.2 GHz | 6 | 3 | 12 | loop |
+| vctrl in lock (V) | 0.827 | 0.873 | 0.860 | loop |
+| Ring gain at lock (GHz/V) | 1.39 | 0.62 | 1.85 | loop |
 | Band 0 at 1.2 V (GHz) | 2.46 | 1.84 | 3.34 | ring |
 | Band 15 at 0.5 V (GHz) | 0.325 | 0.296 | 0.374 | ring |
 | Pump reference ipump (uA, nominal 5) | 4.98 | 4.08 | 6.06 | bias |
