@@ -1,0 +1,504 @@
+// Sequencer testbench with an ideal counter
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    localparam real FREF = 100.0e6;
+    localparam int  RESULT_DELAY = 5;
+
+    logic       clk_ref = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       enable = 1'b1;
+    logic       manual = 1'b0;
+    logic       recal = 1'b0;
+    logic [19:0] word = 20'hC_0000;
+    logic       word_write = 1'b0;
+    logic [3:0] manual_band = 4'd8;
+    logic [5:0] manual_icp = 6'd14;
+    logic       ref_lost = 1'b0;
+
+    logic       boundary;
+    logic       count_valid = 1'b0;
+    logic [9:0] count = 10'd0;
+
+    logic       word_take;
+    logic [19:0] active_word = 20'hC_0000;
+    logic [3:0] band;
+    logic [5:0] icp;
+    logic       pfd_en;
+    logic       force_en;
+    logic [4:0] force_sel;
+    logic       div_restart;
+    logic       lock;
+    logic       busy;
+    logic       no_band;
+    logic       trim_fail;
+    logic       no_lock;
+
+    int passed = 0;
+    int failed = 0;
+
+    sequencer dut (
+        .clk_ref(clk_ref), .rst_n(rst_n),
+        .enable(enable), .manual(manual), .recal(recal), .word_upper(word[19:10]), .word_write(word_write),
+        .manual_band(manual_band), .manual_icp(manual_icp), .ref_lost(ref_lost),
+        .boundary(boundary), .count_valid(count_valid), .count(count),
+        .word_take(word_take), .active_upper(active_word[19:8]), .band(band), .icp(icp),
+        .pfd_en(pfd_en), .force_en(force_en), .force_sel(force_sel), .div_restart(div_restart),
+        .lock(lock), .busy(busy), .no_band(no_band), .trim_fail(trim_fail), .no_lock(no_lock)
+    );
+
+    always #5 clk_ref = ~clk_ref;
+
+    // Ring model
+    // Band 0 runs at 1.6 GHz at 0.85 V and each band is 13 % slower; the
+    // frequency moves by ring_slope per volt, relative to 0.85 V.
+    real ring_scale[16];
+    real ring_slope = 0.8;
+    int  lock_offset = 0;
+    bit  answer = 1'b1;
+
+    function automatic real tap_volts(input logic [4:0] select);
+        case (select)
+            5'b00001: return 0.55;
+            5'b00010: return 0.75;
+            5'b01000: return 0.95;
+            5'b10000: return 1.15;
+            default:  return 0.85;
+        endcase
+    endfunction
+
+    function automatic real ring_hz(input int band_index, input real volts);
+        return ring_scale[band_index] * 1.6e9 / (1.0 + 0.13 * band_index) * (1.0 + ring_slope * (volts - 0.85));
+    endfunction
+
+    function automatic real word_value(input logic [19:0] value);
+        return real'(value) / 65536.0;
+    endfunction
+
+    function automatic int ideal_count(input int band_index, input real volts, input int cycles,
+                                       input logic [19:0] value);
+        real counts;
+        counts = cycles * ring_hz(band_index, volts) / (word_value(value) * FREF);
+        if (counts > 1023.0) return 1023;
+        return $rtoi(counts + 0.5);
+    endfunction
+
+    // Answer each window
+    // The count of the window that a boundary closes returns a few cycles
+    // later, as the handshake does. In lock the loop holds the ring on
+    // frequency, so the count is the window length plus lock_offset.
+    int cycles_since_boundary = 0;
+    int pending_count = -1;
+    int pending_delay = 0;
+
+    always @(posedge clk_ref) begin
+        count_valid <= 1'b0;
+        if (pending_delay > 0) begin
+            pending_delay--;
+            if (pending_delay == 0) begin
+                count_valid <= 1'b1;
+                count       <= 10'(pending_count);
+            end
+        end
+        if (boundary) begin
+            if (pfd_en)
+                pending_count = cycles_since_boundary + lock_offset;
+            else
+                pending_count = ideal_count(int'(band), force_en ? tap_volts(force_sel) : 0.85,
+                                            cycles_since_boundary, active_word);
+            pending_delay = answer ? RESULT_DELAY : 0;
+            cycles_since_boundary = 1;
+        end else begin
+            cycles_since_boundary++;
+        end
+    end
+
+    // Take the word as the top does
+    always @(posedge clk_ref) if (word_take) active_word <= word;
+
+    // Watch the analog controls
+    int restart_pulses = 0;
+    int restart_bad = 0;
+    int cycle = 0;
+
+    always @(posedge clk_ref) begin
+        cycle++;
+        if (div_restart) begin
+            restart_pulses++;
+            if (!pfd_en || force_en) restart_bad++;
+        end
+        if (force_en && force_sel != 5'b00001 && force_sel != 5'b00010 && force_sel != 5'b00100
+            && force_sel != 5'b01000 && force_sel != 5'b10000)
+            restart_bad++;
+    end
+
+    // Print the steps
+    bit         verbose = 1'b0;
+    logic [3:0] last_state = 4'hF;
+
+    always @(posedge clk_ref) begin
+        if (dut.state !== last_state && verbose)
+            $display("      cycle %6d: %-12s band %2d icp %2d", cycle, dut.state.name(), band, icp);
+        last_state = dut.state;
+    end
+
+    // Record one check
+    task automatic check(input bit ok, input string name);
+        if (ok) begin
+            passed++;
+            $display("  pass  %s", name);
+        end else begin
+            failed++;
+            $display("  FAIL  %s", name);
+        end
+    endtask
+
+    // Drive the register inputs
+    task automatic write_word(input logic [19:0] value);
+        @(negedge clk_ref);
+        word       = value;
+        word_write = 1'b1;
+        @(negedge clk_ref);
+        word_write = 1'b0;
+    endtask
+
+    task automatic pulse_recal();
+        @(negedge clk_ref);
+        recal = 1'b1;
+        @(negedge clk_ref);
+        recal = 1'b0;
+    endtask
+
+    // Wait for a state
+    task automatic wait_state(input string name, input int limit);
+        int cycles;
+        cycles = 0;
+        while (dut.state.name() != name && cycles < limit) begin
+            @(posedge clk_ref);
+            cycles++;
+        end
+    endtask
+
+    // Wait for lock or for the sequencer to stop
+    task automatic wait_settled(input int limit, output int cycles);
+        cycles = 0;
+        @(negedge clk_ref);
+        while (!((lock && !busy) || (!busy && dut.state.name() == "STOP")) && cycles < limit) begin
+            @(negedge clk_ref);
+            cycles++;
+        end
+    endtask
+
+    // Expected band and code from the model
+    function automatic int nearest_band(input logic [19:0] value);
+        int best;
+        int best_distance;
+        best = 0;
+        best_distance = 1 << 30;
+        for (int b = 0; b < 16; b++) begin
+            int distance;
+            distance = ideal_count(b, 0.85, 64, value) - 64;
+            if (distance < 0) distance = -distance;
+            if (distance < best_distance) begin
+                best = b;
+                best_distance = distance;
+            end
+        end
+        return best;
+    endfunction
+
+    function automatic int expected_code(input int band_index, input logic [19:0] value);
+        int c1;
+        int c2;
+        int code;
+        c1 = ideal_count(band_index, 0.75, 256, value);
+        c2 = ideal_count(band_index, 0.95, 256, value);
+        if (c2 <= c1) return 14;
+        code = (2 * 504 + (c2 - c1)) / (2 * (c2 - c1));
+        if (code < 1) code = 1;
+        if (code > 63) code = 63;
+        return code;
+    endfunction
+
+    // Reach of the calibration in words
+    function automatic real reach_word(input int band_index, input logic [19:0] value, input bit upper);
+        int c1;
+        int c2;
+        real slope;
+        c1 = ideal_count(band_index, 0.75, 256, value);
+        c2 = ideal_count(band_index, 0.95, 256, value);
+        slope = c2 - c1;
+        if (upper) return word_value(value) * (c2 + 0.75 * slope) / 256.0;
+        return word_value(value) * (c1 - 0.75 * slope) / 256.0;
+    endfunction
+
+    function automatic logic [19:0] to_word(input real value);
+        return 20'($rtoi(value * 65536.0));
+    endfunction
+
+    // Reset and calibrate at a word
+    task automatic calibrate_at(input logic [19:0] value, output int cycles);
+        #1;
+        rst_n = 1'b0;
+        word  = value;
+        active_word = 20'hC_0000;
+        #20;
+        rst_n = 1'b1;
+        wait_settled(20000, cycles);
+    endtask
+
+    initial begin
+        int          cycles;
+        int          guard;
+        int          expected;
+        int          takes;
+        int          pulses;
+        real         edge_word;
+        logic [19:0] calibrated;
+
+        $display("sequencer testbench");
+        for (int b = 0; b < 16; b++) ring_scale[b] = 1.0;
+
+        // Calibrate at 12.0 and at 6.0
+        verbose = 1'b1;
+        calibrate_at(20'hC_0000, cycles);
+        verbose = 1'b0;
+        expected = nearest_band(20'hC_0000);
+        $display("    word 12.0: LOCK after %0d cycles, band %0d (model %0d), icp %0d (model %0d)", cycles, band,
+                 expected, icp, expected_code(expected, 20'hC_0000));
+        check(lock && !busy && band == 4'(expected), "word 12.0 locks in the nearest band");
+        check(icp == 6'(expected_code(expected, 20'hC_0000)), "word 12.0 code is round(504 / (c2 - c1))");
+        check(cycles < 2000, "word 12.0 locks within 2000 reference cycles");
+        check(restart_pulses == 1 && restart_bad == 0,
+              "one div_restart pulse with the pump on and the force off, one tap at a time");
+
+        calibrate_at(20'h6_0000, cycles);
+        expected = nearest_band(20'h6_0000);
+        $display("    word 6.0: LOCK after %0d cycles, band %0d (model %0d), icp %0d (model %0d)", cycles, band,
+                 expected, icp, expected_code(expected, 20'h6_0000));
+        check(lock && band == 4'(expected) && icp == 6'(expected_code(expected, 20'h6_0000)),
+              "word 6.0 locks in the nearest band with the trimmed code");
+
+        calibrate_at(20'h9_8CCD, cycles);
+        expected = nearest_band(20'h9_8CCD);
+        check(lock && band == 4'(expected) && icp == 6'(expected_code(expected, 20'h9_8CCD)),
+              $sformatf("word 9.55 locks in band %0d (model %0d) with code %0d", band, expected, icp));
+
+        // Move inside and outside the reach
+        calibrate_at(20'hA_0000, cycles);
+        calibrated = 20'hA_0000;
+        expected = nearest_band(calibrated);
+        edge_word = reach_word(expected, calibrated, 1'b1);
+        $display("    word 10.0 in band %0d: reach %.4f to %.4f", expected,
+                 reach_word(expected, calibrated, 1'b0), edge_word);
+        takes = 0;
+        write_word(to_word(edge_word * 0.99));
+        repeat (4) begin
+            @(posedge clk_ref);
+            if (word_take) takes++;
+        end
+        check(takes == 1 && lock && !busy && active_word == to_word(edge_word * 0.99),
+              "a word 1 % under the upper reach goes straight to the MASH with LOCK held");
+        write_word(to_word(reach_word(expected, calibrated, 1'b0) * 1.01));
+        repeat (4) @(posedge clk_ref);
+        check(lock && !busy, "a word 1 % over the lower reach, judged against the calibration, goes straight on");
+        write_word(to_word(edge_word * 1.01));
+        repeat (4) @(posedge clk_ref);
+        check(busy && !lock, "a word 1 % over the upper reach recalibrates");
+        wait_settled(20000, cycles);
+        check(lock && band == 4'(nearest_band(to_word(edge_word * 1.01))), "and locks in its nearest band");
+
+        // Hold a word written while busy
+        calibrate_at(20'hC_0000, cycles);
+        pulse_recal();
+        wait_state("TRIM_HIGH", 20000);
+        takes = 0;
+        write_word(20'h7_0000);
+        guard = 0;
+        while (dut.state.name() != "CLOSE" && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (word_take) takes++;
+        end
+        check(takes == 0 && active_word == 20'hC_0000
+              && icp == 6'(expected_code(nearest_band(20'hC_0000), 20'hC_0000)),
+              "a word written in the trim waits, and the trim at 12.0 ends with its own code");
+        guard = 0;
+        while (!(lock && !busy) && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (word_take) takes++;
+        end
+        check(takes == 1 && active_word == 20'h7_0000 && band == 4'(nearest_band(20'h7_0000)),
+              "the held word recalibrates when the calibration ends, and locks");
+
+        // Recalibrate on RECAL
+        pulse_recal();
+        @(posedge clk_ref);
+        check(busy && !lock, "RECAL recalibrates");
+        wait_settled(20000, cycles);
+        check(lock, "and locks again");
+
+        // Run the manual band and code
+        @(negedge clk_ref);
+        manual_band = 4'd5;
+        manual_icp  = 6'd33;
+        manual      = 1'b1;
+        restart_pulses = 0;
+        @(posedge clk_ref);
+        @(posedge clk_ref);
+        check(busy && band == 4'd5 && icp == 6'd33, "MANUAL restarts with the band and code of the register");
+        guard = 0;
+        while (!(lock && !busy) && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (force_en && force_sel != 5'b00100) restart_bad++;
+        end
+        check(restart_bad == 0 && restart_pulses == 1, "MANUAL skips the search and the trim, then closes");
+        @(negedge clk_ref);
+        manual = 1'b0;
+        wait_settled(20000, cycles);
+        check(lock && band == 4'(nearest_band(20'h7_0000)), "clearing MANUAL recalibrates");
+
+        // Idle with EN low
+        @(negedge clk_ref);
+        enable = 1'b0;
+        repeat (3) @(posedge clk_ref);
+        check(!lock && !busy && !pfd_en && force_en && force_sel == 5'b00100, "EN low: pump off, 0.85 V, idle");
+        @(negedge clk_ref);
+        enable = 1'b1;
+        wait_settled(20000, cycles);
+        check(lock, "EN high calibrates and locks");
+
+        // Hold while the reference is lost
+        @(negedge clk_ref);
+        ref_lost = 1'b1;
+        repeat (2) @(posedge clk_ref);
+        check(!lock && !pfd_en && busy, "REF_LOST clears LOCK and the pump and holds");
+        repeat (20) @(posedge clk_ref);
+        @(negedge clk_ref);
+        ref_lost = 1'b0;
+        repeat (63) @(posedge clk_ref);
+        check(dut.state.name() == "HOLD", "the hold lasts 64 clean cycles");
+        repeat (2) @(posedge clk_ref);
+        check(dut.state.name() == "START", "then recalibrates");
+        wait_settled(20000, cycles);
+        check(lock, "and locks again");
+
+        // Slip after lock
+        lock_offset = 2;
+        repeat (200) @(posedge clk_ref);
+        check(!lock && busy, "a slip sum of +4 after lock recalibrates");
+        lock_offset = 0;
+        wait_settled(20000, cycles);
+        check(lock, "and locks again");
+        lock_offset = -1;
+        repeat (1000) @(posedge clk_ref);
+        check(!lock, "a steady -1 per window loses LOCK at a sum of -3");
+        lock_offset = 0;
+        wait_settled(20000, cycles);
+
+        // Give up after two calibrations without lock
+        lock_offset = 3;
+        pulse_recal();
+        pulses = 0;
+        cycles = 0;
+        guard = 0;
+        while (dut.state.name() != "STOP" && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (no_lock) pulses++;
+            cycles++;
+        end
+        repeat (2) @(posedge clk_ref);
+        check(dut.state.name() == "STOP" && !busy && !lock && !pfd_en,
+              $sformatf("two calibrations without LOCK stop after %0d cycles", cycles));
+        check(pulses == 1, "NO_LOCK pulses once on the stop");
+        lock_offset = 0;
+        pulse_recal();
+        wait_settled(20000, cycles);
+        check(lock, "RECAL after NO_LOCK locks");
+
+        // Fall back to the nominal code when the slope is not positive
+        ring_slope = 0.0;
+        pulses = 0;
+        pulse_recal();
+        guard = 0;
+        while (!(lock && !busy) && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (trim_fail) pulses++;
+        end
+        check(pulses == 1 && icp == 6'd14, "a flat ring sets TRIM_FAIL and code 14");
+        write_word(20'h7_0800);
+        repeat (3) @(posedge clk_ref);
+        check(busy, "after TRIM_FAIL every new word recalibrates");
+        wait_settled(20000, cycles);
+        ring_slope = 0.8;
+
+        // Clamp the code
+        ring_slope = 0.02;
+        calibrate_at(20'hC_0000, cycles);
+        check(icp == 6'd63, $sformatf("a nearly flat ring clamps the code at 63 (%0d)", icp));
+        ring_slope = 6.0;
+        calibrate_at(20'h6_0000, cycles);
+        check(icp == 6'(expected_code(nearest_band(20'h6_0000), 20'h6_0000)) && icp <= 6'd2,
+              $sformatf("a steep ring gives a small code (%0d)", icp));
+        ring_slope = 0.8;
+
+        // Recount band 0 at 1.15 V
+        // The whole ring is slow, so that band 0 at 0.85 V is 15 % or 30 %
+        // under 1.2 GHz; at 1.15 V it gains 24 %.
+        for (int b = 0; b < 16; b++) ring_scale[b] = 1.2e9 / 1.6e9 * 0.85;
+        calibrate_at(20'hC_0000, cycles);
+        check(lock && band == 4'd0 && dut.no_band == 1'b0, "band 0 15 % slow recounts at 1.15 V and locks");
+        for (int b = 0; b < 16; b++) ring_scale[b] = 1.2e9 / 1.6e9 * 0.70;
+        pulses = 0;
+        pulse_recal();
+        guard = 0;
+        while (dut.state.name() != "STOP" && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (no_band) pulses++;
+        end
+        check(pulses == 1 && !lock && !busy, "band 0 30 % slow sets NO_BAND and stops");
+
+        // Recount band 15 at 0.55 V, where it loses 24 %
+        for (int b = 0; b < 16; b++) ring_scale[b] = 0.6e9 * (1.0 + 0.13 * 15) / 1.6e9 * 1.2;
+        calibrate_at(20'h6_0000, cycles);
+        check(lock && band == 4'd15, "band 15 20 % fast recounts at 0.55 V and locks");
+        for (int b = 0; b < 16; b++) ring_scale[b] = 0.6e9 * (1.0 + 0.13 * 15) / 1.6e9 * 1.4;
+        pulses = 0;
+        pulse_recal();
+        guard = 0;
+        while (dut.state.name() != "STOP" && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (no_band) pulses++;
+        end
+        check(pulses == 1 && !lock, "band 15 40 % fast sets NO_BAND and stops");
+        for (int b = 0; b < 16; b++) ring_scale[b] = 1.0;
+
+        // Read a missing result as zero counts
+        answer = 1'b0;
+        pulses = 0;
+        pulse_recal();
+        guard = 0;
+        while (dut.state.name() != "STOP" && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (no_band) pulses++;
+        end
+        check(pulses == 1 && band == 4'd0 && !busy,
+              "with no count returned the search ends at band 0 and sets NO_BAND");
+        answer = 1'b1;
+
+        $display("sequencer: %0d passed, %0d failed", passed, failed);
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "sequencer testbench failed");
+        $finish;
+    end
+
+endmodule
