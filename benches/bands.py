@@ -5,6 +5,7 @@ import sys
 
 BANDS = 16
 VLOW, VMID, VHIGH = 0.5, 0.85, 1.2
+VREACH = 1.1
 LINE = re.compile(r"^band\s+(\d+)\s+vctrl\s+([0-9.]+)\s+f_ghz\s+(\S+)(?:\s+duty_pct\s*(\S*))?\s*$")
 
 
@@ -58,11 +59,13 @@ def figures(table):
     for band in range(BANDS):
         for vctrl in (VLOW, VMID, VHIGH):
             frequency(table, band, vctrl)
+    frequency(table, 0, VREACH)
     pairs = overlaps(table)
     return {
         "f_low_ghz": min(frequency(table, band, VLOW) for band in range(BANDS)),
         "f_high_ghz": max(frequency(table, band, VHIGH) for band in range(BANDS)),
         "overlap_pct": min(pairs),
+        "band0_1v1_ghz": frequency(table, 0, VREACH),
         "band0_1v2_ghz": frequency(table, 0, VHIGH),
         "band15_0v5_ghz": frequency(table, BANDS - 1, VLOW),
     }

@@ -3,14 +3,21 @@ divider and retimer on the ring
 .include $ROOT/circuits/divider.spice
 
 * supplies
+* The bias cell runs from its own copy of the supply, on from the operating point, because after
+* a supply ramp its start-up takes 60 to 150 ns. The ring and the chain start from a ramp.
 vring vdr 0 pwl(0 0 1n {vdd})
+vbias vdb 0 {vdd}
 vdda vda 0 pwl(0 0 1n {vdd})
-vdds vds 0 pwl(0 0 1n 0)
 vlog vdl 0 {vdd}
 vss vssa 0 0
 
+* bias cell on iring, with the pump's and amplifier's input diodes on its other outputs
+xbias ipump iring iamp vdb vssa bias
+xlp ipump ipump vdb vdb sky130_fd_pr__pfet_01v8 L=4 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xla iamp iamp vdb vdb sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+cwr iring vssa 3f
+
 * ring at its fastest, band 0 and vctrl 1.2 V
-ibias iring vssa dc 10u
 vctl vsrc vssa dc 1.2
 rctl vsrc vctrl 20k
 cctl vctrl vssa 1.2p
@@ -23,9 +30,9 @@ xout p1 clkout vdr vssa outbuf
 cload clkout vssa 500f
 
 * divider, retimer, detector input and the modulus register of the logic
-.subckt chain ckring ck d fb vdd vlog vss
-xretime ckring d ck fb vdd vss retime
-xdivider ck m0 m1 m2 m3 d vdd vss divider
+.subckt chain ckring ck dret dout fb vdd vlog vss
+xretime ckring dret ck fb vdd vss retime
+xdivider ck m0 m1 m2 m3 dout vdd vss divider
 cwire fb vss 10f
 xdetector fb vss vss vlog vlog fbn sky130_fd_sc_hd__inv_2
 xlogic fb vss vss vlog vlog clkdiv sky130_fd_sc_hd__clkbuf_1
@@ -45,84 +52,134 @@ xq3 r3 vss vss vlog vlog m3 sky130_fd_sc_hd__buf_2
 .model word d_state(clk_delay=150p reset_delay=150p state_file="states.in" reset_state=0)
 
 * chain on the ring node p2
-xa p2 cka da fba vda vdl vssa chain
+xa p2 cka da dd fba vda vdl vssa chain
 
-* retimer alone, data sliding 10 ps a pulse against a 1 GHz clock
-vcks ckss vssa pulse(0 {vdd} 0 50p 50p 450p 1n)
-rcks ckss cksr 50
-vdsrc dss vssa pulse(0 {vdd} 0.65n 50p 50p 950p 3.01n)
-rdsrc dss dsr 50
-xsetup cksr dsr cks fbs vds vssa retime
-cws fbs vssa 10f
-xsetupload fbs vssa vssa vdl vdl fbsn sky130_fd_sc_hd__inv_2
+* retimer data: the divider output while moduli are counted, then a sliding source
+* The 1 Ohm link stands for the wire. For the window sweep it opens and the retimer's d is
+* driven through 50 Ohm with edges like the divider's, while the divider keeps loading ckbuf.
+rlink dd da 1
+vslide dsrc vssa pulse(0 {vdd} 1 60p 60p 1n 2n)
+rsrc dsrc dsl 50
+rslide dsl da 1e9
 
+.option klu
 .csparam vsup = {vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 shell python3 $ROOT/benches/divcount.py states states.in
+shell rm -f sweep.txt
 let half = vsup / 2
+let edge = 60e-12
+let slide = 5e-12
+let reach = 250e-12
 
-* fastest ring setting
-* The slowest setting takes up to 45 ns to settle after the supply ramp, so the
-* period is measured after that and the run covers one whole modulus sequence.
-tran 10p 75n
-meas tran ta when v(cka)=half rise=2 td=45n
-meas tran tb when v(cka)=half rise=6 td=45n
-let period = (tb - ta) / 4
-let tstop = 430 * period + 45n
-let tstep = period / 60
-set ringstop = "$&tstop"
-set ringstep = "$&tstep"
-destroy all
-reset
-tran $ringstep $ringstop
-let ck = v(cka)
-let fb = v(fba)
-let d = v(da)
-wrdata run_ring ck fb d
-destroy all
-reset
+* Each setting has a short run for the period, which sets the time step of the long run to
+* a fiftieth of it. The long run starts from the same power-up and counts every divider
+* period. Periods after the settling time also carry the margins, and they hold the whole
+* sequence once with 40 periods to spare. The run then stops, the retimer's d moves to the
+* sliding source, and the run resumes for the window sweep: one data edge a ring period,
+* each 5 ps earlier against the clock than the last, from 250 ps (or half a period) after
+* a ckbuf edge to as far before one.
 
-* slowest ring setting, band 15 and vctrl 0.5 V
-alter vctl dc = 0.5
-alter vb0 dc = $&vsup
-alter vb1 dc = $&vsup
-alter vb2 dc = $&vsup
-alter vb3 dc = $&vsup
-tran 10p 75n
-meas tran ta when v(cka)=half rise=2 td=45n
-meas tran tb when v(cka)=half rise=6 td=45n
-let period = (tb - ta) / 4
-let tstop = 430 * period + 45n
-let tstep = period / 60
-set ringstop = "$&tstop"
-set ringstep = "$&tstep"
-destroy all
-reset
-alter vctl dc = 0.5
-alter vb0 dc = $&vsup
-alter vb1 dc = $&vsup
-alter vb2 dc = $&vsup
-alter vb3 dc = $&vsup
-tran $ringstep $ringstop
-let ck = v(cka)
-let fb = v(fba)
-let d = v(da)
-wrdata run_slow ck fb d
-destroy all
-reset
+* periods in one pass of the sequence in benches/divcount.py
+let sequence = 200
 
-* retimer alone, ring and chain off
-alter @vring[pwl] = [ 0 0 1n 0 ]
-alter @vdda[pwl] = [ 0 0 1n 0 ]
-alter @vdds[pwl] = [ 0 0 1n $&vsup ]
-alter ibias dc = 0
-tran 5p 125n
-let ck = v(cks)
-let fb = v(fbs)
-let d = v(dsr)
-wrdata setup.txt ck fb d
+* vectors made before any run stay in the constants plot, which destroy keeps
+let settle = 0
+let vctrl = 0
+let bit = 0
+let period = 0
+let width = 0
+let nedge = 0
+let tswitch = 0
+let tend = 0
+let tmax = 0
+let tfrom = 0
+let first = 0
+let delay = 0
+let gap = 0
+let high = 0
+let repeat = 0
+foreach setting 1 2
+  set name = fast
+  let vctrl = 1.2
+  let bit = 0
+  let settle = 30e-9
+  if $setting = 2
+    set name = slow
+    let vctrl = 0.5
+    let bit = vsup
+    let settle = 60e-9
+  end
+
+  * short run for the period
+  reset
+  alter vctl dc = $&vctrl
+  alter vb0 dc = $&bit
+  alter vb1 dc = $&bit
+  alter vb2 dc = $&bit
+  alter vb3 dc = $&bit
+  if $setting = 2
+    tran 20p 80n 0 40p
+    meas tran ta when v(cka)=half rise=1 td=40n
+    meas tran tb when v(cka)=half rise=5 td=40n
+    let period = (tb - ta) / 4
+  else
+    tran 5p 20n 0 5p
+    meas tran ta when v(cka)=half rise=1 td=12n
+    meas tran tb when v(cka)=half rise=11 td=12n
+    let period = (tb - ta) / 10
+  end
+  destroy all
+
+  * The word source keeps its state from one run to the next, so the circuit is read again
+  reset
+  alter vctl dc = $&vctrl
+  alter vb0 dc = $&bit
+  alter vb1 dc = $&bit
+  alter vb2 dc = $&bit
+  alter vb3 dc = $&bit
+
+  * sweep width and the end of the run
+  let width = reach
+  if period < 2 * reach
+    let width = period / 2
+  end
+  let nedge = floor(2 * width / slide) + 1
+  let tswitch = settle + (sequence + 40) * period
+  let tend = tswitch + (nedge + 6) * period
+  let tmax = period / 50
+  set stopat = "$&tswitch"
+  set endat = "$&tend"
+  set step = "$&tmax"
+  stop when time = $stopat
+  tran 5p $endat 0 $step
+
+  * clock edge that the first data edge is placed against, two periods or more after the stop
+  let tfrom = tswitch - 20 * period
+  meas tran tc1 when v(cka)=half rise=1 td=$&tfrom
+  meas tran tc2 when v(cka)=half rise=17 td=$&tfrom
+  let period = (tc2 - tc1) / 16
+  let first = tc2 + (floor((tswitch - tc2) / period) + 3) * period
+  let delay = first + width - edge / 2
+  let gap = period - slide
+  let high = gap - edge
+  let repeat = 2 * gap
+  alter rlink = 1e9
+  alter rslide = 50
+  alter @vslide[pulse] = [ 0 $&vsup $&delay $&edge $&edge $&high $&repeat ]
+  delete all
+  resume
+
+  let ck = v(cka)
+  let ring = v(p2)
+  let fb = v(fba)
+  let d = v(da)
+  wrdata run_$name ck ring fb d
+  echo "$name vdd $&vsup settle $&settle switch $&tswitch first $&first width $&width slide $&slide edges $&nedge" >> sweep.txt
+  destroy all
+end
 .endc
 .end

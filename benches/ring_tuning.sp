@@ -1,8 +1,17 @@
 ring tuning curves
-* supplies and bias
+* supplies
 vdd vdda 0 pwl(0 0 1n {vdd})
+vbias vdb 0 {vdd}
 vss vssa 0 0
-ibias iring vssa pwl(0 0 1n 10u)
+
+* bias cell on iring, with the pump's and amplifier's input diodes on its other outputs
+* The bias cell runs from its own copy of the supply, on from the operating point, because after
+* a supply ramp its start-up takes 60 to 150 ns. The ring's supply still ramps, so every band
+* starts as at power-up, which leaves the bank's off switches at their steady level.
+xbias ipump iring iamp vdb vssa bias
+xlp ipump ipump vdb vdb sky130_fd_pr__pfet_01v8 L=4 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xla iamp iamp vdb vdb sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+cwr iring vssa 3f
 
 * control voltage through the loop filter's zero resistor and C2
 vctl vsrc vssa dc 0.5
@@ -27,6 +36,7 @@ xretime p2 dret ckbuf fb vdda vssa retime
 cdiv ckbuf vssa 10f
 cpfd fb vssa 5f
 
+.option klu
 .csparam vsup = {vdd}
 
 .control
@@ -34,32 +44,47 @@ shell rm -f bands.txt
 let half = vsup / 2
 
 * every band at each vctrl, in code order
-* Each run restarts from the supply ramp, and the bias takes up to 45 ns to settle
-* at vctrl 0.5 V, so the period is measured after that. The next stop time allows
-* 18 periods of the band just measured, and the time step is a fiftieth of its period.
-foreach vc 0.5 0.6 0.7 0.75 0.85 0.95 1.05 1.2
+* Each run restarts from the supply ramp, and the ring's own bias settles to 0.1 % in
+* about 30, 45 and 65 ns at vctrl 1.2, 0.85 and 0.5 V. The period is measured over six
+* cycles from 25 ns above 1 V, 35 ns above 0.8 V and 45 ns below. Bands get slower in
+* code order, so the next run's stop time allows 11 periods of the band just measured and
+* its time step is a fiftieth of that period. The first band at each vctrl takes its step
+* from band 0 at the vctrl before, which is higher and so faster.
+let fzero = 1.67
+foreach vc 1.2 1.05 0.95 0.85 0.75 0.7 0.6 0.5
   alter vctl dc = $vc
-  set tstop = 95e-9
-  set tmax = 10e-12
+  let tmax = 1 / (50e9 * fzero)
+  let settle = 45e-9
+  if $vc > 0.8
+    let settle = 35e-9
+  end
+  if $vc > 1.0
+    let settle = 25e-9
+  end
+  let tstop = settle + 2e-9 + 25 / (1e9 * fzero)
+  let band = -1
   foreach k3 0 1
     foreach k2 0 1
       foreach k1 0 1
         foreach k0 0 1
-          let band = 8*$k3 + 4*$k2 + 2*$k1 + $k0
+          let band = band + 1
           alter vb0 dc = $k0 * vsup
           alter vb1 dc = $k1 * vsup
           alter vb2 dc = $k2 * vsup
           alter vb3 dc = $k3 * vsup
-          tran 10p $tstop 0 $tmax
+          set stop = "$&tstop"
+          set step = "$&tmax"
+          tran 10p $stop 0 $step
 
           * period over six cycles on p1
-          meas tran ta when v(p1)=half rise=3 td=45n
-          meas tran tb when v(p1)=half rise=9 td=45n
+          meas tran ta when v(p1)=half rise=1 td=$&settle
+          meas tran tb when v(p1)=half rise=7 td=$&settle
           let freq = 6 / (tb - ta) / 1e9
-          let tnext = 47e-9 + 18 / (1e9 * freq)
-          set tstop = "$&tnext"
-          let tstep = 1 / (50e9 * freq)
-          set tmax = "$&tstep"
+          if band = 0
+            let fzero = freq
+          end
+          let tstop = settle + 2e-9 + 11 / (1e9 * freq)
+          let tmax = 1 / (50e9 * freq)
 
           * one line per band for the post script
           echo "band $&band vctrl $vc f_ghz $&freq" >> bands.txt

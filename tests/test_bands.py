@@ -19,6 +19,7 @@ def synthetic(low=0.9, mid=1.0, high=1.1):
         table[(band, 0.5)] = centre * low
         table[(band, 0.85)] = centre * mid
         table[(band, 1.2)] = centre * high
+    table[(0, 1.1)] = 2.0 * 1.07
     return table
 
 
@@ -48,6 +49,7 @@ def test_known_overlap():
     assert result["overlap_pct"] == pytest.approx(10, rel=1e-6)
     assert result["f_high_ghz"] == pytest.approx(2.2)
     assert result["f_low_ghz"] == pytest.approx(0.45)
+    assert result["band0_1v1_ghz"] == pytest.approx(2.14)
     assert result["band0_1v2_ghz"] == pytest.approx(2.2)
     assert result["band15_0v5_ghz"] == pytest.approx(0.45)
 
@@ -93,6 +95,24 @@ def test_missing_band_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "band 5" in result.stderr
+
+
+def test_missing_reach_point_fails(tmp_path):
+    print("dropping band 0 at 1.1 V")
+    write(tmp_path / "bands.txt", synthetic(), skip=(0, 1.1))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "band 0 at vctrl 1.1" in result.stderr
+
+
+def test_reach_point_is_band_zero(tmp_path):
+    print("adding band 1 at 1.1 V above band 0")
+    table = synthetic()
+    table[(1, 1.1)] = 3.0
+    write(tmp_path / "bands.txt", table)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "band0_1v1_ghz = 2.14\n" in result.stdout
 
 
 def test_garbled_line_fails(tmp_path):
