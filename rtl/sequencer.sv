@@ -248,6 +248,8 @@ module sequencer #(
     logic                    lock_reached;
     logic                    lock_timeout;
     logic                    slipped;
+    logic                    lock_proven;
+    logic                    lock_failed;
 
     always_comb begin
         if (result > COUNT_BITS'(WINDOW + 3))      deviation = 4'sd4;
@@ -261,6 +263,13 @@ module sequencer #(
     assign lock_reached = lock_result && !lock && window_ok && good == GOOD_BITS'(LOCK_WINDOWS - 1);
     assign lock_timeout = lock_result && !lock && !lock_reached && windows == WINDOW_BITS'(LOCK_TIMEOUT - 1);
     assign slipped      = lock_result && lock && (slip_total >= 3 || slip_total <= -3);
+
+    // Judge a calibration by its LOCK
+    // A LOCK that a slip ends within LOCK_TIMEOUT - 1 windows counts as a
+    // calibration without LOCK. A ring just short of the word can pass four
+    // windows and then slip, and would otherwise blink LOCK for ever.
+    assign lock_proven  = lock && windows == WINDOW_BITS'(LOCK_TIMEOUT - 1);
+    assign lock_failed  = lock_timeout || (slipped && !lock_proven);
 
     // Requests from the registers
     assign user_restart = recal || manual != manual_mode || (word_write && state == STOP)
@@ -326,9 +335,9 @@ module sequencer #(
                     enter      = 1'b1;
                 end
                 LOCK: begin
-                    if ((lock_reached && pending) || slipped) begin
+                    if ((lock_reached && pending) || (slipped && lock_proven)) begin
                         calibrate = 1'b1;
-                    end else if (lock_timeout) begin
+                    end else if (lock_failed) begin
                         if (failed && !pending) begin
                             state_next = STOP;
                             enter      = 1'b1;
@@ -421,16 +430,19 @@ module sequencer #(
             no_lock   <= 1'b0;
 
             // Hold a word written while busy
-            if (word_write && busy) pending <= 1'b1;
+            // Start counts nothing, so a word written there is taken at once
+            // and the calibration that follows runs at it.
+            if (word_write && busy && state != START) pending <= 1'b1;
 
             // Pass a word inside the reach straight on
-            word_take <= calibrate || (word_write && state == LOCK && lock && in_reach);
+            word_take <= calibrate || (word_write && state == START)
+                         || (word_write && state == LOCK && lock && in_reach);
 
             // Count calibrations that end without lock
-            if (lock_reached) failed <= 1'b0;
-            if (lock_timeout) failed <= 1'b1;
-            if (lock_timeout && failed && !pending) no_lock <= 1'b1;
-            if (calibrate && !(lock_timeout && !pending)) failed <= 1'b0;
+            if (lock_proven) failed <= 1'b0;
+            if (lock_failed) failed <= 1'b1;
+            if (lock_failed && failed && !pending) no_lock <= 1'b1;
+            if (calibrate && !(lock_failed && !pending)) failed <= 1'b0;
 
             // Start
             if (calibrate) begin
@@ -558,14 +570,18 @@ module sequencer #(
             good    <= '0;
             slip    <= 3'sd0;
         end else if (lock_result) begin
+            // Count windows up to the time-out before LOCK, and again after it
+            if (windows != WINDOW_BITS'(LOCK_TIMEOUT - 1)) windows <= windows + 1'b1;
             if (lock) begin
                 slip <= 3'(slip_total);
             end else begin
-                if (windows != '1) windows <= windows + 1'b1;
                 if (window_ok) begin
                     slip <= 3'(slip_total);
                     good <= good + 1'b1;
-                    if (lock_reached) lock <= 1'b1;
+                    if (lock_reached) begin
+                        lock    <= 1'b1;
+                        windows <= '0;
+                    end
                 end else begin
                     slip <= 3'sd0;
                     good <= '0;

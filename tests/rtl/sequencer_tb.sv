@@ -57,6 +57,8 @@ module sequencer_tb;
     real ring_scale[16];
     real ring_slope = 0.8;
     int  lock_offset = 0;
+    bit  late_slip = 1'b0;
+    int  lock_windows = 0;
     bit  answer = 1'b1;
 
     function automatic real tap_volts(input logic [4:0] select);
@@ -102,10 +104,13 @@ module sequencer_tb;
                 count       <= 10'(pending_count);
             end
         end
+        if (!pfd_en) lock_windows = 0;
         if (boundary) begin
-            if (pfd_en)
-                pending_count = cycles_since_boundary + lock_offset;
-            else
+            // With late_slip the count runs 2 over from the sixth window on
+            if (pfd_en) begin
+                lock_windows++;
+                pending_count = cycles_since_boundary + (late_slip && lock_windows > 5 ? 2 : lock_offset);
+            end else
                 pending_count = ideal_count(int'(band), force_en ? tap_volts(force_sel) : 0.85,
                                             cycles_since_boundary, active_word);
             pending_delay = answer ? RESULT_DELAY : 0;
@@ -286,6 +291,53 @@ module sequencer_tb;
         check(lock && band == 4'(expected) && icp == 6'(expected_code(expected, 20'h9_8CCD)),
               $sformatf("word 9.55 locks in band %0d (model %0d) with code %0d", band, expected, icp));
 
+        // Take a word written in Start at once
+        // Software may release reset and write WORD within Start, and must
+        // then see one calibration at the new word, not a pending one.
+        #1;
+        rst_n = 1'b0;
+        word  = 20'hC_0000;
+        active_word = 20'hC_0000;
+        #20;
+        rst_n = 1'b1;
+        wait_state("START", 10);
+        repeat (20) @(posedge clk_ref);
+        takes = 0;
+        pulses = 0;
+        guard = 0;
+        write_word(20'h6_0000);
+        while (!(lock && !busy) && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (word_take) takes++;
+            if (dut.calibrate || dut.pending) pulses++;
+        end
+        expected = nearest_band(20'h6_0000);
+        check(takes == 1 && pulses == 0 && active_word == 20'h6_0000,
+              "a word written in Start is taken at once, with no pending word and no second calibration");
+        check(lock && band == 4'(expected) && icp == 6'(expected_code(expected, 20'h6_0000)) && guard < 2000,
+              $sformatf("and locks in its nearest band %0d with its own code %0d after %0d cycles", band, icp,
+                        guard));
+
+        // Hold a word written in the search
+        calibrate_at(20'hC_0000, cycles);
+        pulse_recal();
+        wait_state("SEARCH", 200);
+        repeat (20) @(posedge clk_ref);
+        takes = 0;
+        write_word(20'h7_0000);
+        repeat (2) @(posedge clk_ref);
+        check(dut.pending && active_word == 20'hC_0000, "a word written in the search waits");
+        guard = 0;
+        while (!(lock && !busy) && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (word_take) takes++;
+        end
+        check(takes == 1 && active_word == 20'h7_0000 && band == 4'(nearest_band(20'h7_0000))
+              && icp == 6'(expected_code(nearest_band(20'h7_0000), 20'h7_0000)),
+              "and recalibrates at the new word when the search's calibration ends");
+
         // Move inside and outside the reach
         calibrate_at(20'hA_0000, cycles);
         calibrated = 20'hA_0000;
@@ -394,10 +446,39 @@ module sequencer_tb;
         lock_offset = 0;
         wait_settled(20000, cycles);
         check(lock, "and locks again");
+        repeat (16 * 64) @(posedge clk_ref);
         lock_offset = -1;
-        repeat (1000) @(posedge clk_ref);
-        check(!lock, "a steady -1 per window loses LOCK at a sum of -3");
+        pulses = 0;
+        guard = 0;
+        while (lock && guard < 1000) begin
+            guard++;
+            @(posedge clk_ref);
+        end
+        repeat (4) @(posedge clk_ref);
+        check(!lock && busy && dut.failed == 1'b0,
+              "a steady -1 per window loses a LOCK held 15 windows at a sum of -3 and recalibrates");
         lock_offset = 0;
+        wait_settled(20000, cycles);
+
+        // Give up when LOCK slips before it has held 15 windows, twice
+        // A ring just short of the word passes four windows and then slips.
+        late_slip = 1'b1;
+        pulse_recal();
+        cycles = 0;
+        takes = 0;
+        guard = 0;
+        while (dut.state.name() != "STOP" && guard < 20000) begin
+            guard++;
+            @(posedge clk_ref);
+            if (no_lock) pulses++;
+            if (dut.calibrate) cycles++;
+            if (dut.lock_reached) takes++;
+        end
+        check(dut.state.name() == "STOP" && pulses == 1 && cycles == 1 && takes == 2 && !lock,
+              $sformatf("two LOCKs lost to a slip within 15 windows set NO_LOCK and stop (%0d more calibration, %0d LOCKs)",
+                        cycles, takes));
+        late_slip = 1'b0;
+        pulse_recal();
         wait_settled(20000, cycles);
 
         // Give up after two calibrations without lock
