@@ -8,7 +8,7 @@ C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vctrl}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vc1}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vssa}
 T {R1 20k as four 5k segments of L 4.06 (sized in simulation at tt, 0.5 V across)} -400 -200 0 0 0.2 0.2 {}
-T {C1 20 pF as eleven 30x30 MIM plates, C2 1.2 pF one 24.35x24.35 plate} -400 -170 0 0 0.2 0.2 {}
+T {C1 20 pF as eleven 30x30 MIM plates, C2 0.93 pF one 21.4x21.4 plate} -400 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1a L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=r1a}
@@ -60,10 +60,10 @@ C {devices/lab_pin.sym} 1250 330 0 0 {name=l32 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C1k model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l33 lab=vc1}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l34 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 300 0 0 {name=C2 model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 300 0 0 {name=C2 model=cap_mim_m3_1 W=21.4 L=21.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1750 270 0 0 {name=l35 lab=vctrl}
 C {devices/lab_pin.sym} 1750 330 0 0 {name=l36 lab=vssa}
-T {1.2 pF shunt for fp 7 MHz} 1790 230 0 0 0.2 0.2 {}
+T {0.93 pF shunt, 1.2 pF with the pump amplifier inputs, for fp 7 MHz} 1790 230 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 600 0 0 {name=Cw1 value=3f}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l37 lab=vctrl}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l38 lab=vssa}

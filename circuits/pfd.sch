@@ -136,7 +136,8 @@ C {devices/lab_pin.sym} 4780 300 0 0 {name=l93 lab=qb_u}
 C {devices/lab_pin.sym} 4820 270 0 1 {name=l94 lab=Muq_x}
 C {devices/lab_pin.sym} 4820 330 0 1 {name=l95 lab=q_u}
 C {devices/lab_pin.sym} 4820 300 0 1 {name=l96 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=Muqna W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset pull-down twice the others, ends q sooner} 440 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=Muqna W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l97 lab=rst}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l98 lab=q_u}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l99 lab=vssa}
@@ -344,7 +345,8 @@ C {devices/lab_pin.sym} 2380 1500 0 0 {name=l257 lab=qb_d}
 C {devices/lab_pin.sym} 2420 1470 0 1 {name=l258 lab=Mdq_x}
 C {devices/lab_pin.sym} 2420 1530 0 1 {name=l259 lab=q_d}
 C {devices/lab_pin.sym} 2420 1500 0 1 {name=l260 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1500 0 0 {name=Mdqna W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset pull-down twice the others, ends q sooner} 2840 1440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1500 0 0 {name=Mdqna W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 1500 0 0 {name=l261 lab=rst}
 C {devices/lab_pin.sym} 2820 1470 0 1 {name=l262 lab=q_d}
 C {devices/lab_pin.sym} 2820 1530 0 1 {name=l263 lab=vssa}
@@ -452,40 +454,19 @@ C {devices/lab_pin.sym} 1580 2100 0 0 {name=l341 lab=q_d}
 C {devices/lab_pin.sym} 1620 2070 0 1 {name=l342 lab=Mra_x}
 C {devices/lab_pin.sym} 1620 2130 0 1 {name=l343 lab=vssa}
 C {devices/lab_pin.sym} 1620 2100 0 1 {name=l344 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2100 0 0 {name=Mdl0p W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 2100 0 0 {name=l345 lab=both_b}
-C {devices/lab_pin.sym} 2020 2070 0 1 {name=l346 lab=vdda}
-C {devices/lab_pin.sym} 2020 2130 0 1 {name=l347 lab=dly0}
-C {devices/lab_pin.sym} 2020 2100 0 1 {name=l348 lab=vdda}
-T {reset delay, two inverters, about 240 ps with the NANDs} 2040 2040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2100 0 0 {name=Mdl0n W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 2100 0 0 {name=l349 lab=both_b}
-C {devices/lab_pin.sym} 2420 2070 0 1 {name=l350 lab=dly0}
-C {devices/lab_pin.sym} 2420 2130 0 1 {name=l351 lab=vssa}
-C {devices/lab_pin.sym} 2420 2100 0 1 {name=l352 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 2100 0 0 {name=Mdl1p W=3.36 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2780 2100 0 0 {name=l353 lab=dly0}
-C {devices/lab_pin.sym} 2820 2070 0 1 {name=l354 lab=vdda}
-C {devices/lab_pin.sym} 2820 2130 0 1 {name=l355 lab=both_d}
-C {devices/lab_pin.sym} 2820 2100 0 1 {name=l356 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 2100 0 0 {name=Mdl1n W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3180 2100 0 0 {name=l357 lab=dly0}
-C {devices/lab_pin.sym} 3220 2070 0 1 {name=l358 lab=both_d}
-C {devices/lab_pin.sym} 3220 2130 0 1 {name=l359 lab=vssa}
-C {devices/lab_pin.sym} 3220 2100 0 1 {name=l360 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 2100 0 0 {name=Mrspa W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3580 2100 0 0 {name=l361 lab=both_d}
+C {devices/lab_pin.sym} 3580 2100 0 0 {name=l361 lab=both_b}
 C {devices/lab_pin.sym} 3620 2070 0 1 {name=l362 lab=vdda}
 C {devices/lab_pin.sym} 3620 2130 0 1 {name=l363 lab=rst}
 C {devices/lab_pin.sym} 3620 2100 0 1 {name=l364 lab=vdda}
-T {en low holds reset, drives six gates} 3640 2040 0 0 0.15 0.15 {}
+T {en low holds reset, drives six gates with no delay stage (up and dn average 250 ps at ss)} 3640 2040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 2100 0 0 {name=Mrspb W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 2100 0 0 {name=l365 lab=en}
 C {devices/lab_pin.sym} 4020 2070 0 1 {name=l366 lab=vdda}
 C {devices/lab_pin.sym} 4020 2130 0 1 {name=l367 lab=rst}
 C {devices/lab_pin.sym} 4020 2100 0 1 {name=l368 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 2100 0 0 {name=Mrsna W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4380 2100 0 0 {name=l369 lab=both_d}
+C {devices/lab_pin.sym} 4380 2100 0 0 {name=l369 lab=both_b}
 C {devices/lab_pin.sym} 4420 2070 0 1 {name=l370 lab=rst}
 C {devices/lab_pin.sym} 4420 2130 0 1 {name=l371 lab=Mrs_x}
 C {devices/lab_pin.sym} 4420 2100 0 1 {name=l372 lab=vssa}

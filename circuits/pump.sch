@@ -279,13 +279,13 @@ C {devices/lab_pin.sym} 420 1170 0 1 {name=l194 lab=vdda}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l195 lab=dump}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l196 lab=vdda}
 T {output stage load 20 uA} 440 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=Man1 W=32 L=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=Man1 W=24 L=2 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l197 lab=vctrl}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l198 lab=da}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l199 lab=ntail}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l200 lab=vssa}
-T {complementary input pair, low Vt, large area for offset} 840 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=Man2 W=32 L=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {complementary input pair, low Vt, offset under 5 mV for 0.21 to 0.32 pF on vctrl, PMOS pair larger since it sets the offset at the low end} 840 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=Man2 W=24 L=2 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l201 lab=dump}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l202 lab=db}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l203 lab=ntail}
@@ -312,12 +312,12 @@ C {devices/lab_pin.sym} 2780 1200 0 0 {name=l217 lab=db}
 C {devices/lab_pin.sym} 2820 1170 0 1 {name=l218 lab=vdda}
 C {devices/lab_pin.sym} 2820 1230 0 1 {name=l219 lab=first}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l220 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1200 0 0 {name=Map1 W=32 L=4 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1200 0 0 {name=Map1 W=48 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3180 1200 0 0 {name=l221 lab=dump}
 C {devices/lab_pin.sym} 3220 1170 0 1 {name=l222 lab=ptail}
 C {devices/lab_pin.sym} 3220 1230 0 1 {name=l223 lab=sink}
 C {devices/lab_pin.sym} 3220 1200 0 1 {name=l224 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1200 0 0 {name=Map2 W=32 L=4 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1200 0 0 {name=Map2 W=48 L=2 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3580 1200 0 0 {name=l225 lab=vctrl}
 C {devices/lab_pin.sym} 3620 1170 0 1 {name=l226 lab=ptail}
 C {devices/lab_pin.sym} 3620 1230 0 1 {name=l227 lab=first}

@@ -7,3 +7,7 @@ device has a different threshold from the wide diode.
 The diode and every bit are now built from identical 2 um PMOS and 1 um NMOS fingers (nf = number of units), so the
 ratio holds to about 1 %: 6.99 uA at code 14 with a 5 uA reference at tt, ss and ff (schematic, DC run with bench
 current sources).
+
+The planted fault tests/faults/pump_mirror_half.patch halves the bits for the same reason by their finger count.
+Bit 0 has one finger, which the fault draws at half width, and its narrow PMOS finger then carries 0.72 of its
+current instead of half (DC run, tt, schematic).

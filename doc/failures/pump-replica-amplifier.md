@@ -16,3 +16,20 @@ had a large gate, the sink diode and mirrors were 8 x 8 um, and the Miller zero 
 output device (W 8, L 0.5), smaller mirrors (W 8, L 4), a 1.15 pF Miller capacitor and a 20 square res_high_po
 nulling resistor (about 18 kOhm) give at most 27 % overshoot at 1.3 V and none at 0.35 V at tt, ss and ff
 (schematic, scratch step run).
+
+## Step checks over the whole range
+
+The first step checks stopped at 1.3 V, and the amplifier's loop had 52 degrees of margin at ff near 1.54 V. The
+step is now run at 0.35 V, 0.85 V and vdd - 0.35 V at every corner by benches/pump_amp.sp: vctrl steps 10 mV up and
+back with the pump idle, and the bench prints the worst overshoot and the settling to 1 % of the step. With the
+smaller input pairs of doc/failures/filter-c2-amplifier-load.md (schematic, no mismatch):
+
+| Corner | Overshoot at 0.35, 0.85, vdd - 0.35 V (%) | Settling to 1 % at 0.35, 0.85, vdd - 0.35 V (ns) |
+|---|---|---|
+| tt | 0.0, 0.0, 1.7 | 108, 67, 69 |
+| ss | 0.0, 0.0, 0.0 | 129, 90, 100 |
+| ff | 0.0, 0.0, 8.1 | 85, 47, 55 |
+
+The first pairs (W 32, L 4) overshot by 16 % at tt and 25 % at ff at vdd - 0.35 V in the same step (scratch run).
+The smaller pairs most likely help by putting less capacitance on the first stage's nodes. Settling is slowest at
+the low end, where the NMOS pair is nearly off. In lock vctrl moves far more slowly than these steps.

@@ -40,3 +40,30 @@ configuration running benches/pump.sp) the worst static phase is 113.4 ps at ss 
 figure is about -40 ps at ss. The remaining spread is most likely the up and dn current mismatch over the pulse and the
 detector's residual timing mismatch, which were not separated. Shorter pulses (less reset delay, which current steering allows) and a centred
 mid-rail figure are the next steps.
+
+## Attempt 4, shorter reset
+
+The detector's reset now averages 250 ps of up and dn time at ss (doc/failures/pfd-reset-width.md), the replica
+amplifier's input pairs are smaller (doc/failures/filter-c2-amplifier-load.md), and the bench starts both
+flip-flops reset and holds the solver to the charge it measures (doc/failures/pump-bench-startup.md,
+doc/failures/pump-bench-charge-accuracy.md). Over 16 samples (schematic, `signoff sim signoff/delmash.toml pump
+--corner tt,ss,ff --samples 16`):
+
+| Corner | Worst static phase (ps) | Where | Sigma of the worst over levels (ps) | Worst dump offset (mV) |
+|---|---|---|---|---|
+| tt | 59.4 | sample 9, 0.35 V | 13.0 | 3.98 |
+| ss | 66.9 | sample 10, 0.85 V | 12.8 | 3.62 |
+| ff | 58.4 | sample 9, 0.35 V | 10.2 | 4.00 |
+
+Without mismatch the worst is 18.7, 22.5 and 20.7 ps at tt, ss and ff, at the ends of the range.
+
+The samples draw their mismatch in the order of the devices, so a sample number names a different set of draws
+after each change of the netlist. The worst samples at the low end follow the dump offset. Shifting the dump node
+by a fixed offset in a scratch copy of the pump moved the static phase by 12.3 ps/mV at 0.35 V, 4.6 ps/mV at
+0.85 V and 5.9 ps/mV at 1.45 V (tt, no mismatch), as if 86, 32 and 41 fF were shared between vctrl and the dump
+node each cycle, against the 35 fF of the budget. Sample 9 at tt sits 2.8 mV from the nominal offset at 0.35 V,
+which accounts for about 35 ps of its -59.4 ps, and the nominal -17.6 ps for most of the rest. The worst sample at
+ss (sample 10, 0.85 V) has a dump offset near nominal, so its error comes from the currents or the detector, which
+were not separated. The path at the low end was not separated either. The likeliest is the make-before-break
+overlap, during which the NMOS switches, strongly on at the low end, connect vctrl and the dump node through both
+sides of a steering pair.
