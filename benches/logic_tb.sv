@@ -343,8 +343,8 @@ module logic_tb;
     function automatic real reach_edge(input bit upper);
         real slope;
         slope = trim_count[1] - trim_count[0];
-        if (upper) return word_value(20'(trim_word[1])) * (trim_count[1] + 0.75 * slope) / 256.0;
-        return word_value(20'(trim_word[1])) * (trim_count[0] - 0.75 * slope) / 256.0;
+        if (upper) return word_value(20'(trim_word[1])) * (trim_count[1] + `SEQ.REACH_ABOVE / 4.0 * slope) / 256.0;
+        return word_value(20'(trim_word[1])) * (trim_count[0] - `SEQ.REACH_BELOW / 4.0 * slope) / 256.0;
     endfunction
 
     // Choose a string (a conditional operator pads the shorter literal)

@@ -4,8 +4,10 @@
 
 module sequencer #(
     parameter int          K_TRIM = 504,
-    parameter int          REACH_BELOW = 3,
-    parameter int          REACH_ABOVE = 3,
+    // The ring's gain falls above the 0.95 V trim point, so the reach stops
+    // a quarter of the trim span short of it and the loop keeps 1 to 3 MHz.
+    parameter int          REACH_BELOW = 1,
+    parameter int          REACH_ABOVE = -1,
     parameter int          START_CYCLES = 64,
     parameter int          SEARCH_SETTLE = 16,
     parameter int          EXTREME_SETTLE = 32,
@@ -181,6 +183,12 @@ module sequencer #(
         chosen_slow  = keep_lower == near_upper ? c1[COUNT_BITS-1:0] < COUNT_BITS'(WINDOW) : slow;
         recount_fast = chosen_band == 4'd0 && chosen_slow;
         recount_slow = chosen_band == 4'd15 && chosen_fast;
+    end
+
+    // Check the reach factors
+    // The serial multiply counts each factor down from zero, so neither may be negative.
+    if (REACH_BELOW < 0 || 4 + REACH_ABOVE + REACH_BELOW < 0) begin : reach_check
+        $error("reach factors %0d and %0d give a negative step count", REACH_BELOW, REACH_ABOVE);
     end
 
     // Share one adder

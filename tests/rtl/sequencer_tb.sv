@@ -235,8 +235,8 @@ module sequencer_tb;
         c1 = ideal_count(band_index, 0.75, 256, value);
         c2 = ideal_count(band_index, 0.95, 256, value);
         slope = c2 - c1;
-        if (upper) return word_value(value) * (c2 + 0.75 * slope) / 256.0;
-        return word_value(value) * (c1 - 0.75 * slope) / 256.0;
+        if (upper) return word_value(value) * (c2 + dut.REACH_ABOVE / 4.0 * slope) / 256.0;
+        return word_value(value) * (c1 - dut.REACH_BELOW / 4.0 * slope) / 256.0;
     endfunction
 
     function automatic logic [19:0] to_word(input real value);

@@ -1,0 +1,206 @@
+# Block measurement tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+
+
+def square(frequency, duration, step=5e-12, vdd=1.8, delay=0.0):
+    time = np.arange(0, duration, step)
+    phase = (time - delay) * frequency
+    return time, vdd * (np.sin(2 * math.pi * phase) > 0)
+
+
+def write_table(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(f"{value:.12e}" for value in row) + "\n"
+                                                      for row in rows))
+
+
+@pytest.mark.parametrize("frequency", [0.37e9, 1.23e9, 2.5e9])
+def test_window_frequency_of_a_known_ring(frequency):
+    time, voltage = square(frequency, 20e-9, step=1e-12)
+    edges = blocks.crossings(time, voltage, 0.9)
+    measured, periods = blocks.window_frequency(edges, 3e-9, 17e-9)
+    assert measured == pytest.approx(frequency, rel=2e-4)
+    assert periods >= 3
+
+
+def test_window_frequency_counts_rising_edges_only():
+    # a factor of 2 would show if falling edges were counted too
+    time, voltage = square(1e9, 10e-9, step=1e-12)
+    measured, _ = blocks.window_frequency(blocks.crossings(time, voltage, 0.9), 1e-9, 9e-9)
+    assert measured == pytest.approx(1e9, rel=1e-3)
+
+
+def test_window_frequency_with_no_period():
+    measured, periods = blocks.window_frequency(np.array([1e-9]), 0, 2e-9)
+    assert math.isnan(measured) and periods == 0
+
+
+def test_crossings_interpolate():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    voltage = np.array([0.0, 1.0, 0.0, 2.0])
+    assert blocks.crossings(time, voltage, 0.5) == pytest.approx([0.5, 2.25])
+    assert blocks.crossings(time, voltage, 0.5, rising=False) == pytest.approx([1.5])
+
+
+def rc_network(frequency, r1, c1, c2):
+    omega = 2 * math.pi * np.asarray(frequency)
+    branch = 1 / (r1 + 1 / (1j * omega * c1))
+    admittance = 1j * omega * c2 + branch
+    transfer = 1 / (1 + 1j * omega * r1 * c1)
+    return admittance, transfer
+
+
+def test_filter_fit_known_network():
+    frequency = np.logspace(4, math.log10(5e6), 28)
+    admittance, transfer = rc_network(frequency, 20e3, 20e-12, 1.6e-12)
+    fitted = blocks.fit_filter(frequency, admittance, transfer)
+    assert fitted["r1"] == pytest.approx(20e3, rel=1e-6)
+    assert fitted["c1"] == pytest.approx(20e-12, rel=1e-6)
+    assert fitted["cvctrl"] == pytest.approx(1.6e-12, rel=1e-6)
+
+
+def test_filter_fit_tells_c2_from_twice_c2():
+    frequency = np.logspace(4, math.log10(5e6), 28)
+    admittance, transfer = rc_network(frequency, 20e3, 20e-12, 3.2e-12)
+    assert blocks.fit_filter(frequency, admittance, transfer)["cvctrl"] == pytest.approx(3.2e-12, rel=1e-6)
+
+
+def test_filter_fit_rejects_data_that_is_no_rc_network():
+    frequency = np.logspace(4, math.log10(5e6), 28)
+    admittance, transfer = rc_network(frequency, 20e3, 20e-12, 1.6e-12)
+    admittance = admittance + 2e-5 * (frequency / 5e6) ** 2
+    with pytest.raises(blocks.BenchError, match="misses"):
+        blocks.fit_filter(frequency, admittance, transfer)
+
+
+def test_filter_fit_rejects_a_swapped_sign():
+    frequency = np.logspace(4, math.log10(5e6), 28)
+    admittance, transfer = rc_network(frequency, 20e3, 20e-12, 1.6e-12)
+    with pytest.raises(blocks.BenchError):
+        blocks.fit_filter(frequency, -admittance, transfer)
+
+
+def test_capacitance_at_one_frequency():
+    frequency = np.logspace(4, 7, 31)
+    admittance = 1e-9 + 1j * 2 * math.pi * frequency * 0.4e-12
+    assert blocks.capacitance(frequency, admittance, 1e6) == pytest.approx(0.4e-12, rel=1e-9)
+    with pytest.raises(blocks.BenchError, match="outside"):
+        blocks.capacitance(frequency, admittance, 1e8)
+
+
+def pulses(time, starts, width, rise=20e-12):
+    voltage = np.zeros_like(time)
+    for start in starts:
+        voltage += np.clip((time - start) / rise, 0, 1) - np.clip((time - start - width) / rise, 0, 1)
+    return 1.8 * voltage
+
+
+@pytest.mark.parametrize("order", ["up first", "dn first"])
+def test_overlap_of_up_and_dn(order):
+    time = np.arange(0, 30e-9, 1e-12)
+    early = pulses(time, [2e-9, 12e-9, 22e-9], 300e-12)
+    late = pulses(time, [2.05e-9, 12.05e-9, 22.05e-9], 200e-12)
+    up, dn = (early, late) if order == "up first" else (late, early)
+    widths = blocks.overlaps(time, up, dn, 0.9, 10e-9)
+    # up and dn both high from the later rise to the earlier fall
+    assert widths == pytest.approx([200e-12, 200e-12], abs=1e-13)
+
+
+def test_overlap_when_apart():
+    time = np.arange(0, 10e-9, 1e-12)
+    first = pulses(time, [2e-9], 100e-12)
+    second = pulses(time, [2.5e-9], 100e-12)
+    # dn after up leaves no pair, dn before up a negative overlap
+    assert len(blocks.overlaps(time, first, second, 0.9, 1e-9)) == 0
+    assert blocks.overlaps(time, second, first, 0.9, 1e-9)[0] < 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_thevenin_known_source(sign):
+    # source of 0.85 V behind 2 kOhm driving into held voltages
+    def current(voltage):
+        return (0.85 - voltage) / 2000
+    first, second = 0.85 + sign * 0.01, 0.85 - sign * 0.02
+    voltage, resistance = blocks.thevenin(first, current(first), second, current(second))
+    assert voltage == pytest.approx(0.85)
+    assert resistance == pytest.approx(2000)
+
+
+def test_thevenin_without_change():
+    with pytest.raises(blocks.BenchError):
+        blocks.thevenin(0.8, 1e-6, 0.81, 1e-6)
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "run.txt"
+    write_table(path, ["time", "v(p1)"], [[0, 0], [1e-9, 1], [1e-9, 1], [2e-9, 0]])
+    data = blocks.read_table(path, "time")
+    # repeated breakpoints are dropped
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "first line"),
+    ("frequency a\n1 2\n2 3\n3 4\n", "first line"),
+    ("time a\n0 1\n1e-9\n2e-9 1\n", "columns"),
+    ("time a\n0 1\n1e-9 x\n2e-9 1\n", "not numeric"),
+    ("time a\n0 1\n2e-9 nan\n3e-9 1\n", "not finite"),
+    ("time a\n0 1\n2e-9 1\n1e-9 1\n", "not increasing"),
+    ("time a\n0 1\n", "fewer than 3"),
+])
+def test_read_table_rejects_garbled_files(tmp_path, text, message):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(blocks.BenchError, match=message):
+        blocks.read_table(path, "time")
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(blocks.BenchError, match="cannot read"):
+        blocks.read_table(tmp_path / "none.txt", "time")
+
+
+def test_echoed_values():
+    text = "noise\nforcea 0 0.55 1e-6 2e-6\nforcea 1 0.75 3e-6 4e-6\n"
+    assert blocks.echoed(text, "forcea", 4) == {0: [0.55, 1e-6, 2e-6], 1: [0.75, 3e-6, 4e-6]}
+
+
+@pytest.mark.parametrize("line", ["forcea 0 0.55 1e-6", "forcea 0 0.55 x 2e-6", "forcea 0 0.55 nan 2e-6"])
+def test_echoed_rejects_garbled_lines(line):
+    with pytest.raises(blocks.BenchError):
+        blocks.echoed(line, "forcea", 4)
+
+
+def test_wire_loads_of_vctrl(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("Cw6 dnb vssa 2f\nCw7 vctrl vssa 4f\nCw8 vctrl_b vssa 3f\n")
+    assert blocks.wire_loads("vctrl", top) == ["4f"]
+
+
+def test_subcircuit_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pump a b\nXM1 dump a b b nfet W=1\n.ends\n.subckt other c\nXM2 x c c c p\n.ends\n")
+    assert "dump" in blocks.subcircuit_nodes(netlist, "pump")
+    assert "x" not in blocks.subcircuit_nodes(netlist, "pump")
+
+
+def test_levels_and_taps():
+    assert blocks.LEVELS[0] == 0.3 and blocks.LEVELS[-1] == 1.5 and len(blocks.LEVELS) == 13
+    assert blocks.RETIME_LEVEL in blocks.LEVELS
+    assert sorted(band for group in blocks.BAND_GROUPS for band in group) == list(blocks.BANDS)
+
+
+def test_environment_missing(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert blocks.main([]) == 1
+    assert "missing environment" in capsys.readouterr().err
