@@ -9,7 +9,7 @@ CONFIG := signoff/delmash.toml
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist loop test rtl signoff plots clean
+.PHONY: all deps netlist loop model logic cases test rtl signoff plots clean
 
 all: netlist
 
@@ -34,6 +34,18 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym)
 # Run the transistor loop at the typical corner
 loop: deps netlist
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# Run the loop model over the words at the typical corner
+model: deps netlist
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Run the logic bench around the loop model
+logic: deps netlist
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# Write the typical model parameters that the logic bench reads
+cases: deps netlist
+	DELMASH_MODEL_CASES=tests/cases/model_tt.params $(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # Unit tests and the RTL benches
 test: deps netlist

@@ -1,298 +1,399 @@
-# Closed-loop bench
+# Closed-loop and model benches
 
 import argparse
+import itertools
+import math
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import agree  # noqa: E402
+import blocks  # noqa: E402
+import fit  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "loop.sp"
+REFERENCE_DECK = ROOT / "benches" / "loop_reference.sp"
+BenchError = spice.BenchError
+
 FREF = 100e6
 RATIO = 12
 TARGET = RATIO * FREF
-STOP = 3e-6
-PHASE_RUN = 80e-9
-ARM = 50e-9
-LAG = 1e-9
-START_OFFSET = -0.03
-ICP_CODE = 14
-BAND_VCTRL = 0.85
-BANDS = list(range(16))
+REF_AMPLITUDE = 0.5
 STEPS_PER_CYCLE = 50
 
-# word 12 as m3..m0, pump code as icp5..icp0
-WORD = {"m0": 0, "m1": 0, "m2": 1, "m3": 1}
-ICP = {f"icp{bit}": (ICP_CODE >> bit) & 1 for bit in range(6)}
-FORCE = {"force_en": 0, "s055": 0, "s075": 0, "s085": 0, "s095": 0, "s115": 0}
-CORE_PORTS = ("vdda vssa ref_in clk_out fb pfd_en b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 icp5 "
-              "m0 m1 m2 m3 force_en s055 s075 s085 s095 s115").split()
+# the two steps and the run
+LAG = 1e-9
+STEP_RATIO = 1.005
+STEP_TIME = 0.6e-6
+STOP = 2.4e-6
+
+# presets before the run
+FIRST_FB = 55e-9
+ARM_LEAD = 3e-9
+PRESET_STOP = 80e-9
+FREQUENCY_WINDOW = (50e-9, 80e-9)
+PRESET_TOLERANCE = 2e-4
+PRESET_RUNS = 3
+LAG_TOLERANCE = 50e-12
+SHIFT_WINDOW = (10e-9, 50e-9)
+SETTLE_PERIODS = 150
+SETTLE_SAVED = 200e-9
+SETTLE_DRIFT = 5e-12
+REFERENCE_STEP = 40e-12
+VCTRL_RANGE = (0.3, 1.5)
+
+# model runs
+COLD_STOP = 30e-6
+START_WINDOW = 20e-9
+MODEL_FIRST_FB = 20e-9
+MODEL_PRESET_STOP = 100e-9
 
 
-class BenchError(Exception):
-    pass
+def tran_step():
+    return 1 / (STEPS_PER_CYCLE * TARGET)
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def ring_frequency(data, vdd, start, stop):
+    """Mean ring frequency between start and stop from the rising edges of p1."""
+    edges = measure.edges(data["time"], data["ring"], vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 5:
+        raise BenchError(f"ring shows {len(edges)} edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def rail(level):
-    return "vdda" if level else "0"
+def edge_delays(edges):
+    """Each edge's delay behind the last reference zero before it, kept clear of the wrap at a period."""
+    period = 1 / FREF
+    base = edges[-1] % period
+    return base + (edges - edges[-1] + period / 2) % period - period / 2
 
 
-class Bench:
-    def __init__(self, folder, header, netlist, vdd, includes=None):
-        self.folder = Path(folder)
-        self.header = header
-        self.netlist = netlist
-        self.vdd = vdd
-        if includes is None:
-            includes = [ROOT / "circuits" / "divider.spice", ROOT / "circuits" / "delmash.spice"]
-        self.includes = [str(path) for path in includes]
-        self.cpu = {}
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = lines.index("Values:") + 1
+        numbers = [float(line.split()[-1]) for line in lines[values:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ASCII raw file")
+    if len(numbers) % count or len(numbers) < 3 * count:
+        raise BenchError(f"{path}: {len(numbers)} values do not fill whole points of {count} vectors")
+    table = np.array(numbers).reshape(-1, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
 
-    def preamble(self, title):
-        lines = [title, f".include {self.header}", f".include {self.netlist}"]
-        library = standard_cells(self.includes, self.netlist, self.folder / "standard_cells.spice")
-        lines += [f".include {path}" for path in library + self.includes]
-        # A 5 % supply step at 50 ps starts the ring from its operating point. Holding a ring node
-        # at the operating point instead leaves ngspice without a solution at ff.
-        lines += ["", "vdda vdda 0 pwl(0 {0.95*vdd} 50p {0.95*vdd} 100p {vdd})"]
 
-        # A 1 TOhm shunt on every node lets the operating point converge at ff, where gmin and
-        # source stepping fail; it draws under 2 pA from any node.
-        lines += [".option rshunt=1e12"]
-        return lines
+def inner_nodes(netlist, cell):
+    """Nodes of a cell in a netlist file that are not its ports."""
+    lines = []
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, ports, nodes = False, set(), []
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, ports = True, set(words[2:])
+        elif inside and words[0].startswith(".ends"):
+            break
+        elif inside and words[0][0] == "x":
+            names = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))
+            nodes += names[:-1]
+        elif inside and words[0][0] in "rcl":
+            nodes += words[1:3]
+        elif inside and words[0][0] == "m":
+            nodes += words[1:5]
+    if not inside:
+        raise BenchError(f"{netlist}: no subcircuit {cell}")
+    return sorted(set(nodes) - ports - {"0"})
 
-    def run(self, name, lines):
-        """Run one deck in the bench folder, raising on any simulator error."""
-        deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n.end\n")
-        before = child_cpu()
-        with open(self.folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        self.cpu[name] = child_cpu() - before
-        text = (self.folder / f"{name}.log").read_text(errors="replace")
-        print(f"{name}: ngspice exit {result.returncode}, {self.cpu[name]:.1f} s CPU", flush=True)
-        failed = [line for line in text.splitlines()
-                  if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-        if result.returncode != 0 or failed:
-            raise BenchError(f"{name}: ngspice failed: {failed[:3] or result.returncode}")
-        return text
 
-    # ring with its loads, vctrl driven by the bench
-    def ring_lines(self):
-        lines = self.preamble("Ring run of the loop bench")
-        lines += [
-            f"vctl vctrl 0 dc {BAND_VCTRL}",
-            "vb0 b0 0 dc 0", "vb1 b1 0 dc 0", "vb2 b2 0 dc 0", "vb3 b3 0 dc 0",
-            "xbias ipump iring iamp vdda 0 bias",
-            "xpump 0 vdda 0 vdda vctrl " + " ".join(rail(ICP[f"icp{bit}"]) for bit in range(6))
-            + " ipump iamp vdda 0 pump",
-            "xring vctrl iring b0 b1 b2 b3 p1 p2 vdda 0 ring",
-            "xoutbuf p1 clk_out vdda 0 outbuf",
-            "cload clk_out 0 500f",
-            "xretime p2 divout ckbuf fb vdda 0 retime",
-            "xdivider ckbuf " + " ".join(rail(WORD[f"m{bit}"]) for bit in range(4)) + " divout vdda 0 divider",
-        ]
-        return lines
+class LoopBench:
+    def __init__(self, runner):
+        self.runner = runner
+        self.folder = runner.folder
+        self.vdd = runner.vdd
+        self.includes = runner.includes(users=[DECK])
 
-    def ring_frequencies(self, name, points):
-        """Ring frequency at each (band, vctrl) point."""
-        lines = self.ring_lines() + [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                                     "save v(p1)"]
-        for index, (band, vctrl) in enumerate(points):
-            for bit in range(4):
-                lines.append(f"alter vb{bit} dc = {self.vdd if (band >> bit) & 1 else 0}")
-            lines += [f"alter vctl dc = {vctrl}", "tran 10p 30n 0 10p", f"wrdata {name}_{index}.txt v(p1)",
-                      "destroy all"]
-        lines.append(".endc")
-        self.run(name, lines)
+    def write_params(self, name, values, more=()):
+        lines = [f"* Preset of run {name}, written by benches/loop.py"] + self.includes
+        lines += [f".param {key}={value:.9g}" for key, value in values.items()] + list(more)
+        text = "\n".join(lines) + "\n"
+        (self.folder / "loop_params.spice").write_text(text)
+        (self.folder / f"{name}_params.spice").write_text(text)
 
-        frequencies = []
-        for index in range(len(points)):
-            data = measure.read_wrdata(self.folder / f"{name}_{index}.txt")
-            edges = measure.edges(data["time"], data["v(p1)"], self.vdd / 2)
-            edges = edges[edges > 12e-9]
-            if len(edges) < 5:
-                raise BenchError(f"{name}: ring does not oscillate at band {points[index][0]}, "
-                                 f"vctrl {points[index][1]} V")
-            frequencies.append((len(edges) - 1) / (edges[-1] - edges[0]))
-        return np.array(frequencies)
+    # reference buffer in its steady state
+    def settle_reference(self):
+        """Steady state of every node inside the reference buffer, written as the loop deck's start."""
+        stop = (SETTLE_PERIODS + 0.2) / FREF
+        nodes = inner_nodes(self.runner.netlist, "refbuf")
+        saved = " ".join(f"v(xrefbuf.{node})" for node in nodes)
+        self.write_params("reference", {"fref": FREF, "refamp": REF_AMPLITUDE, "tstep": REFERENCE_STEP,
+                                        "tstop": stop, "tsave": stop - SETTLE_SAVED}, [f".save v(ref) {saved}"])
+        self.runner.run_deck("reference", REFERENCE_DECK)
+        vectors = read_raw(self.folder / "reference.raw")
+        missing = [node for node in ["ref"] + [f"xrefbuf.{node}" for node in nodes]
+                   if f"v({node})" not in vectors]
+        if missing:
+            raise BenchError(f"reference.raw lacks {' '.join(missing)}")
+        time = vectors["time"]
 
-    def preset(self):
-        """Band nearest the target at 0.85 V, and the vctrl that gives the target there."""
-        measured = {}
+        # the edge must keep its place against the sine over the saved span
+        edges = measure.edges(time, vectors["v(ref)"], self.vdd / 2)
+        if len(edges) < 10:
+            raise BenchError(f"reference run: {len(edges)} edges of ref in the saved span")
+        drift = measure.phase_drift(edges, edge_delays(edges), SETTLE_SAVED)
+        if not abs(drift) < SETTLE_DRIFT:
+            raise BenchError(f"reference run: the edge still moves {drift * 1e12:.2f} ps "
+                             f"over the last {SETTLE_SAVED * 1e9:.0f} ns")
 
-        def frequency(band):
-            if band not in measured:
-                measured[band] = self.ring_frequencies(f"band{band}", [(band, BAND_VCTRL)])[0]
-                print(f"band {band}: {measured[band] / 1e9:.4f} GHz at {BAND_VCTRL} V", flush=True)
-            return measured[band]
+        # preset the loop deck's buffer at the sine's rising zero, where its sine starts
+        lines = ["* Reference buffer at its steady state, written by benches/loop.py"]
+        start = SETTLE_PERIODS / FREF
+        lines += [f".ic v(xcore.xrefbuf.{node})={np.interp(start, time, vectors[f'v(xrefbuf.{node})']):.6f}"
+                  for node in nodes]
+        (self.folder / "loop_start.spice").write_text("\n".join(lines) + "\n")
+        print(f"reference buffer: edge {np.median(edge_delays(edges)) * 1e12:.1f} ps after the sine's rising zero, "
+              f"{len(nodes)} inner nodes preset", flush=True)
 
-        # search MSB first, a band still too fast keeps its bit
-        band = 0
-        for bit in (3, 2, 1, 0):
-            if frequency(band | 1 << bit) > TARGET:
-                band |= 1 << bit
-        if band < BANDS[-1] and abs(frequency(band + 1) - TARGET) < abs(frequency(band) - TARGET):
-            band += 1
-
-        # bracket around 0.85 V, then refine by secant steps
-        sides = np.array([BAND_VCTRL - 0.05, BAND_VCTRL + 0.05])
-        ends = self.ring_frequencies("sweep", [(band, value) for value in sides])
-        vctrl = crossing(np.array([sides[0], BAND_VCTRL, sides[1]]), np.array([ends[0], frequency(band), ends[1]]),
-                         TARGET, extrapolate=True)
-        for attempt in range(3):
-            if not 0.3 < vctrl < 1.5:
-                raise BenchError(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET / 1e9} GHz")
-            fine = np.array([vctrl - 0.01, vctrl + 0.01])
-            frequencies = self.ring_frequencies(f"fine{attempt}", [(band, value) for value in fine])
-            vctrl = crossing(fine, frequencies, TARGET, extrapolate=True)
-            if fine[0] - 0.01 < vctrl < fine[1] + 0.01:
-                break
-        kvco = (frequencies[1] - frequencies[0]) / (fine[1] - fine[0])
-        print(f"band {band}: {TARGET / 1e9} GHz at vctrl {vctrl:.4f} V, gain {kvco / 1e9:.3f} GHz/V")
-        return band, vctrl, kvco
-
-    # whole loop
-    def loop_lines(self, band, vstart, delay, arm):
-        ports = {"vdda": "vdda", "vssa": "0", "ref_in": "ref_in", "clk_out": "clk_out", "fb": "fb",
-                 "pfd_en": "pfd_en"}
-        ports.update({f"b{bit}": rail((band >> bit) & 1) for bit in range(4)})
-        ports.update({name: rail(level) for name, level in {**ICP, **WORD, **FORCE}.items()})
-        lines = self.preamble("Closed loop at word 12")
-
-        # The sine starts at its mean so that the coupling capacitor of refbuf starts balanced.
-        lines += [
-            f"vref refsrc 0 sin(0 0.5 {FREF:g} {delay:.6e})",
-            "rref refsrc ref_in 50",
-            f"ven pfd_en 0 pulse(0 {{vdd}} {arm:.6e} 100p 100p 1 2)",
-            "xcore " + " ".join(ports[name] for name in CORE_PORTS) + " delmash_core",
-            "cload clk_out 0 500f",
-            f".ic v(xcore.vctrl)={vstart:.5f} v(xcore.vc1)={vstart:.5f}",
-        ]
-        return lines
-
-    def loop_run(self, name, band, vstart, delay, arm, stop, step):
-        lines = self.loop_lines(band, vstart, delay, arm) + [
-            ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            "save v(xcore.ref) v(fb) v(xcore.p1) v(clk_out) v(xcore.vctrl) v(xcore.vc1) i(vdda)",
-            f"tran {step} {stop:.6e} 0 {step}",
-            "let ref = v(xcore.ref)", "let ring = v(xcore.p1)", "let vctrl = v(xcore.vctrl)",
-            "let vc1 = v(xcore.vc1)",
-            f"wrdata {name}.txt ref fb ring clk_out vctrl vc1 i(vdda)",
-            ".endc",
-        ]
-        self.run(name, lines)
+    # loop deck
+    def run(self, name, band, code, vstart, refshift, arm, refstep, stop):
+        values = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+        values.update({f"icp{bit}": (code >> bit) & 1 for bit in range(6)})
+        values.update(vstart=vstart, vc1start=vstart, fref=FREF, refamp=REF_AMPLITUDE, refshift=refshift,
+                      shiftstart=SHIFT_WINDOW[0], shiftstop=SHIFT_WINDOW[1], refstep=refstep,
+                      refratio=STEP_RATIO, arm=arm, tstep=tran_step(), tstop=stop)
+        self.write_params(name, values)
+        output = self.folder / "loop.txt"
+        output.unlink(missing_ok=True)
+        self.runner.run_deck(name, DECK)
+        if not output.exists():
+            raise BenchError(f"{name}: ngspice wrote no waveforms")
+        output.rename(self.folder / f"{name}.txt")
         return measure.read_wrdata(self.folder / f"{name}.txt")
 
-    def phase_preset(self, band, vstart, step):
-        """Reference delay and detector enable that give the first comparison a 1 ns lag."""
-        delay = 1e-9
-        data = self.loop_run("phase", band, vstart, delay, 1.0, PHASE_RUN, step)
-        ref_edges, _ = measure.phase_history(data, self.vdd, FREF)
+    def preset(self, band, code, vstart, gain):
+        """vctrl at which the ring runs at the target with the detector off, from short runs of the deck."""
+        tried = []
+        for attempt in range(PRESET_RUNS):
+            if not VCTRL_RANGE[0] < vstart < VCTRL_RANGE[1]:
+                raise BenchError(f"band {band} needs vctrl {vstart:.3f} V for {TARGET / 1e9:g} GHz")
+            data = self.run(f"preset{attempt}", band, code, vstart, 0.0, 1.0, 1.0, PRESET_STOP)
+
+            # The supply step lifts vctrl above vc1 and R1 C2 brings it back over about 40 ns, so the
+            # window's frequency is taken back to vctrl = vc1, which the loop starts from.
+            excess = measure.time_mean(data["time"], data["vctrl"] - data["vc1"], *FREQUENCY_WINDOW)
+            frequency = ring_frequency(data, self.vdd, *FREQUENCY_WINDOW) - gain * excess
+            print(f"preset {attempt}: vctrl {vstart:.5f} V, ring {frequency / 1e9:.6f} GHz "
+                  f"({(frequency / TARGET - 1) * 100:+.4f} %) with vctrl {excess * 1e3:.2f} mV "
+                  f"above vc1 taken out", flush=True)
+            if abs(frequency / TARGET - 1) < PRESET_TOLERANCE:
+                return vstart, data
+            tried.append((vstart, frequency))
+            if len(tried) > 1:
+                (v0, f0), (v1, f1) = tried[-2:]
+                if f1 != f0:
+                    gain = (f1 - f0) / (v1 - v0)
+            vstart += (TARGET - frequency) / gain
+        raise BenchError(f"ring not within {PRESET_TOLERANCE * 100:g} % of {TARGET / 1e9:g} GHz after "
+                         f"{PRESET_RUNS} preset runs")
+
+    def timing(self, data):
+        """Reference delay, detector enable and frequency step for a 1 ns late reference at the first comparison."""
+        period = 1 / FREF
         fb_edges = measure.edges(data["time"], data["fb"], self.vdd / 2)
-        fb_edges = fb_edges[fb_edges > ARM + LAG]
-        if len(fb_edges) == 0 or len(ref_edges) == 0:
-            raise BenchError("phase run: no feedback or reference edges before the detector is enabled")
-        target = fb_edges[0] - LAG
-        settled = ref_edges[(ref_edges > ARM / 2) & (ref_edges < target)]
-        if len(settled) == 0:
-            raise BenchError("phase run: no reference edge between start-up and the first comparison")
-        shift = (target - settled[-1]) % (1 / FREF)
-        return delay + shift, target - 2e-9
+        fb_edges = fb_edges[fb_edges > FIRST_FB]
+        if len(fb_edges) == 0:
+            raise BenchError(f"preset run: no fb edge after {FIRST_FB * 1e9:.0f} ns")
+        first = fb_edges[0]
+
+        # the preset run's sine has no delay, so its edges give the buffer's delay
+        ref_edges = measure.edges(data["time"], data["ref"], self.vdd / 2)
+        ref_edges = ref_edges[ref_edges > SHIFT_WINDOW[1]]
+        if len(ref_edges) < 2:
+            raise BenchError(f"preset run: {len(ref_edges)} reference edges after {SHIFT_WINDOW[1] * 1e9:.0f} ns")
+        buffer_delay = float(np.median(edge_delays(ref_edges)))
+        refshift = (first + LAG - buffer_delay + period / 2) % period - period / 2
+        crossing = refshift + round((STEP_TIME - refshift) * FREF) * period
+        return {"refshift": refshift, "arm": first - ARM_LEAD, "refstep": crossing,
+                "step_edge": crossing + buffer_delay, "first": first + LAG}
 
 
-def standard_cells(includes, netlist, target):
-    """Library cells that the hand-written levels use and the cell netlist lacks."""
-    defined = set()
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            defined.add(words[1])
-    wanted = []
-    for path in includes:
-        for line in Path(path).read_text().splitlines():
-            words = line.split()
-            if words and words[0].lower().startswith("x") and words[-1].startswith("sky130_fd_sc_hd__"):
-                if words[-1] not in defined and words[-1] not in wanted:
-                    wanted.append(words[-1])
-    if not wanted:
-        return []
-
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = source.read_text().splitlines()
-    chosen = []
-    for name in wanted:
-        start = next((index for index, line in enumerate(text)
-                      if line.split()[:2] == [".subckt", name]), None)
-        if start is None:
-            raise BenchError(f"library cell {name} is not in {source}")
-        stop = next(index for index in range(start, len(text)) if text[index].lower().startswith(".ends"))
-        chosen += text[start:stop + 1] + [""]
-    Path(target).write_text("* Library cells of the divider and top level\n" + "\n".join(chosen))
-    return [str(target)]
+def detector_record(data, vdd, arm):
+    """Reference edges from the first comparison on, each with its fb offset, dropping edges too near the end."""
+    ref_edges, phase = measure.phase_history(data, vdd, FREF)
+    keep = (ref_edges > arm) & (ref_edges + 0.5 / FREF < data["time"][-1])
+    return ref_edges[keep], phase[keep]
 
 
-def crossing(x, y, level, extrapolate=False):
-    """x where y crosses level, linear between neighbours."""
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    for index in range(len(x) - 1):
-        if (y[index] - level) * (y[index + 1] - level) <= 0 and y[index] != y[index + 1]:
-            return x[index] + (level - y[index]) * (x[index + 1] - x[index]) / (y[index + 1] - y[index])
-    if extrapolate and y[-1] != y[0]:
-        return x[0] + (level - y[0]) * (x[-1] - x[0]) / (y[-1] - y[0])
-    raise BenchError(f"ring never reaches {level / 1e9:.3f} GHz between {x[0]} and {x[-1]} V "
-                     f"({y.min() / 1e9:.3f} to {y.max() / 1e9:.3f} GHz)")
+def table_vctrl(params, band, target):
+    """vctrl at which the ring table reaches target in a band, with the table's slope there."""
+    voltages = np.asarray(params["v"], dtype=float)
+    frequencies = np.asarray(params["f"][band], dtype=float)
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"ring table of band {band} does not rise with vctrl")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise BenchError(f"band {band} spans {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, "
+                         f"not {target / 1e9:g} GHz")
+    vctrl = float(np.interp(target, frequencies, voltages))
+    piece = min(np.searchsorted(voltages, vctrl), len(voltages) - 1)
+    piece = max(piece, 1)
+    slope = (frequencies[piece] - frequencies[piece - 1]) / (voltages[piece] - voltages[piece - 1])
+    return vctrl, slope
 
 
-def environment():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment: {' '.join(missing)}")
-    return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            float(os.environ["SIGNOFF_VDD"]))
+def cold_start(simulator):
+    """Band and pump code that the sequencer chooses at word 12 from reset."""
+    records = simulator.run("cold", model.cold_start(float(RATIO)) + [(COLD_STOP, "finish")])
+    locked = np.nonzero(records["lock"] == 1)[0]
+    if len(locked) == 0:
+        raise BenchError(f"the model does not lock at word {RATIO} within {COLD_STOP * 1e6:.0f} us from reset")
+    first = locked[0]
+    band, code = int(records["band"][first]), int(records["icp"][first])
+    print(f"model cold start: lock at {(records['t_ref'][first] - model.RELEASE) * 1e6:.2f} us, band {band}, "
+          f"pump code {code}", flush=True)
+    return band, code
+
+
+def model_comparison(simulator, params, band, code, data, vdd, times, ref_edges, error, step_index):
+    """Model records from the transistor loop's start, and the two agreement figures."""
+    period = 1 / FREF
+    first_loop = ref_edges[0]
+
+    # Start the model from the transistor's filter state, shifted by the table's error at that
+    # state, so that both rings run at the same frequency when the detector starts.
+    window = (times["arm"] - START_WINDOW, times["arm"])
+    frequencies = np.asarray(params["f"][band], dtype=float)
+    inside = (data["time"] >= window[0]) & (data["time"] <= window[1])
+    table = np.interp(data["vctrl"][inside], params["v"], frequencies).mean()
+    _, slope = table_vctrl(params, band, TARGET)
+    offset = (ring_frequency(data, vdd, *window) - table) / slope
+
+    def start(lead):
+        at = first_loop - lead
+        return (float(np.interp(at, data["time"], data["vctrl"])) + offset,
+                float(np.interp(at, data["time"], data["vc1"])) + offset)
+
+    def fb_edges(name, voltages):
+        records = simulator.run(name, [(0, f"mode preset {band} {code} {voltages[0]:.9f} {voltages[1]:.9f}"),
+                                   (0, f"word {RATIO}"), (0, f"ref_start {period / 2:.6e}"),
+                                   (MODEL_PRESET_STOP, "finish")])
+        edges = np.unique(records["t_fb"][np.isfinite(records["t_fb"])])
+        if len(edges) < 3:
+            raise BenchError(f"model {name}: {len(edges)} fb edges in {MODEL_PRESET_STOP * 1e9:.0f} ns")
+        return edges
+
+    # the model's relaxation before its first comparison matches the transistor's over the same span
+    edges = fb_edges("fb0", start(MODEL_FIRST_FB))
+    fb_first = edges[edges > MODEL_FIRST_FB][0]
+    voltages = start(fb_first - error[0])
+    edges = fb_edges("fb1", voltages)
+    fb_first = edges[np.argmin(np.abs(edges - fb_first))]
+    first_model = fb_first - error[0]
+
+    # same two steps, cycle for cycle
+    cycles = len(error)
+    commands = [(0, f"mode preset {band} {code} {voltages[0]:.9f} {voltages[1]:.9f}"), (0, f"word {RATIO}"),
+                (0, f"ref_start {first_model % period:.12e}"), (first_model - 0.9 * period, "pfd_enable"),
+                (first_model + (step_index - 1.5) * period, f"ref_period {period / STEP_RATIO:.12e}"),
+                (first_model + (cycles + 1) * period, "finish")]
+    records = simulator.run("steps", commands)
+    start_row = int(np.argmin(np.abs(records["t_ref"] - first_model)))
+    if abs(records["t_ref"][start_row] - first_model) > 1e-12:
+        raise BenchError("model steps: no reference edge at the first comparison")
+    model_error = records["error"][start_row:]
+    agree.write_records(simulator.folder / "model_records.txt", records["t_ref"][start_row:],
+                        records["t_fb"][start_row:], {"vctrl": records["vctrl"][start_row:],
+                                                      "vc1": records["vc1"][start_row:]})
+    figures = agree.compare(error, model_error, step_index)
+    figures.update({"model_start_offset_mv": offset * 1e3, "model_first_error_ps": model_error[0] * 1e12})
+    return figures
+
+
+def loop_mode():
+    folder, header, netlist, vdd = spice.environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    cpu = {}
+
+    # blocks, fit and the model's own calibration
+    before = spice.child_cpu()
+    _, params_path, params = model.fit_blocks(folder, header, netlist, vdd, corner)
+    cpu["blocks"] = spice.child_cpu() - before
+    simulator = model.Model(folder, params_path)
+    band, code = cold_start(simulator)
+    vstart, gain = table_vctrl(params, band, TARGET)
+
+    # presets
+    runner = spice.Runner(folder, header, netlist, vdd)
+    bench = LoopBench(runner)
+    bench.settle_reference()
+    vstart, data = bench.preset(band, code, vstart, gain)
+    times = bench.timing(data)
+    cpu["preset"] = sum(runner.cpu.values())
+    print(f"reference delay {times['refshift'] * 1e9:.4f} ns, detector enabled at {times['arm'] * 1e9:.3f} ns, "
+          f"frequency step at {times['refstep'] * 1e9:.3f} ns", flush=True)
+
+    # transistor loop
+    data = bench.run("loop", band, code, vstart, times["refshift"], times["arm"], times["refstep"], STOP)
+    cpu["loop"] = runner.cpu["loop"]
+    figures = measure.measure_loop(data, vdd, FREF * STEP_RATIO, RATIO, supplies=("supply",))
+    for name in ("locked", "static_phase_ps", "ref_spur_dbc", "power_mw", "duty_pct", "phase_drift_ps"):
+        print(f"{name} = {figures.pop(name):.6g}")
+    figures.update({"band": band, "icp": code, "vctrl_start_v": vstart})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for part, seconds in cpu.items():
+        print(f"cpu_{part}_s = {seconds:.1f}", flush=True)
+
+    # detector record from the first comparison on
+    ref_edges, error = detector_record(data, vdd, times["arm"])
+    if len(ref_edges) == 0 or abs(error[0] + LAG) > LAG_TOLERANCE:
+        first = error[0] * 1e12 if len(error) else math.nan
+        raise BenchError(f"first comparison shows {first:.1f} ps, not {-LAG * 1e12:.0f} ps")
+    step_index = int(np.argmin(np.abs(ref_edges - times["step_edge"]))) + 1
+    agree.write_records(folder / "loop_records.txt", ref_edges, ref_edges + error,
+                        {"vctrl": np.interp(ref_edges, data["time"], data["vctrl"]),
+                         "vc1": np.interp(ref_edges, data["time"], data["vc1"])})
+    print(f"first comparison at {ref_edges[0] * 1e9:.3f} ns with {error[0] * 1e12:.1f} ps, frequency step from "
+          f"comparison {step_index} on", flush=True)
+
+    # model on the same two steps
+    figures = model_comparison(simulator, params, band, code, data, vdd, times, ref_edges, error, step_index)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_model_s = {simulator.cpu:.1f}")
+    print(f"cpu_s = {sum(cpu.values()) + simulator.cpu:.1f}", flush=True)
+    return 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Closed loop at word 12")
-    parser.add_argument("--step", default=f"{1 / (STEPS_PER_CYCLE * TARGET):.4g}", help="maximum time step")
-    parser.add_argument("--stop", type=float, default=STOP)
+    parser = argparse.ArgumentParser(description="Loop bench on transistors and loop model bench")
+    parser.add_argument("mode", choices=("loop", "model"))
     arguments = parser.parse_args(argv)
-
     try:
-        folder, header, netlist, vdd = environment()
-        bench = Bench(folder, header, netlist, vdd)
-
-        # preset band and start voltage
-        band, vlock, kvco = bench.preset()
-        vstart = vlock + START_OFFSET
-        delay, arm = bench.phase_preset(band, vstart, arguments.step)
-        print(f"reference delay {delay * 1e9:.3f} ns, detector enabled at {arm * 1e9:.3f} ns")
-
-        # run and measure the loop
-        data = bench.loop_run("loop", band, vstart, delay, arm, arguments.stop, arguments.step)
-        figures = measure.measure_loop(data, vdd, FREF, RATIO)
-    except (BenchError, measure.MeasureError) as error:
+        if arguments.mode == "loop":
+            return loop_mode()
+        return model.bench()
+    except (BenchError, blocks.BenchError, measure.MeasureError, agree.AgreeError, fit.ParamsError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-
-    figures.update({"band": band, "vctrl_lock_v": vlock, "vctrl_start_v": vstart, "kvco_ghz_per_v": kvco / 1e9,
-                    "loop_cpu_s": bench.cpu["loop"], "cpu_s": sum(bench.cpu.values())})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

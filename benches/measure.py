@@ -108,9 +108,21 @@ def sideband_dbc(time, voltage, start, cycles, fref, ratio, points_per_cycle=64)
     return 20 * math.log10(max(upper, lower, 1e-30) / carrier)
 
 
+def phase_drift(ref_edges, phase, span):
+    """Change of the fb offset over the last span of reference edges, from a straight-line fit."""
+    inside = ref_edges >= ref_edges[-1] - span
+    if np.count_nonzero(inside) < 10 or np.any(np.isnan(phase[inside])):
+        return math.nan
+    slope = np.polyfit(ref_edges[inside] - ref_edges[-1], phase[inside], 1)[0]
+    return float(slope * span)
+
+
 def measure_loop(data, vdd, fref, ratio=12, cycles=20, ref="ref", fb="fb", ring="ring",
-                 out="clk_out", supplies=("i(vdda)",)):
-    """Lock, static phase, spur, power and duty over the last reference cycles."""
+                 out="clk_out", supplies=("i(vdda)",), drift_span=500e-9):
+    """Lock, static phase, phase drift, spur, power and duty over the last reference cycles.
+
+    fref is the reference frequency at the end of the data, and the ring is judged against the
+    reference period measured over the window."""
     for name in (ref, fb, ring, out) + tuple(supplies):
         if name not in data:
             raise MeasureError(f"waveform {name} is missing")
@@ -129,6 +141,9 @@ def measure_loop(data, vdd, fref, ratio=12, cycles=20, ref="ref", fb="fb", ring=
     window = ref_edges[-(cycles + 1):]
     start, stop = window[0], window[-1]
     window_phase = phase[-(cycles + 1):-1]
+    ref_period = (stop - start) / cycles
+    if abs(ref_period * fref - 1) > 0.01:
+        raise MeasureError(f"reference period {ref_period * 1e9:.4f} ns is not 1/fref ({1e9 / fref:.4f} ns)")
     ring_edges = edges(time, data[ring], level)
     ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
 
@@ -144,10 +159,11 @@ def measure_loop(data, vdd, fref, ratio=12, cycles=20, ref="ref", fb="fb", ring=
         figures["static_phase_ps"] = abs(static) * 1e12
         figures["static_phase_signed_ps"] = static * 1e12
         ring_period = (ring_edges[-1] - ring_edges[0]) / (len(ring_edges) - 1)
-    period_error = abs(ring_period * ratio * fref - 1)
+    period_error = abs(ring_period * ratio / ref_period - 1)
     figures["locked"] = int(spread < 20e-12 and period_error < 1e-3)
     figures["phase_spread_ps"] = spread * 1e12
     figures["ring_period_error_pct"] = period_error * 100
+    figures["phase_drift_ps"] = phase_drift(ref_edges[:-1], phase[:-1], drift_span) * 1e12
 
     # spectrum, power and duty over the window
     figures["ref_spur_dbc"] = sideband_dbc(time, data[out], start, cycles, fref, ratio)

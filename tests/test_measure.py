@@ -27,12 +27,12 @@ def clock(time, rises, falls):
     return VDD * voltage
 
 
-def loop_data(phase=lambda k: 0.0, ring_scale=1.0, ring_high=0.5, cycles=30, step=5e-12):
-    time = np.arange(0, cycles / FREF, step)
+def loop_data(phase=lambda k: 0.0, ring_scale=1.0, ring_high=0.5, cycles=30, step=5e-12, fref=FREF):
+    time = np.arange(0, cycles / fref, step)
     count = np.arange(1, cycles)
-    ref_rise = count / FREF
+    ref_rise = count / fref
     fb_rise = ref_rise + np.array([phase(k) for k in count])
-    ring_period = ring_scale / (12 * FREF)
+    ring_period = ring_scale / (12 * fref)
     ring_rise = np.arange(0.2e-9, time[-1] - ring_period, ring_period)
     return {
         "time": time,
@@ -68,6 +68,42 @@ def test_spread_limit(swing, locked):
 @pytest.mark.parametrize("scale, locked", [(1.0005, 1), (1.002, 0), (0.998, 0)])
 def test_ring_period_limit(scale, locked):
     assert measure.measure_loop(loop_data(ring_scale=scale), VDD, FREF)["locked"] == locked
+
+
+@pytest.mark.parametrize("data_fref, ring_scale, locked", [
+    (1.005 * FREF, 1.0, 1),
+    (1.005 * FREF, 1.005, 0),
+    (FREF, 1 / 1.005, 0),
+])
+def test_ring_against_stepped_reference(data_fref, ring_scale, locked):
+    data = loop_data(ring_scale=ring_scale, fref=data_fref)
+    assert measure.measure_loop(data, VDD, 1.005 * FREF)["locked"] == locked
+
+
+def test_reference_other_than_fref():
+    with pytest.raises(measure.MeasureError, match="not 1/fref"):
+        measure.measure_loop(loop_data(), VDD, 1.05 * FREF)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_drift_ramp(sign):
+    # 12 ps over the last 500 ns, on top of a 30 ps offset
+    data = loop_data(lambda k: 30e-12 + sign * 0.24e-12 * k, cycles=80)
+    figures = measure.measure_loop(data, VDD, FREF)
+    assert figures["phase_drift_ps"] == pytest.approx(sign * 12, abs=0.1)
+
+
+def test_phase_drift_flat():
+    data = loop_data(lambda k: 30e-12 + 5e-12 * (-1) ** k, cycles=80)
+    assert measure.measure_loop(data, VDD, FREF)["phase_drift_ps"] == pytest.approx(0, abs=1)
+
+
+def test_phase_drift_short_record():
+    time = np.arange(0, 40) * 10e-9
+    assert np.isnan(measure.phase_drift(time[:5], np.zeros(5), 500e-9))
+    phase = np.zeros(40)
+    phase[-3] = np.nan
+    assert np.isnan(measure.phase_drift(time, phase, 200e-9))
 
 
 @pytest.mark.parametrize("high", [0.4, 0.6])
