@@ -7,6 +7,7 @@ BANDS = 16
 VLOW, VMID, VHIGH = 0.5, 0.85, 1.2
 VREACH = 1.1
 LINE = re.compile(r"^band\s+(\d+)\s+vctrl\s+([0-9.]+)\s+f_ghz\s+(\S+)(?:\s+duty_pct\s*(\S*))?\s*$")
+DRIFT = re.compile(r"^drift\s+band\s+(\d+)\s+from\s+(\d+)\s+vctrl\s+([0-9.]+)\s+f_ghz\s+(\S+)\s+ref_ghz\s+(\S+)\s*$")
 
 
 class BandError(Exception):
@@ -33,6 +34,50 @@ def read_table(path):
                 raise BandError(f"{path}:{number}: frequency {value} is not positive")
             table[(band, round(vctrl, 3))] = value
     return table
+
+
+def positive(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BandError(f"{where}: frequency {text!r} is not a number") from None
+    if not value > 0 or value == float("inf"):
+        raise BandError(f"{where}: frequency {value} is not positive")
+    return value
+
+
+def read_drift(path):
+    # One line for each bank-switch check: the band after the change, the band before,
+    # the frequency after the change and the settled reference
+    if not os.path.exists(path):
+        raise BandError(f"no drift table at {path}")
+    checks = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            match = DRIFT.match(line.strip())
+            if not match:
+                raise BandError(f"{path}:{number}: cannot parse {line.strip()!r}")
+            where = f"{path}:{number}"
+            checks.append({
+                "band": int(match.group(1)),
+                "from": int(match.group(2)),
+                "vctrl": float(match.group(3)),
+                "f_ghz": positive(match.group(4), where),
+                "ref_ghz": positive(match.group(5), where),
+            })
+    if not checks:
+        raise BandError(f"{path} holds no drift check")
+    return checks
+
+
+def switch_drift(checks):
+    # Signed change against the settled reference, the largest in size; negative is slow
+    if not checks:
+        raise BandError("no drift check")
+    drifts = [100 * (check["f_ghz"] - check["ref_ghz"]) / check["ref_ghz"] for check in checks]
+    return max(drifts, key=abs)
 
 
 def frequency(table, band, vctrl):
@@ -73,9 +118,9 @@ def figures(table):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "bands.txt")
     try:
-        result = figures(read_table(path))
+        result = figures(read_table(os.path.join(folder, "bands.txt")))
+        result["switch_drift_pct"] = switch_drift(read_drift(os.path.join(folder, "drift.txt")))
     except BandError as error:
         print(f"bands: {error}", file=sys.stderr)
         return 1

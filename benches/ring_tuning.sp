@@ -7,7 +7,7 @@ vss vssa 0 0
 * bias cell on iring, with the pump's and amplifier's input diodes on its other outputs
 * The bias cell runs from its own copy of the supply, on from the operating point, because after
 * a supply ramp its start-up takes 60 to 150 ns. The ring's supply still ramps, so every band
-* starts as at power-up, which leaves the bank's off switches at their steady level.
+* starts as at power-up, with the bottom plates of the off bank capacitors riding up with it.
 xbias ipump iring iamp vdb vssa bias
 xlp ipump ipump vdb vdb sky130_fd_pr__pfet_01v8 L=4 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xla iamp iamp vdb vdb sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -77,8 +77,14 @@ foreach vc 1.2 1.05 0.95 0.85 0.75 0.7 0.6 0.5
           tran 10p $stop 0 $step
 
           * period over six cycles on p1
+          let ta = -1
+          let tb = -1
           meas tran ta when v(p1)=half rise=1 td=$&settle
           meas tran tb when v(p1)=half rise=7 td=$&settle
+          if ta < 0 or tb < 0
+            echo "band $&band vctrl $vc f_ghz failed" >> bands.txt
+            quit 1
+          end
           let freq = 6 / (tb - ta) / 1e9
           if band = 0
             let fzero = freq

@@ -98,7 +98,7 @@ T {unit, band 0 to 15 ratio about 3 with the fixed load} 1630 -250 0 0 0.15 0.15
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -110 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -140 0 0 {name=l54 lab=sw10}
 C {devices/lab_pin.sym} 1600 -80 0 0 {name=l55 lab=vssa}
-C {devices/lab_pin.sym} 1560 -110 0 0 {name=l56 lab=b0}
+C {devices/lab_pin.sym} 1560 -110 0 0 {name=l56 lab=sg0}
 C {devices/lab_pin.sym} 1600 -110 0 0 {name=l57 lab=vssa}
 T {minimum switch keeps the off load low} 1620 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -200 0 0 {name=C2 model=cap_mim_m3_1 W=1.1 L=2.2 MF=1 spiceprefix=X}
@@ -108,7 +108,7 @@ T {twice the unit} 1880 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1830 -110 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1850 -140 0 0 {name=l60 lab=sw11}
 C {devices/lab_pin.sym} 1850 -80 0 0 {name=l61 lab=vssa}
-C {devices/lab_pin.sym} 1810 -110 0 0 {name=l62 lab=b1}
+C {devices/lab_pin.sym} 1810 -110 0 0 {name=l62 lab=sg1}
 C {devices/lab_pin.sym} 1850 -110 0 0 {name=l63 lab=vssa}
 T {minimum width} 1870 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C3 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
@@ -118,7 +118,7 @@ T {four units} 1630 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 290 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 260 0 0 {name=l66 lab=sw12}
 C {devices/lab_pin.sym} 1600 320 0 0 {name=l67 lab=vssa}
-C {devices/lab_pin.sym} 1560 290 0 0 {name=l68 lab=b2}
+C {devices/lab_pin.sym} 1560 290 0 0 {name=l68 lab=sg2}
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l69 lab=vssa}
 T {width scaled with the capacitor} 1620 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 200 0 0 {name=C4 model=cap_mim_m3_1 W=2.2 L=4.4 MF=1 spiceprefix=X}
@@ -128,7 +128,7 @@ T {eight units} 1880 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1830 290 0 0 {name=M16 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1850 260 0 0 {name=l72 lab=sw13}
 C {devices/lab_pin.sym} 1850 320 0 0 {name=l73 lab=vssa}
-C {devices/lab_pin.sym} 1810 290 0 0 {name=l74 lab=b3}
+C {devices/lab_pin.sym} 1810 290 0 0 {name=l74 lab=sg3}
 C {devices/lab_pin.sym} 1850 290 0 0 {name=l75 lab=vssa}
 T {width scaled with the capacitor} 1870 240 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2100 0 0 0 {name=Cw1 value=3f}
@@ -170,7 +170,7 @@ T {unit, band 0 to 15 ratio about 3 with the fixed load} 2430 -250 0 0 0.15 0.15
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -110 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -140 0 0 {name=l96 lab=sw20}
 C {devices/lab_pin.sym} 2400 -80 0 0 {name=l97 lab=vssa}
-C {devices/lab_pin.sym} 2360 -110 0 0 {name=l98 lab=b0}
+C {devices/lab_pin.sym} 2360 -110 0 0 {name=l98 lab=sg0}
 C {devices/lab_pin.sym} 2400 -110 0 0 {name=l99 lab=vssa}
 T {minimum switch keeps the off load low} 2420 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -200 0 0 {name=C6 model=cap_mim_m3_1 W=1.1 L=2.2 MF=1 spiceprefix=X}
@@ -180,7 +180,7 @@ T {twice the unit} 2680 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2630 -110 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2650 -140 0 0 {name=l102 lab=sw21}
 C {devices/lab_pin.sym} 2650 -80 0 0 {name=l103 lab=vssa}
-C {devices/lab_pin.sym} 2610 -110 0 0 {name=l104 lab=b1}
+C {devices/lab_pin.sym} 2610 -110 0 0 {name=l104 lab=sg1}
 C {devices/lab_pin.sym} 2650 -110 0 0 {name=l105 lab=vssa}
 T {minimum width} 2670 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=C7 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
@@ -190,7 +190,7 @@ T {four units} 2430 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 290 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 260 0 0 {name=l108 lab=sw22}
 C {devices/lab_pin.sym} 2400 320 0 0 {name=l109 lab=vssa}
-C {devices/lab_pin.sym} 2360 290 0 0 {name=l110 lab=b2}
+C {devices/lab_pin.sym} 2360 290 0 0 {name=l110 lab=sg2}
 C {devices/lab_pin.sym} 2400 290 0 0 {name=l111 lab=vssa}
 T {width scaled with the capacitor} 2420 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 200 0 0 {name=C8 model=cap_mim_m3_1 W=2.2 L=4.4 MF=1 spiceprefix=X}
@@ -200,7 +200,7 @@ T {eight units} 2680 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2630 290 0 0 {name=M24 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2650 260 0 0 {name=l114 lab=sw23}
 C {devices/lab_pin.sym} 2650 320 0 0 {name=l115 lab=vssa}
-C {devices/lab_pin.sym} 2610 290 0 0 {name=l116 lab=b3}
+C {devices/lab_pin.sym} 2610 290 0 0 {name=l116 lab=sg3}
 C {devices/lab_pin.sym} 2650 290 0 0 {name=l117 lab=vssa}
 T {width scaled with the capacitor} 2670 240 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2900 0 0 0 {name=Cw2 value=3f}
@@ -242,7 +242,7 @@ T {unit, band 0 to 15 ratio about 3 with the fixed load} 3230 -250 0 0 0.15 0.15
 C {sky130_fd_pr/nfet_01v8.sym} 3180 -110 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -140 0 0 {name=l138 lab=sw30}
 C {devices/lab_pin.sym} 3200 -80 0 0 {name=l139 lab=vssa}
-C {devices/lab_pin.sym} 3160 -110 0 0 {name=l140 lab=b0}
+C {devices/lab_pin.sym} 3160 -110 0 0 {name=l140 lab=sg0}
 C {devices/lab_pin.sym} 3200 -110 0 0 {name=l141 lab=vssa}
 T {minimum switch keeps the off load low} 3220 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 -200 0 0 {name=C10 model=cap_mim_m3_1 W=1.1 L=2.2 MF=1 spiceprefix=X}
@@ -252,7 +252,7 @@ T {twice the unit} 3480 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3430 -110 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3450 -140 0 0 {name=l144 lab=sw31}
 C {devices/lab_pin.sym} 3450 -80 0 0 {name=l145 lab=vssa}
-C {devices/lab_pin.sym} 3410 -110 0 0 {name=l146 lab=b1}
+C {devices/lab_pin.sym} 3410 -110 0 0 {name=l146 lab=sg1}
 C {devices/lab_pin.sym} 3450 -110 0 0 {name=l147 lab=vssa}
 T {minimum width} 3470 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=C11 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
@@ -262,7 +262,7 @@ T {four units} 3230 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3180 290 0 0 {name=M31 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 260 0 0 {name=l150 lab=sw32}
 C {devices/lab_pin.sym} 3200 320 0 0 {name=l151 lab=vssa}
-C {devices/lab_pin.sym} 3160 290 0 0 {name=l152 lab=b2}
+C {devices/lab_pin.sym} 3160 290 0 0 {name=l152 lab=sg2}
 C {devices/lab_pin.sym} 3200 290 0 0 {name=l153 lab=vssa}
 T {width scaled with the capacitor} 3220 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 200 0 0 {name=C12 model=cap_mim_m3_1 W=2.2 L=4.4 MF=1 spiceprefix=X}
@@ -272,7 +272,7 @@ T {eight units} 3480 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3430 290 0 0 {name=M32 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3450 260 0 0 {name=l156 lab=sw33}
 C {devices/lab_pin.sym} 3450 320 0 0 {name=l157 lab=vssa}
-C {devices/lab_pin.sym} 3410 290 0 0 {name=l158 lab=b3}
+C {devices/lab_pin.sym} 3410 290 0 0 {name=l158 lab=sg3}
 C {devices/lab_pin.sym} 3450 290 0 0 {name=l159 lab=vssa}
 T {width scaled with the capacitor} 3470 240 0 0 0.15 0.15 {}
 C {devices/capa.sym} 3700 0 0 0 {name=Cw3 value=3f}
@@ -295,3 +295,111 @@ C {devices/lab_pin.sym} 4020 230 0 0 {name=l167 lab=vssa}
 C {devices/lab_pin.sym} 3980 200 0 0 {name=l168 lab=p3}
 C {devices/lab_pin.sym} 4020 200 0 0 {name=l169 lab=vssa}
 T {first-stage load size} 4040 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -200 0 0 {name=M35 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -230 0 0 {name=l185 lab=vdda}
+C {devices/lab_pin.sym} 4320 -170 0 0 {name=l186 lab=nb0}
+C {devices/lab_pin.sym} 4280 -200 0 0 {name=l187 lab=b0}
+C {devices/lab_pin.sym} 4320 -200 0 0 {name=l188 lab=vdda}
+T {inverted bit for the driver, minimum size} 4340 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 0 0 0 {name=M36 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -30 0 0 {name=l189 lab=nb0}
+C {devices/lab_pin.sym} 4320 30 0 0 {name=l190 lab=vssa}
+C {devices/lab_pin.sym} 4280 0 0 0 {name=l191 lab=b0}
+C {devices/lab_pin.sym} 4320 0 0 0 {name=l192 lab=vssa}
+T {inverted bit for the driver, minimum size} 4340 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 200 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 170 0 0 {name=l193 lab=vdda}
+C {devices/lab_pin.sym} 4320 230 0 0 {name=l194 lab=sg0}
+C {devices/lab_pin.sym} 4280 200 0 0 {name=l195 lab=nb0}
+C {devices/lab_pin.sym} 4320 200 0 0 {name=l196 lab=vdda}
+T {lifts the gate line to vdda, minimum size is fast enough for a band change} 4340 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 400 0 0 {name=M38 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 370 0 0 {name=l197 lab=sg0}
+C {devices/lab_pin.sym} 4320 430 0 0 {name=l198 lab=voff}
+C {devices/lab_pin.sym} 4280 400 0 0 {name=l199 lab=nb0}
+C {devices/lab_pin.sym} 4320 400 0 0 {name=l200 lab=vssa}
+T {holds the gate line at voff, not 0 V, so the off switch still defines its plate} 4340 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -200 0 0 {name=M39 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -230 0 0 {name=l201 lab=vdda}
+C {devices/lab_pin.sym} 4820 -170 0 0 {name=l202 lab=nb1}
+C {devices/lab_pin.sym} 4780 -200 0 0 {name=l203 lab=b1}
+C {devices/lab_pin.sym} 4820 -200 0 0 {name=l204 lab=vdda}
+T {as bit 0} 4840 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=M40 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -30 0 0 {name=l205 lab=nb1}
+C {devices/lab_pin.sym} 4820 30 0 0 {name=l206 lab=vssa}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l207 lab=b1}
+C {devices/lab_pin.sym} 4820 0 0 0 {name=l208 lab=vssa}
+T {as bit 0} 4840 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 200 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 170 0 0 {name=l209 lab=vdda}
+C {devices/lab_pin.sym} 4820 230 0 0 {name=l210 lab=sg1}
+C {devices/lab_pin.sym} 4780 200 0 0 {name=l211 lab=nb1}
+C {devices/lab_pin.sym} 4820 200 0 0 {name=l212 lab=vdda}
+T {as bit 0} 4840 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 400 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 370 0 0 {name=l213 lab=sg1}
+C {devices/lab_pin.sym} 4820 430 0 0 {name=l214 lab=voff}
+C {devices/lab_pin.sym} 4780 400 0 0 {name=l215 lab=nb1}
+C {devices/lab_pin.sym} 4820 400 0 0 {name=l216 lab=vssa}
+T {as bit 0} 4840 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -200 0 0 {name=M43 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5320 -230 0 0 {name=l217 lab=vdda}
+C {devices/lab_pin.sym} 5320 -170 0 0 {name=l218 lab=nb2}
+C {devices/lab_pin.sym} 5280 -200 0 0 {name=l219 lab=b2}
+C {devices/lab_pin.sym} 5320 -200 0 0 {name=l220 lab=vdda}
+T {as bit 0} 5340 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 0 0 0 {name=M44 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5320 -30 0 0 {name=l221 lab=nb2}
+C {devices/lab_pin.sym} 5320 30 0 0 {name=l222 lab=vssa}
+C {devices/lab_pin.sym} 5280 0 0 0 {name=l223 lab=b2}
+C {devices/lab_pin.sym} 5320 0 0 0 {name=l224 lab=vssa}
+T {as bit 0} 5340 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 200 0 0 {name=M45 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5320 170 0 0 {name=l225 lab=vdda}
+C {devices/lab_pin.sym} 5320 230 0 0 {name=l226 lab=sg2}
+C {devices/lab_pin.sym} 5280 200 0 0 {name=l227 lab=nb2}
+C {devices/lab_pin.sym} 5320 200 0 0 {name=l228 lab=vdda}
+T {as bit 0} 5340 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 400 0 0 {name=M46 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5320 370 0 0 {name=l229 lab=sg2}
+C {devices/lab_pin.sym} 5320 430 0 0 {name=l230 lab=voff}
+C {devices/lab_pin.sym} 5280 400 0 0 {name=l231 lab=nb2}
+C {devices/lab_pin.sym} 5320 400 0 0 {name=l232 lab=vssa}
+T {as bit 0} 5340 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -200 0 0 {name=M47 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -230 0 0 {name=l233 lab=vdda}
+C {devices/lab_pin.sym} 5820 -170 0 0 {name=l234 lab=nb3}
+C {devices/lab_pin.sym} 5780 -200 0 0 {name=l235 lab=b3}
+C {devices/lab_pin.sym} 5820 -200 0 0 {name=l236 lab=vdda}
+T {as bit 0} 5840 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 0 0 0 {name=M48 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -30 0 0 {name=l237 lab=nb3}
+C {devices/lab_pin.sym} 5820 30 0 0 {name=l238 lab=vssa}
+C {devices/lab_pin.sym} 5780 0 0 0 {name=l239 lab=b3}
+C {devices/lab_pin.sym} 5820 0 0 0 {name=l240 lab=vssa}
+T {as bit 0} 5840 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 200 0 0 {name=M49 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5820 170 0 0 {name=l241 lab=vdda}
+C {devices/lab_pin.sym} 5820 230 0 0 {name=l242 lab=sg3}
+C {devices/lab_pin.sym} 5780 200 0 0 {name=l243 lab=nb3}
+C {devices/lab_pin.sym} 5820 200 0 0 {name=l244 lab=vdda}
+T {as bit 0} 5840 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 400 0 0 {name=M50 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5820 370 0 0 {name=l245 lab=sg3}
+C {devices/lab_pin.sym} 5820 430 0 0 {name=l246 lab=voff}
+C {devices/lab_pin.sym} 5780 400 0 0 {name=l247 lab=nb3}
+C {devices/lab_pin.sym} 5820 400 0 0 {name=l248 lab=vssa}
+T {as bit 0} 5840 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 200 0 0 {name=M51 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6420 170 0 0 {name=l249 lab=vdda}
+C {devices/lab_pin.sym} 6420 230 0 0 {name=l250 lab=voff}
+C {devices/lab_pin.sym} 6380 200 0 0 {name=l251 lab=pbias}
+C {devices/lab_pin.sym} 6420 200 0 0 {name=l252 lab=vdda}
+T {reference from pbias, 0.4 to 3 uA with the ring's current, so voff recovers in a few ns after a band change} 6440 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 400 0 0 {name=M52 W=6.72 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6420 370 0 0 {name=l253 lab=voff}
+C {devices/lab_pin.sym} 6420 430 0 0 {name=l254 lab=vssa}
+C {devices/lab_pin.sym} 6380 400 0 0 {name=l255 lab=voff}
+C {devices/lab_pin.sym} 6420 400 0 0 {name=l256 lab=vssa}
+T {replica of 16 minimum switches, so an off switch leaks a few percent of the reference for each 0.42 um, enough to settle its plate in 50 ns} 6440 350 0 0 0.15 0.15 {}

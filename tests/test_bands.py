@@ -34,6 +34,12 @@ def write(path, table, skip=None, garble=None):
             handle.write(line + "\n")
 
 
+def write_drift(path, pairs):
+    with open(path, "w") as handle:
+        for freq, ref in pairs:
+            handle.write(f"drift band 0 from 15 vctrl 0.85 f_ghz {freq} ref_ghz {ref}\n")
+
+
 def run(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
@@ -77,6 +83,7 @@ def test_swapped_pair_either_order():
 def test_script_prints_figures(tmp_path):
     print("running the script on a full table")
     write(tmp_path / "bands.txt", synthetic())
+    write_drift(tmp_path / "drift.txt", [(2.0, 2.02)])
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "overlap_pct = 10" in result.stdout
@@ -110,6 +117,7 @@ def test_reach_point_is_band_zero(tmp_path):
     table = synthetic()
     table[(1, 1.1)] = 3.0
     write(tmp_path / "bands.txt", table)
+    write_drift(tmp_path / "drift.txt", [(2.0, 2.0)])
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "band0_1v1_ghz = 2.14\n" in result.stdout
@@ -130,3 +138,64 @@ def test_text_line_fails(tmp_path):
         handle.write("Error: measure failed\n")
     result = run(tmp_path)
     assert result.returncode != 0
+
+
+def test_known_drift(tmp_path):
+    print("reading one drift check 1 % slow")
+    write_drift(tmp_path / "drift.txt", [(1.98, 2.0)])
+    checks = bands.read_drift(str(tmp_path / "drift.txt"))
+    assert checks[0]["band"] == 0 and checks[0]["from"] == 15 and checks[0]["vctrl"] == 0.85
+    assert bands.switch_drift(checks) == pytest.approx(-1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("pairs, worst", [
+    ([(2.01, 2.0), (1.98, 2.0)], -1.0),
+    ([(1.98, 2.0), (2.01, 2.0)], -1.0),
+    ([(2.03, 2.0), (1.99, 2.0)], 1.5),
+    ([(1.99, 2.0), (2.03, 2.0)], 1.5),
+])
+def test_drift_worst_either_order(tmp_path, pairs, worst):
+    print(f"picking the largest drift of {pairs}")
+    write_drift(tmp_path / "drift.txt", pairs)
+    assert bands.switch_drift(bands.read_drift(str(tmp_path / "drift.txt"))) == pytest.approx(worst, rel=1e-9)
+
+
+def test_script_prints_drift(tmp_path):
+    print("running the script with a drift check 0.5 % fast")
+    write(tmp_path / "bands.txt", synthetic())
+    write_drift(tmp_path / "drift.txt", [(2.01, 2.0)])
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "switch_drift_pct = 0.5\n" in result.stdout
+
+
+def test_missing_drift_fails(tmp_path):
+    print("running the script with no drift table")
+    write(tmp_path / "bands.txt", synthetic())
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "no drift table" in result.stderr
+
+
+def test_empty_drift_fails(tmp_path):
+    print("running the script with an empty drift table")
+    write(tmp_path / "bands.txt", synthetic())
+    (tmp_path / "drift.txt").write_text("")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "no drift check" in result.stderr
+
+
+@pytest.mark.parametrize("line", [
+    "drift switched 1 failed",
+    "drift band 0 from 15 vctrl 0.85 f_ghz  ref_ghz 2.0",
+    "drift band 0 from 15 vctrl 0.85 f_ghz nan ref_ghz 2.0",
+    "drift band 0 from 15 vctrl 0.85 f_ghz 2.0 ref_ghz 0",
+])
+def test_garbled_drift_fails(tmp_path, line):
+    print(f"reading the drift line {line!r}")
+    write(tmp_path / "bands.txt", synthetic())
+    (tmp_path / "drift.txt").write_text(line + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "cannot parse" in result.stderr or "not a number" in result.stderr or "not positive" in result.stderr

@@ -16,7 +16,7 @@ the stage node and swings from 0 to 1.56 V from the start, which is the steady s
 The ring, tuning and divider benches now ramp the ring's supply and run the bias cell from its own copy of the
 supply, on from the operating point.
 
-Open: the same history holds in the chip whenever the band search turns a bank switch off, so a band can count up
-to 2 % slow for microseconds after it is chosen, through the band search and the trim counts. The ring table of
-benches/blocks.py starts from the operating point and steps from slow bands to fast ones, which turns switches off,
-so it may read those bands up to 2 % low against the ring bench. Neither case was run or compared here.
+The same history held in the chip whenever the band search turned a bank switch off, and in the ring table of
+benches/blocks.py, which starts from the operating point. The off switch's gate now sits at a replica level above
+0 V, so an off plate settles within 60 ns of its switch turning off, from either start (ring-bank-plate-drift.md).
+The ring bench's switch_drift_pct checks it.
