@@ -45,7 +45,7 @@ logic: deps netlist
 
 # Write the typical model parameters that the logic bench reads
 cases: deps netlist
-	DELMASH_MODEL_CASES=tests/cases/model_tt.params $(SIGNOFF) sim $(CONFIG) model --corner tt
+	DELMASH_MODEL_CASES=$(CURDIR)/tests/cases/model_tt.params $(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # Unit tests and the RTL benches
 test: deps netlist

@@ -2,8 +2,12 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 
 NEEDED = ("cycle", "t_ref", "error")
 
@@ -14,31 +18,7 @@ class AgreeError(Exception):
 
 def read_records(path):
     """Detector records with a header line; cycle, t_ref and error are needed, nan is allowed in error."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = handle.readlines()
-    except OSError as error:
-        raise AgreeError(f"cannot read records {path}: {error.strerror}")
-    missing = [name for name in NEEDED if name not in header]
-    if missing:
-        raise AgreeError(f"{path}: header lacks {' '.join(missing)}")
-
-    values = []
-    for number, line in enumerate(rows, start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise AgreeError(f"{path}: line {number} has {len(fields)} columns, header has {len(header)}")
-        try:
-            values.append([float(field) for field in fields])
-        except ValueError:
-            raise AgreeError(f"{path}: line {number} is not numeric")
-    if len(values) < 2:
-        raise AgreeError(f"{path}: fewer than 2 records")
-
-    table = np.array(values)
+    header, table = measure.read_columns(path, 2, AgreeError, NEEDED)
     records = {name: table[:, column] for column, name in enumerate(header)}
     if not (np.all(np.isfinite(records["cycle"])) and np.all(np.isfinite(records["t_ref"]))):
         raise AgreeError(f"{path}: cycle or t_ref is not finite")

@@ -7,13 +7,20 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 100e6
-LEVELS = tuple(round(0.3 + 0.1 * index, 2) for index in range(13))
+# The loop works between the recount levels 0.55 and 1.15 V, so the table runs from range_low's 0.5 V to
+# 1.2 V in steps of 0.1 V, with one point at 1.5 V for excursions above. Levels below 0.5 V cost a fifth
+# of the model bench's time at ff, where the ring is slowest to settle, and no sequence step reaches them.
+LEVELS = tuple(round(0.5 + 0.1 * index, 2) for index in range(8)) + (1.5,)
+FINE_LEVELS = tuple(round(0.55 + 0.1 * index, 2) for index in range(7))
+OUTPUT_SPAN = (6 * FREF, 12 * FREF)
+OUTPUT_MARGIN = 0.08
 BANDS = tuple(range(16))
 CODES = tuple(range(64))
 TAPS = (0.55, 0.75, 0.85, 0.95, 1.15)
@@ -27,11 +34,17 @@ CAP_FREQUENCY = 1e6
 LEVEL_SETTLE = 5e-9
 SLOW_SKIP = 3.0
 FAST_SKIP = 1.2
+PLATE_SETTLE = 4e-9
 SLOW_LEVEL = 0.55
 MEASURED_PERIODS = 2
 SETTLED = 0.002
-FIRST_GUESS = 1.0e9
-GUESS_SPAN = 0.25
+# first guesses at 0.8 V: band 0 runs at 1.6 (ss) to 2.7 GHz (ff), band 15 at 0.42 to 0.6 GHz. Low
+# guesses give long enough windows; the first step allows for FIRST_RISE above them. Going down a level,
+# the ring slows to 0.75 to 0.9 of its frequency, so a guess of DESCENT of the level above keeps the windows long.
+FIRST_GUESS = 1.5e9
+GUESS_SPAN = 0.28
+FIRST_RISE = 2.0
+DESCENT = 0.7
 RING_TRIES = 4
 BAND_GROUPS = (tuple(range(8)), tuple(range(8, 16)))
 MAX_STEP = 40e-12
@@ -40,6 +53,16 @@ FASTEST_RISE = 1.35
 
 # vforce probe
 FORCE_DELTA = 0.01
+
+# pulse charge: fb offsets in ps, one comparison each, in trains long enough to show the pump's memory
+PULSE_WIDTHS = (30e-12, 100e-12, 300e-12, 1000e-12)
+PULSE_TRAIN = ((0, 3), (-1000, 3), (-300, 3), (-100, 3), (-30, 2), (0, 2), (30, 2), (100, 3), (300, 3),
+               (1000, 3), (0, 2))
+PULSE_EDGE = 100e-12
+PULSE_LEAD = 1.5e-9
+PULSE_FIRST = 2e-9
+PULSE_STEP = 250e-12
+PULSE_WORST = 0.03
 
 
 BenchError = spice.BenchError
@@ -281,20 +304,33 @@ class Blocks:
                   f"wrdata {name}.txt {'v(p1) v(p2) v(fb)' if divider else 'v(p1)'}", ".endc"]
         return lines
 
-    def ring_level(self, level, guesses, rise):
-        """Frequencies of every band at one vctrl, one run for each group of bands.
+    def ring_level(self, level, guesses, rise, bands=BANDS):
+        """Frequencies of the given bands at one vctrl, one run for each group of bands.
 
         Each band's window skips the periods disturbed by the band switch, which last longer at
         low vctrl, and measures two more. A band whose window held too few periods, or whose two
         periods still differ, is run again with a longer window.
         """
         result = {}
-        for group, bands in enumerate(BAND_GROUPS):
+        for group, members in enumerate(BAND_GROUPS):
+            members = [band for band in members if band in bands]
+            if not members:
+                continue
+
             # time step from the group's fastest band, allowing for the rise from the last level
-            fastest = max(guesses[band] for band in bands) * rise
+            fastest = max(guesses[band] for band in members) * rise
             step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * fastest))
             skip = SLOW_SKIP if level < SLOW_LEVEL else FAST_SKIP
-            pending = {band: (guesses[band], skip) for band in bands}
+            pending = {band: (guesses[band], skip) for band in members}
+
+            # A bank switch turning off leaves its plate settling for a few ns (ring-bank-plate-drift.md),
+            # which reads the band up to 1.4 % fast. A band that follows a turn-off in the slow-to-fast
+            # order, or starts the run with a switch off, skips PLATE_SETTLE, after which the error is
+            # below 0.1 %.
+            order = sorted(members, reverse=True)
+            for before, band in zip([BANDS[-1]] + order[:-1], order):
+                if before & ~band:
+                    pending[band] = (guesses[band], max(skip, PLATE_SETTLE * guesses[band]))
             for attempt in range(RING_TRIES):
                 pending = self.ring_run(level, group, attempt, pending, step, result)
                 if not pending:
@@ -336,18 +372,86 @@ class Blocks:
         return still
 
     def ring_table(self):
-        """f[band][level] over LEVELS, in rising vctrl so that each level's windows come from the last."""
-        table = np.zeros((len(BANDS), len(LEVELS)))
+        """Levels, f[band][level] and which entries were measured.
+
+        The sequencer counts every band it tries at the search level VHOLD, so every band is measured at
+        the two LEVELS either side of it. A band counts as able to lock if its frequency at VHOLD lies in
+        the output range OUTPUT_SPAN widened by OUTPUT_MARGIN, about a band's step; only those bands are
+        trimmed, locked and stepped, so they are measured at every other level too, and every 0.05 V over
+        FINE_LEVELS, where the ring's gain falls steeply. Band 0 is measured at the levels above and
+        band 15 at those below, for the recounts at the extreme bands. Going up, each level's windows come
+        from the level below; going down, from the level above times DESCENT.
+
+        An entry not measured takes the measured band's own frequency at the nearest search level times
+        the shape f(v) / f(search level) of the measured bands at that level, interpolated over the band
+        index. The model reaches such an entry only when vctrl leaves the search level in a band that
+        cannot lock, and the model bench fails if the loop ever locks in such a band.
+        """
+        search = [level for level in LEVELS if level < VHOLD][-1:] + [level for level in LEVELS if level > VHOLD][:1]
+        if len(search) != 2:
+            raise BenchError(f"the ring levels do not surround the search level {VHOLD} V")
+        table = np.full((len(BANDS), len(LEVELS)), np.nan)
+
+        def store(level, measured):
+            column = LEVELS.index(level)
+            for band, value in measured.items():
+                table[band, column] = value
+            shown = ", ".join(f"band {band} {measured[band] / 1e9:.4f} GHz" for band in (min(measured), max(measured)))
+            print(f"ring at {level:.2f} V: {shown}", flush=True)
+
+        # every band at the two search levels
         guesses = {band: FIRST_GUESS * GUESS_SPAN ** (band / BANDS[-1]) for band in BANDS}
-        rise = FASTEST_RISE
-        for column, level in enumerate(LEVELS):
-            measured = self.ring_level(level, guesses, rise)
-            table[:, column] = [measured[band] for band in BANDS]
-            rise = min(max(table[0, column] / table[0, column - 1], 1.0), FASTEST_RISE) if column else rise
-            guesses = dict(measured)
-            print(f"ring at {level:.2f} V: band 0 {measured[0] / 1e9:.4f} GHz, band 15 "
-                  f"{measured[15] / 1e9:.4f} GHz", flush=True)
-        return table
+        store(search[0], self.ring_level(search[0], guesses, FIRST_RISE))
+        column = LEVELS.index(search[0])
+        store(search[1], self.ring_level(search[1], dict(enumerate(table[:, column])), FASTEST_RISE))
+
+        at_search = [np.interp(VHOLD, search, table[band, [column, column + 1]]) for band in BANDS]
+        used = [band for band in BANDS if OUTPUT_SPAN[0] * (1 - OUTPUT_MARGIN) <= at_search[band]
+                <= OUTPUT_SPAN[1] * (1 + OUTPUT_MARGIN)]
+        if not used:
+            raise BenchError(f"no band runs within the output range at {VHOLD} V")
+        print(f"ring: bands {used[0]} to {used[-1]} can lock and are measured at every level", flush=True)
+
+        # the bands that can lock, up with band 0 and down with band 15
+        previous = search[1]
+        for level in [level for level in LEVELS if level > search[1]]:
+            bands = sorted(set(used) | {BANDS[0]})
+            before = table[:, LEVELS.index(previous)]
+            store(level, self.ring_level(level, dict(enumerate(before)), FASTEST_RISE, bands))
+            previous = level
+        previous = search[0]
+        for level in [level for level in LEVELS if level < search[0]][::-1]:
+            bands = sorted(set(used) | {BANDS[-1]})
+            before = table[:, LEVELS.index(previous)]
+            store(level, self.ring_level(level, {band: DESCENT * value for band, value in enumerate(before)},
+                                         1 / DESCENT, bands))
+            previous = level
+        measured_mask = ~np.isnan(table)
+        table = fill_table(LEVELS, table, search)
+
+        # the bands that can lock, on the fine levels
+        fine = np.array([np.interp(FINE_LEVELS, LEVELS, row) for row in table])
+        fine_mask = np.zeros(fine.shape, dtype=bool)
+        for column, level in enumerate(FINE_LEVELS):
+            below = max(index for index, value in enumerate(LEVELS) if value < level)
+            ratio = max(table[band, below + 1] / table[band, below] for band in used)
+            measured = self.ring_level(level, {band: table[band, below] for band in BANDS},
+                                       min(max(ratio, 1.0), FASTEST_RISE), used)
+            for band in used:
+                fine[band, column] = measured[band]
+                fine_mask[band, column] = True
+
+        # merge the two grids
+        levels = sorted(LEVELS + FINE_LEVELS)
+        merged = np.column_stack([table[:, LEVELS.index(level)] if level in LEVELS
+                                  else fine[:, FINE_LEVELS.index(level)] for level in levels])
+        mask = np.column_stack([measured_mask[:, LEVELS.index(level)] if level in LEVELS
+                                else fine_mask[:, FINE_LEVELS.index(level)] for level in levels])
+        for band in used:
+            if np.any(np.diff(merged[band]) <= 0):
+                raise BenchError(f"ring band {band} does not rise with vctrl: " + " ".join(
+                    f"{value / 1e9:.4f}" for value in merged[band]) + " GHz")
+        return levels, merged, mask
 
     def ring_point(self, band, level, divider, name, span=45e-9, measure_from=30e-9, step=6e-12):
         """One band at one vctrl from a run of its own with a fine time step, for checks of the sweep."""
@@ -566,20 +670,176 @@ class Blocks:
         return taps, resistance, resistance_c1, leak[0][0]
 
 
+    # charge of short pulses through detector and pump
+    def pulse_lines(self, code, level):
+        """Detector and pump at one code with vctrl on the filter from level, fb offset by PULSE_TRAIN."""
+        period = 1 / FREF
+        offsets = [offset * 1e-12 for offset, count in PULSE_TRAIN for _ in range(count)]
+        points = ["0 0"]
+        for index, offset in enumerate(offsets):
+            edge = PULSE_FIRST + index * period + offset
+            points += [f"{edge:.6e} 0", f"{edge + PULSE_EDGE:.6e} {self.vdd}",
+                       f"{edge + period / 2:.6e} {self.vdd}", f"{edge + period / 2 + PULSE_EDGE:.6e} 0"]
+        lines = self.preamble(f"Pulse charge of detector and pump at code {code}") + [
+            # The charges are fC against a few aC of net charge at zero error, so the tolerances are
+            # those of the pump bench.
+            ".option klu reltol=5e-4 abstol=1e-14 chgtol=1e-18",
+            f"vref refsource 0 pulse(0 {self.vdd} {PULSE_FIRST} {PULSE_EDGE} {PULSE_EDGE} "
+            f"{period / 2 - PULSE_EDGE} {period})",
+            "rref refsource ref 50",
+            "vfb fbsource 0 pwl(" + " ".join(points) + ")",
+            "rfb fbsource fb 50",
+            # enable after the operating point, so that neither flip-flop starts set
+            f"ven ensource 0 pwl(0 0 0.5n 0 0.6n {self.vdd})",
+            "ren ensource en 1k",
+        ] + [f"vcode{bit} icp{bit} 0 dc {self.rail((code >> bit) & 1)}" for bit in range(6)] + [
+            "xdiode iring iring vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1",
+            "xbias ipump iring iamp vdda 0 bias",
+            "xpfd ref fb en up upb dn dnb vdda 0 pfd",
+            "xpump up upb dn dnb pumpout icp0 icp1 icp2 icp3 icp4 icp5 ipump iamp vdda 0 pump",
+            "vcharge pumpout vctrl 0",
+            "xfilter vctrl vc1 0 filter",
+            f".ic v(vctrl)={level:.5f} v(vc1)={level:.5f}",
+            ".control",
+            f"tran 2p {PULSE_FIRST + len(offsets) * period - PULSE_LEAD:.6e} 0 {PULSE_STEP:.3e}",
+        ]
+        for index in range(len(offsets) - 1):
+            start = PULSE_FIRST - PULSE_LEAD + index * period
+            lines += [f"meas tran charge{index} integ i(vcharge) from={start:.6e} to={start + period:.6e}",
+                      f"echo \"pulse {index} {offsets[index]:.3e} $&charge{index}\""]
+        lines.append(".endc")
+        return lines
+
+    def pulses(self, code, level):
+        """Pulse charge model of one code at vctrl level, fitted to the comparisons of PULSE_TRAIN."""
+        name = f"blocks_pulse_{code}"
+        text = self.run("pulse", name, self.pulse_lines(code, level))
+        values = echoed(text, "pulse", 3)
+        count = sum(count for _, count in PULSE_TRAIN) - 1
+        if sorted(values) != list(range(count)):
+            raise BenchError(f"{name}: {len(values)} of {count} comparisons measured")
+        offsets = np.array([values[index][0] for index in range(count)])
+        charges = np.array([values[index][1] for index in range(count)])
+        return fit_pulses(offsets, charges)
+
+
+def fill_table(levels, table, search):
+    """Table with each NaN entry filled from its band at the nearest search level and the measured shape.
+
+    The shape f(v) / f(search level) at a level is interpolated over the band index between the bands
+    measured there, and held beyond the first and last of them.
+    """
+    levels = list(levels)
+    filled = table.copy()
+    bands = np.arange(table.shape[0])
+    for column, level in enumerate(levels):
+        missing = np.isnan(table[:, column])
+        if not missing.any():
+            continue
+        anchor = levels.index(search[0] if level < search[0] else search[1])
+        known = ~missing
+        if np.isnan(table[:, anchor]).any() or known.sum() == 0:
+            raise BenchError(f"ring table at {level} V cannot be filled: no measured shape")
+        shape = table[known, column] / table[known, anchor]
+        filled[missing, column] = table[missing, anchor] * np.interp(bands[missing], bands[known], shape)
+    return filled
+
+
+def train_design(offsets, widths, hold, keep):
+    """Charge of each comparison as a linear map of (qzero, qup at each width, qdn at each width).
+
+    A comparison with fb late by a width delivers its up charge, early by a width its dn charge out of
+    vctrl; hold of it reaches vctrl only later, and keep of what is held stays held at each comparison.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    columns = 1 + 2 * len(widths)
+    pulse = np.zeros((len(offsets), columns))
+    for row, offset in enumerate(offsets):
+        if offset == 0:
+            continue
+        matches = np.nonzero(np.isclose(widths, abs(offset), rtol=1e-6, atol=0))[0]
+        if len(matches) != 1:
+            raise BenchError(f"pulse offset {offset * 1e12:.1f} ps is none of the widths")
+        if offset > 0:
+            pulse[row, 1 + matches[0]] = 1.0
+        else:
+            pulse[row, 1 + len(widths) + matches[0]] = -1.0
+    design = np.zeros_like(pulse)
+    held = np.zeros(columns)
+    for row in range(len(offsets)):
+        design[row] = (1 - hold) * pulse[row] + (1 - keep) * held
+        design[row, 0] += 1.0
+        held = keep * held + hold * pulse[row]
+    return design
+
+
+def fit_pulses(offsets, charges, widths=PULSE_WIDTHS):
+    """Pulse charge model from the charge into vctrl of each comparison of a train, in order.
+
+    Returns the widths, qzero, the up and dn charges at each width (both positive), hold, keep and the
+    worst residual. The charges enter linearly, hold and keep by a search; the fit must reproduce every
+    comparison within PULSE_WORST of the largest charge.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if len(offsets) != len(charges) or not np.all(np.isfinite(charges)):
+        raise BenchError("pulse charges are missing or not finite")
+    for width in widths:
+        for sign in (1, -1):
+            if not np.any(np.isclose(offsets, sign * width, rtol=1e-6, atol=0)):
+                raise BenchError(f"pulse train lacks an offset of {sign * width * 1e12:.0f} ps")
+
+    def solve(shares):
+        hold, keep = shares
+        design = train_design(offsets, widths, hold, keep)
+        solution, *_ = np.linalg.lstsq(design, charges, rcond=None)
+        return solution, design @ solution - charges
+
+    # coarse grid, then a local search
+    scale = np.max(np.abs(charges))
+    grid = [(float(np.sum(solve((hold, keep))[1] ** 2)), hold, keep)
+            for hold in np.arange(0.0, 0.5, 0.02) for keep in np.arange(0.0, 0.95, 0.05)]
+    _, hold, keep = min(grid)
+    result = minimize(lambda shares: float(np.sum(solve(np.clip(shares, 0, 0.98))[1] ** 2)) / scale ** 2,
+                      [hold, keep], method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-12})
+    hold, keep = (float(value) for value in np.clip(result.x, 0, 0.98))
+    solution, residual = solve((hold, keep))
+    count = len(widths)
+    fitted = {"widths": list(widths), "hold": hold, "keep": keep, "qzero": float(solution[0]),
+              "qup": [float(value) for value in solution[1:1 + count]],
+              "qdn": [float(value) for value in solution[1 + count:]],
+              "worst": float(np.max(np.abs(residual)))}
+    if fitted["worst"] > PULSE_WORST * scale:
+        raise BenchError(f"pulse charge model misses a comparison by {fitted['worst'] * 1e15:.3f} fC "
+                         f"of {scale * 1e15:.2f} fC")
+    for name in ("qup", "qdn"):
+        values = fitted[name]
+        if values[0] <= 0 or any(b < a for a, b in zip(values, values[1:])):
+            raise BenchError(f"pulse {name} charges do not rise from 0 with the width: "
+                             + " ".join(f"{value * 1e15:.3f}" for value in values) + " fC")
+    return fitted
+
+
 def measure(folder, header, netlist, vdd, corner="tt", blocks=None):
     """Every block figure that the loop model needs, at one corner."""
     blocks = blocks or Blocks(folder, header, netlist, vdd)
-    result = {"corner": corner, "fref": FREF, "vdd": vdd, "v": list(LEVELS)}
+    result = {"corner": corner, "fref": FREF, "vdd": vdd}
 
     # ring
-    table = blocks.ring_table()
+    levels, table, mask = blocks.ring_table()
+    result["v"] = list(levels)
     result["f"] = table.tolist()
+    result["f_measured"] = mask.tolist()
+    result["bands_measured"] = [band for band in BANDS if mask[band].all()]
     (Path(folder) / "blocks_ring_table.txt").write_text(
-        "# ring frequency in Hz, one band a line, vctrl " + " ".join(f"{level:g}" for level in LEVELS) + " V\n"
-        + "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in table))
+        "# ring frequency in Hz, one band a line, vctrl " + " ".join(f"{level:g}" for level in levels) + " V\n"
+        + "# entries marked * were filled from the band's search level and the measured bands' shape\n"
+        + "".join(" ".join(f"{value:.6e}" + ("" if known else "*") for value, known in zip(row, known_row)) + "\n"
+                  for row, known_row in zip(table, mask)))
 
     # retimer, whole divider at word 12, in the band nearest 1.2 GHz at a table point near 0.85 V
-    column = LEVELS.index(RETIME_LEVEL)
+    column = levels.index(RETIME_LEVEL)
     band = int(np.argmin(np.abs(table[:, column] - 12 * FREF)))
     delay, spread, frequency = blocks.retimer(band, table[band, column], RETIME_LEVEL)
     result["tretime"] = delay
@@ -622,11 +882,11 @@ def measure(folder, header, netlist, vdd, corner="tt", blocks=None):
     return result
 
 
-def check_points(blocks, table, points):
+def check_points(blocks, levels, table, points):
     """Point runs against the sweep, with the sweep's load and with the whole divider."""
     rows = []
     for band, level in points:
-        column = LEVELS.index(level)
+        column = list(levels).index(level)
         alone, _ = blocks.ring_point(band, level, False, f"blocks_check_{band}_{level:.2f}")
         whole, _ = blocks.ring_point(band, level, True, f"blocks_check_{band}_{level:.2f}_divider")
         rows.append((band, level, table[band][column], alone, whole))
@@ -644,8 +904,13 @@ def main(argv=None):
         result = measure(folder, header, netlist, vdd, corner, blocks)
         worst = 0.0
         if arguments.check:
-            points = [(0, 0.5), (0, 1.5), (3, 1.1), (8, 0.6), (8, 0.8), (12, 1.2), (15, 0.5), (15, 1.5)]
-            for band, level, swept, alone, whole in check_points(blocks, result["f"], points):
+            # measured entries only: band 0 above the search level, band 15 below it, every band at it,
+            # and the bands that can lock at the corner over the whole range
+            used = result["bands_measured"]
+            points = [(0, 0.8), (0, 1.5), (15, 0.5), (15, 0.9), (used[0], 0.6), (used[0], 1.2),
+                      (used[len(used) // 2], 1.0), (used[-1], 0.75)]
+            points = [(band, level) for band, level in points if result["f_measured"][band][result["v"].index(level)]]
+            for band, level, swept, alone, whole in check_points(blocks, result["v"], result["f"], points):
                 error = 100 * (swept / alone - 1)
                 load = 100 * (whole / alone - 1)
                 worst = max(worst, abs(error), abs(100 * (swept / whole - 1)))

@@ -11,6 +11,15 @@ SCALARS = ("fref", "vdd", "r1", "c1", "c2", "treset", "tretime", "rforce", "rfor
 TAPS = 5
 BANDS = 16
 CODES = 64
+MAX_PULSE = 8
+
+# Pulse charge keys, optional as a group: npulse, wpulse I, qhold, qkeep, and for each measured code
+# qzero CODE, qup CODE I, qdn CODE I (see model/delmash_params.sv). The charges are those of a long
+# run of equal comparisons at the pulse width beyond coincident edges; qhold is the share of a pulse's
+# charge that reaches vctrl only at later comparisons and qkeep the share of it still held after each.
+
+
+PULSE_KEYS = ("npulse", "wpulse", "qhold", "qkeep", "qzero", "qup", "qdn")
 
 
 class ParamsError(spice.BenchError):
@@ -52,7 +61,33 @@ def write_params(blocks, path, header_lines):
     # takes leakage from ileak and refuses a negative pump current, so such a value is written as 0.
     lines += [f"iup {code} {max(number(value, 'iup'), 0.0):.9g}" for code, value in enumerate(blocks["iup"])]
     lines += [f"idn {code} {max(number(value, 'idn'), 0.0):.9g}" for code, value in enumerate(blocks["idn"])]
+    if blocks.get("pulse"):
+        lines += pulse_lines(blocks["pulse"])
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def pulse_lines(pulse):
+    """Parameter lines of the pulse charge model, checked as the model checks them."""
+    widths = [number(value, "wpulse") for value in pulse["widths"]]
+    if not 0 < len(widths) <= MAX_PULSE or widths[0] <= 0 or any(b <= a for a, b in zip(widths, widths[1:])):
+        raise ParamsError(f"pulse widths must be 1 to {MAX_PULSE} positive increasing values")
+    for name in ("hold", "keep"):
+        if not 0 <= number(pulse[name], name) < 1:
+            raise ParamsError(f"pulse {name} share {pulse[name]} lies outside 0 to 1")
+    if not pulse["codes"]:
+        raise ParamsError("pulse charges name no code")
+    lines = [f"npulse {len(widths)}"] + [f"wpulse {index} {value:.9g}" for index, value in enumerate(widths)]
+    lines += [f"qhold {pulse['hold']:.9g}", f"qkeep {pulse['keep']:.9g}"]
+    for code, charges in sorted(pulse["codes"].items()):
+        if not 0 <= code < CODES:
+            raise ParamsError(f"pulse charges of code {code} outside 0 to {CODES - 1}")
+        lines.append(f"qzero {code} {number(charges['qzero'], 'qzero'):.9g}")
+        for name in ("qup", "qdn"):
+            values = [number(value, name) for value in charges[name]]
+            if len(values) != len(widths) or values[0] < 0 or any(b < a for a, b in zip(values, values[1:])):
+                raise ParamsError(f"{name} of code {code} must hold {len(widths)} rising values from 0")
+            lines += [f"{name} {code} {index} {value:.9g}" for index, value in enumerate(values)]
+    return lines
 
 
 def read_params(path):
@@ -74,8 +109,9 @@ def read_params(path):
             entry = (key,)
             value = values[0]
         else:
-            arity = {"vtap": 1, "v": 1, "iup": 1, "idn": 1, "f": 2}.get(key, 0)
-            if key not in SCALARS + ("nv", "vtap", "v", "iup", "idn", "f"):
+            arity = {"vtap": 1, "v": 1, "iup": 1, "idn": 1, "f": 2, "wpulse": 1, "qzero": 1, "qup": 2,
+                     "qdn": 2}.get(key, 0)
+            if key not in SCALARS + ("nv", "vtap", "v", "iup", "idn", "f") + PULSE_KEYS:
                 raise ParamsError(f"{path}:{line_number}: unknown key {key}")
             if len(values) != arity + 1:
                 raise ParamsError(f"{path}:{line_number}: {key} takes {arity} index and a value")
@@ -108,8 +144,35 @@ def read_params(path):
     params["f"] = [[take("f", band, index) for index in range(count)] for band in range(BANDS)]
     params["iup"] = [take("iup", code) for code in range(CODES)]
     params["idn"] = [take("idn", code) for code in range(CODES)]
+    params["pulse"] = read_pulse(path, entries, take)
     if entries:
         raise ParamsError(f"{path}: entries out of range: {' '.join(map(str, next(iter(entries))))}")
     if any(second <= first for first, second in zip(params["v"], params["v"][1:])):
         raise ParamsError(f"{path}: vctrl points must increase")
     return params
+
+
+def read_pulse(path, entries, take):
+    """The pulse charge group of a parameter file, or None where it has none."""
+    if ("npulse",) not in entries:
+        if any(key[0] in PULSE_KEYS for key in entries):
+            raise ParamsError(f"{path}: pulse charge keys without npulse")
+        return None
+    count = take("npulse")
+    if count != int(count) or not 1 <= count <= MAX_PULSE:
+        raise ParamsError(f"{path}: npulse must be an integer from 1 to {MAX_PULSE}")
+    widths = [take("wpulse", index) for index in range(int(count))]
+    if widths[0] <= 0 or any(b <= a for a, b in zip(widths, widths[1:])):
+        raise ParamsError(f"{path}: pulse widths must be positive and increase")
+    pulse = {"widths": widths, "hold": take("qhold"), "keep": take("qkeep"), "codes": {}}
+    for name in ("hold", "keep"):
+        if not 0 <= pulse[name] < 1:
+            raise ParamsError(f"{path}: q{name} lies outside 0 to 1")
+    for code in sorted(key[1] for key in list(entries) if key[0] == "qzero"):
+        charges = {"qzero": take("qzero", code)}
+        for name in ("qup", "qdn"):
+            charges[name] = [take(name, code, index) for index in range(len(widths))]
+            if charges[name][0] < 0 or any(b < a for a, b in zip(charges[name], charges[name][1:])):
+                raise ParamsError(f"{path}: {name} of code {code} must rise from 0")
+        pulse["codes"][code] = charges
+    return pulse

@@ -334,10 +334,12 @@ def loop_mode():
 
     # blocks, fit and the model's own calibration
     before = spice.child_cpu()
-    _, params_path, params = model.fit_blocks(folder, header, netlist, vdd, corner)
-    cpu["blocks"] = spice.child_cpu() - before
-    simulator = model.Model(folder, params_path)
+    measured, params_path, params, simulator = model.fit_blocks(folder, header, netlist, vdd, corner)
+    cpu["blocks"] = spice.child_cpu() - before - simulator.cpu
     band, code = cold_start(simulator)
+    model.require_measured(measured, [band], "the model and the transistor loop")
+    if code not in (params["pulse"] or {}).get("codes", {}):
+        raise BenchError(f"the model locks with pump code {code}, whose pulse charge was not measured")
     vstart, gain = table_vctrl(params, band, TARGET)
 
     # presets

@@ -11,32 +11,45 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, least, error=None, needed=()):
+    """Header names and the numeric rows of a table written one row a line, named on its first line.
+
+    Raises error (MeasureError unless given) on an unreadable file, a header without the needed names, a
+    row whose width differs from the header, a field that is not a number, or fewer than least rows."""
+    error = error or MeasureError
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = handle.readlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read waveform file {path}: {error.strerror}")
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line must name the columns, starting with time")
-
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}")
+    if not header:
+        raise error(f"{path}: empty file, so its header lacks {' '.join(needed) or 'every column'}")
+    missing = [name for name in needed if name not in header]
+    if missing:
+        raise error(f"{path}: header lacks {' '.join(missing)}")
     values = []
     for number, line in enumerate(rows, start=2):
         fields = line.split()
         if not fields:
             continue
         if len(fields) != len(header):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} columns, header has {len(header)}")
+            raise error(f"{path}: line {number} has {len(fields)} columns, header has {len(header)}")
         try:
             values.append([float(field) for field in fields])
         except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric")
-    if len(values) < 3:
-        raise MeasureError(f"{path}: fewer than 3 time points")
+            raise error(f"{path}: line {number} is not numeric")
+    if len(values) < least:
+        raise error(f"{path}: fewer than {least} rows")
+    return header, np.array(values)
 
-    table = np.array(values)
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    header, table = read_columns(path, 3)
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first line must name the columns, starting with time")
+
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: holds values that are not finite")
     if np.any(np.diff(table[:, 0]) < 0):

@@ -32,7 +32,7 @@ class Runner:
     """Writes decks into one folder, runs them one ngspice thread each and keeps their CPU time."""
 
     def __init__(self, folder, header, netlist, vdd, levels=None):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()  # ngspice runs inside it, so deck paths must not be relative
         self.header = header
         self.netlist = netlist
         self.vdd = vdd

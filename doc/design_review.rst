@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any circuit work by reviewers who had only the
 specification and the plan. Each finding below was worked through with a
 concrete case, the plan was fixed, and no limit was eased. A second reading of
-the plan added cases R1 to R4. The last column names the test or run that covers
-each finding, or says that the part is not built yet.
+the plan added cases R1 to R4, and the review of the first transistor loop
+added FL1 to FL12. The last column names the test or run that covers each
+finding, or says that the part is not built yet. Figures are from the
+schematic netlists with estimated wire loads; no block is drawn yet. Runs
+named ``BENCH C`` are ``signoff sim signoff/delmash.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +38,10 @@ each finding, or says that the part is not built yet.
      - Blocks lock and logic rows
      - A 4-bit Gray counter on clk_ref, synchronised into clk_div; REF_LOST
        after 32 clk_div cycles with no change.
-     - Logic bench, not built yet.
+     - rtl/refwatch.sv. Logic bench cases skew_12_0_* and skew_6_5_* (clk_div
+       0 and +/-2 ns and +4.9 ns from fb, words 12.0 and 6.5, no REF_LOST in
+       lock) and clk_div_50mhz and clk_div_25mhz (a slow clk_div still sees
+       the reference move); tests/rtl/refwatch_tb.sv.
    * - DR3
      - A stopped reference stops the clock that would report it, bias and ring
        never start without a reference, and a stopped input can leave the
@@ -47,13 +53,17 @@ each finding, or says that the part is not built yet.
      - Bias bench (startup_ok from a supply ramp at every corner), ring
        bench (every band starts from a supply ramp) and refbuf bench
        (stopped_level_v with the input held at either peak ends at a
-       rail). The logic cases are not built yet.
+       rail). Logic bench cases ref_stop_* (the reference stopped high and
+       low in lock, during a count and at each cycle of Close) and ref_absent
+       (no reference from power-up: error 1 and LOCK 0 within 2 us).
    * - DR4
      - A lock detector on clk_ref that samples clk_div counts an alias.
      - Blocks lock and logic rows
      - Counters clocked by clk_div inside windows from clk_ref through
        synchronisers, results by handshake; clk_div constrained at 4 ns.
-     - Logic bench and flow, not built yet.
+     - rtl/counter.sv, rtl/sequencer.sv. Logic bench case clk_div_250mhz (a
+       search step with clk_div near 250 MHz) and the skew cases; the flow's
+       4 ns constraint is not built yet.
    * - DR5
      - A band search at the rounded word leaves vctrl near 0.55 V, where the
        oscillator gain is a quarter of the trimmed value (0.40 MHz, 42 degrees).
@@ -61,8 +71,10 @@ each finding, or says that the part is not built yet.
      - Count with the MASH at the requested word, add a nearest-band step, trim
        at 0.75 and 0.95 V, keep the vctrl part of the ring current at 70 % or
        more at 0.85 V.
-     - Model over words 6.00 to 12.00, not built yet. The ring's vctrl share
-       is set in its schematic.
+     - Model bench at tt, ss and ff: words 6.00 to 12.00 lock with
+       bandwidth 1.21 to 2.49 MHz and margin at least 59.4 degrees at the
+       code and band that the sequencer chose. The ring's vctrl share is set
+       in its schematic.
    * - DR6
      - A beta-multiplier pump unit gives Icp R1 from 0.73 to 1.49 of nominal
        over corners, and a fallback code gives 0.85 or 3.1 MHz.
@@ -71,8 +83,10 @@ each finding, or says that the part is not built yet.
        of 0.5 uA units, code clamped to 1..63.
      - Bias bench prints unit_r1_mv, 9.96, 9.46 and 10.45 mV at tt, ss
        and ff against 10 mV within 10 %. The pump's DAC of 0.5 uA units is
-       in its schematic. The code clamp belongs to the sequencer and the
-       model cases belong to the model, both not built yet.
+       in its schematic. rtl/sequencer.sv clamps the code to 1..63; the model
+       bench runs the trimmed code at every word and corner (codes 6 to 9 at
+       tt, 11 to 15 at ss, 4 to 7 at ff) and the fault pump_mirror_half
+       (DAC unit mirror at half ratio) fails spec:bandwidth.
    * - DR7
      - No block makes the forcing voltages, and an NMOS switch cannot pass
        1.0 V at ss.
@@ -81,8 +95,8 @@ each finding, or says that the part is not built yet.
        vctrl and C1, off in lock.
      - vforce bench and the rows vforce_settle and vforce_error of
        signoff/delmash.toml. vctrl settles within 1 mV in 175, 230 and
-       130 ns at tt, ss and ff. The model's use of this settling is not
-       built yet.
+       130 ns at tt, ss and ff. The model carries vforce as the measured
+       ladder resistance and tap levels (benches/blocks.py, vforce).
    * - DR8
      - MASH quantisation jitter was budgeted five times too small.
      - Degrades jitter margin
@@ -94,20 +108,28 @@ each finding, or says that the part is not built yet.
        80 to 100 ps near word 6 at ss, so relock to 100 ps is never seen.
      - Blocks relock_time at ss
      - The model subtracts the modulator phase filtered by the fitted loop.
-     - Model relock from 6.01 to 6.13 at ss, not built yet.
+     - Model bench: relock_us for 2 % changes within a band, both
+       directions, judged on the residual after the modulator phase filtered
+       by the fitted loop (benches/model.py); 6.01 to 6.1302 at ss relocks in
+       1.53 us. At ff, words 6.0 to 6.5 lock in band 15 below its reach and
+       recalibrate instead (signoff/pending, model_ff_low_words).
    * - DR10
      - Small word steps add up and walk vctrl out of the band while LOCK holds.
      - Wrong LOCK pin
      - Direct changes only inside the band's reach from the trim counts; a slip
        sum recalibrates at +/- 3; a 16-window time-out sets NO_LOCK.
-     - Logic bench, not built yet.
+     - Logic bench cases word_in_reach, word_out_of_reach, ramp_dr10 (a walk
+       of 14 steps of -2.9 %), ramp_capped_1pct, ramp_capped_4pct and
+       single_step_3pct; the model bench runs each word's reach edges (FL6).
    * - DR11
      - The band search never counts band 0, and NO_BAND can fire at legal
        words.
      - Blocks the failed-calibration case
      - Recount the chosen band, at an extreme band with vctrl at 1.15 or
        0.55 V; NO_BAND only when the target is still out of reach.
-     - Logic bench, not built yet.
+     - Logic bench cases band0_slow_15pct, band0_slow_30pct,
+       band15_fast_30pct (recount of an extreme band), no_band and
+       trim_flat, trim_negative (TRIM_FAIL when c2 - c1 is not positive).
    * - DR12
      - A single-pair replica amplifier saturates below 0.75 V at ss, and charge
        sharing gives 0.5 to 0.9 ns of static phase.
@@ -132,7 +154,7 @@ each finding, or says that the part is not built yet.
      - Degrades margin
      - Rebuild the table from point counts and measure the loop's real rate.
      - The README's CI section lists each bench's measured CPU minutes
-       at tt and the wall time of a whole CI run.
+       at every corner and the wall time of a whole CI run.
    * - R1
      - At word 7.5 the moduli cross 7/8. The bypassed third divider cell keeps
        running, so a division of 8 can end after 4 cycles.
@@ -149,8 +171,8 @@ each finding, or says that the part is not built yet.
      - Blocks bandwidth
      - Freeze the MASH word while BUSY, keep a new word pending and restart
        calibration with it.
-     - Logic bench cases that write WORD during the search and between the
-       trim counts, not built yet.
+     - Logic bench cases word_in_search and word_in_trim: the new word waits
+       and restarts calibration when the running one ends.
    * - R3
      - The noise budget leaves out the bias line, whose noise moves all three
        ring stages together and can reach 28 ps at 0.6 GHz.
@@ -164,5 +186,105 @@ each finding, or says that the part is not built yet.
        leaves clk_div without edges, so REF_LOST never rises.
      - Blocks logic_failures
      - Make the restart a pulse that the ring clock ends by itself.
-     - Logic case that stops the reference at each cycle of the Close step,
-       not built yet.
+     - rtl/sequencer.sv makes the restart a pulse that clk_div ends. Logic
+       bench cases ref_stop_close_high and ref_stop_close_low stop the
+       reference at each cycle of Close, in the restart cycle and in the one
+       after it.
+   * - FL1
+     - vctrl carries the replica amplifier's input capacitance (0.37 to
+       0.66 pF), so C2 grows to 1.6 to 1.9 pF and the margin at fc 3 MHz
+       falls to 44 to 48 degrees.
+     - Blocks phase_margin
+     - C2 is 0.93 pF (one 21.4 um plate) and the amplifier's inputs are NMOS
+       W24/L2 nf6 and PMOS W48/L2 nf12; the model carries the vctrl
+       capacitance measured by an AC run.
+     - Model bench: cvctrl_pf 0.23 to 0.34 pF and c2_total_pf 1.19, 1.31
+       and 1.08 pF at tt, ss and ff; pm_3mhz_deg (the loop forced to fc
+       3 MHz) 59.5, 55.7 and 61.9 degrees (doc/failures/filter-c2-amplifier-load.md).
+   * - FL2
+     - The pump bench and the loop disagree on static phase.
+     - Decides static_phase
+     - The loop bench prints drift_ps, the phase drift over its last 500 ns;
+       the difference is explained by run.
+     - doc/failures/loop-static-phase-fl2.md separates the difference into
+       the pump code, the real edges with the package supply, and charge
+       still flowing at the end, each from a run; the model bench now
+       measures the pump's pulse charge at the code the loop uses.
+   * - FL3
+     - The detector's reset pulse is 357 ps at ss.
+     - Degrades static phase and noise
+     - The reset delay inverters are removed from the detector.
+     - Pump bench: reset_pulse_ps 196, 250 and 146 ps at tt, ss and ff, and
+       charge_m10_fc, charge_0_fc and charge_p10_fc (no dead zone at ff)
+       (doc/failures/pfd-reset-width.md).
+   * - FL4
+     - The retimer's hold is never measured.
+     - Degrades margin
+     - The divider bench measures setup and hold for every modulus with the
+       ring's own edges.
+     - Rows retime_setup, retime_hold and retime_slips: setup 184.5, 263.1
+       and 122.3 ps, hold 33.1, 37.9 and 24.8 ps, no slips at tt, ss and ff.
+   * - FL5
+     - The replica amplifier's step check stops at 1.3 V.
+     - Cosmetic
+     - Step checks at 0.35 V, 0.85 V and vdd - 0.35 V.
+     - Bench pump_amp and the row amp_overshoot (at most 20 %): worst 8.1 %
+       at ff.
+   * - FL6
+     - The ring benches use an ideal 10 uA bias, and a word inside a band's
+       reach may meet the gain's fall above 0.85 V at ss.
+     - Could block bandwidth at ss
+     - Ring, tuning and divider benches are fed from the bias cell; a band's
+       reach ends at c2 - d/4 above and c1 - d/4 below.
+     - Model bench: bandwidth at both reach edges of word 9.0 at every
+       corner (reach_fc_low_mhz 1.14, 1.07, 1.17; reach_fc_high_mhz 2.87,
+       2.51, 2.81; reach_pm_deg at least 58.7) (doc/failures/model-reach.md).
+       The ring at the crossings is run at ss -40 C and ff 125 C only
+       (signoff/pending, crossings).
+   * - FL7
+     - Each loop corner ran 32 CPU minutes and CI 200 CPU minutes.
+     - Blocks landing on a smaller machine
+     - One transistor run a corner serves lock and agreement, KLU in
+       transient decks, the pump bench one ngspice run a sample, rows
+       ordered longest first.
+     - The README's CI section gives each bench's CPU minutes at every
+       corner from the CI run.
+   * - FL8
+     - The loop's spur figure sees no supply or logic load.
+     - Spur optimistic
+     - clk_div loaded with an inv_2, a clkbuf_1 and 10 fF; vdda through
+       0.25 Ohm and 4 nH with 300 pF and 0.5 Ohm of decoupling (an estimate
+       until the layout exists).
+     - Loop bench: ref_spur_dbc -43.1, -41.8 and -44.0 dBc at tt, ss and ff
+       against -74 to -78 dBc without the supply network.
+   * - FL9
+     - The main bench is not a deck, and the schematics have no wires.
+     - Cosmetic
+     - benches/loop.sp is a plain deck with a parameter include written by
+       benches/loop.py.
+     - Reading benches/loop.sp. The schematics of the ring, pump and
+       detector still reach their nets through labels and have no title
+       (signoff/pending, schematic_wires).
+   * - FL10
+     - Lock was judged while the frequency step still settled.
+     - Blocks lock_all
+     - The reference steps 0.5 % at 0.6 us and the run ends at 2.4 us.
+     - Loop bench: locked at tt, ss and ff.
+   * - FL11
+     - An 8-cycle mean failed an exact model.
+     - Blocks both agreement rows
+     - The detector's error is compared cycle by cycle in both records, the
+       transistor figures first.
+     - tests/test_agree.py: identical records score 0 %, twice and half the
+       gain fail, both orders, a short or garbled record fails. Loop bench:
+       phase_step_agree_pct and freq_step_agree_pct within 20 % at tt, ss
+       and ff.
+   * - FL12
+     - The bank fault cannot reach its row once the ring is drawn, and band 0
+       at 1.2 GHz and 1.2 V is too low a bar.
+     - Blocks CI and lock at ss
+     - Band 0 at 1.1 V at least 1.21 GHz at ss, a row of the project's own;
+       the fault patches the layout script and the schematic together.
+     - Row band0_reach: 2.414, 1.811 and 3.292 GHz at tt, ss and ff (ring
+       bench, schematic). The fault waits for the ring's layout
+       (signoff/pending, fault_bank_switch).

@@ -104,6 +104,12 @@ module delmash_model #(
     bit  dn;
     bit  reset_pending;
     real t_reset;
+    real t_pulse_start;
+    bit  pulse_up;
+    real pulse_charge;
+    real held_charge;
+    bit  break_pending;
+    real t_break;
     int  clamp;
     int  loaded_modulus;
     bit  load_done;
@@ -319,17 +325,51 @@ module delmash_model #(
         return int'(value);
     endfunction
 
+    // Slope of the pulse charge at the time since one flop set alone; sets the next break
+    function automatic real pulse_current(input bit is_up);
+        real tau, w_low, q_low, q_high;
+        int k;
+        tau = t_state - t_pulse_start;
+        k = 0;
+        while (k < params.npulse - 1 && params.wpulse[k] <= tau + TIME_TOLERANCE) k++;
+        if (params.wpulse[k] > tau + TIME_TOLERANCE) begin
+            break_pending = 1'b1;
+            t_break = t_pulse_start + params.wpulse[k];
+        end
+        w_low = k > 0 ? params.wpulse[k-1] : 0.0;
+        q_low = k > 0 ? (is_up ? params.qup[icp_used][k-1] : params.qdn[icp_used][k-1]) : 0.0;
+        q_high = is_up ? params.qup[icp_used][k] : params.qdn[icp_used][k];
+        return (1.0 - params.qhold) * (q_high - q_low) / (params.wpulse[k] - w_low);
+    endfunction
+
+    // Charge of a long run of pulses of width w, piecewise linear, into vctrl for up
+    function automatic real pulse_table_charge(input bit is_up, input real w);
+        real w_low, q_low, q_high;
+        int k;
+        k = 0;
+        while (k < params.npulse - 1 && params.wpulse[k] < w) k++;
+        w_low = k > 0 ? params.wpulse[k-1] : 0.0;
+        q_low = k > 0 ? (is_up ? params.qup[icp_used][k-1] : params.qdn[icp_used][k-1]) : 0.0;
+        q_high = is_up ? params.qup[icp_used][k] : params.qdn[icp_used][k];
+        return (is_up ? 1.0 : -1.0) * (q_low + (q_high - q_low) * (w - w_low) / (params.wpulse[k] - w_low));
+    endfunction
+
     // Pump current and forcing conductances for the present switches
     task automatic set_sources();
         int taps;
         real tap_sum;
 
         current = params.ileak;
+        break_pending = 1'b0;
         if (up || dn) begin
             if (!params.code_given[icp_used])
                 $fatal(1, "pump code %0d is switched on but has no iup and idn in %s", icp_used, params.source);
-            if (up) current += pump_scale * params.iup[icp_used];
-            if (dn) current -= pump_scale * params.idn[icp_used];
+            if (params.pulse_given[icp_used]) begin
+                if (up != dn) current += (up ? 1.0 : -1.0) * pump_scale * pulse_current(up);
+            end else begin
+                if (up) current += pump_scale * params.iup[icp_used];
+                if (dn) current -= pump_scale * params.idn[icp_used];
+            end
         end
 
         taps = 0;
@@ -550,6 +590,7 @@ module delmash_model #(
         real t_next;
         t_next = t_planned;
         if (reset_pending && t_reset < t_next) t_next = t_reset;
+        if (break_pending && t_break < t_next) t_next = t_break;
         t_wake = t_next;
         wake_generation++;
         wake <= #(t_next > $realtime ? t_next - $realtime : 0.0) wake_generation;
@@ -729,13 +770,37 @@ module delmash_model #(
         reset_pending = 1'b0;
     endtask
 
+    // Reset ends: clear the flops and add the charge of a comparison at zero error
+    task automatic detector_reset_done();
+        real released;
+        detector_clear();
+        if (params.pulse_given[icp_used] && clamp == 0) begin
+            released = (1.0 - params.qkeep) * held_charge;
+            held_charge = held_charge - released + params.qhold * pulse_charge;
+            vctrl += (pump_scale * params.qzero[icp_used] + released) / params.c2;
+            if (vctrl < 0.0) vctrl = 0.0;
+            if (vctrl > params.vdd) vctrl = params.vdd;
+        end
+    endtask
+
+    // One flop set alone starts a pulse
+    task automatic detector_set();
+        if (up != dn) begin
+            t_pulse_start = t_state;
+            pulse_up = up;
+        end
+    endtask
+
     // Both flops set: clear them after the reset pulse
     task automatic detector_both();
         if (up && dn && !reset_pending) begin
+            pulse_charge = 0.0;
+            if (params.pulse_given[icp_used] && t_state > t_pulse_start)
+                pulse_charge = pump_scale * pulse_table_charge(pulse_up, t_state - t_pulse_start);
             if (params.treset > 0.0) begin
                 reset_pending = 1'b1;
                 t_reset = t_state + params.treset;
-            end else detector_clear();
+            end else detector_reset_done();
         end
     endtask
 
@@ -760,7 +825,8 @@ module delmash_model #(
             if (t_wake > t_state) repeats = 0;
             else if (++repeats > 1000) $fatal(1, "loop model stuck at %.15e s", t_state);
             advance(t_wake > t_state ? t_wake : t_state);
-            if (reset_pending && t_reset <= t_state) detector_clear();
+            if (reset_pending && t_reset <= t_state) detector_reset_done();
+            else if (break_pending && t_break <= t_state) ;
             else begin
                 case (planned_kind)
                     EVENT_PHASE: begin
@@ -784,6 +850,7 @@ module delmash_model #(
         if (running && clean_code(pfd_en_in, 0, "pfd_en") == 1 && !up) begin
             advance(now());
             up = 1'b1;
+            detector_set();
             detector_both();
             replan();
         end
@@ -798,6 +865,7 @@ module delmash_model #(
         if (running && clean_code(pfd_en_in, 0, "pfd_en") == 1 && !dn) begin
             advance(fb_time > t_state ? fb_time : t_state);
             dn = 1'b1;
+            detector_set();
             detector_both();
             replan();
         end
@@ -879,6 +947,8 @@ module delmash_model #(
         band_used = 8;
         icp_used = 14;
         clamp = 0;
+        held_charge = 0.0;
+        pulse_charge = 0.0;
         first_cycle = 1'b1;
         load_done = 1'b0;
         detector_clear();

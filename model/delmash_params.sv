@@ -1,5 +1,19 @@
 // Loop model parameter file
 
+// Optional pulse charge keys, written by benches/fit.py for the codes whose pulses were measured:
+//   npulse N              number of pulse widths, at most MAX_PULSE
+//   wpulse I W            pulse width I (0..npulse-1) beyond coincident edges, increasing, s
+//   qzero CODE Q          charge into vctrl of one comparison with coincident ref and fb, C (signed)
+//   qup CODE I Q          charge into vctrl of a comparison with fb late by wpulse I, less qzero, C
+//   qdn CODE I Q          charge out of vctrl of a comparison with fb early by wpulse I, plus qzero, C
+//   qhold H               share of a pulse's charge that reaches vctrl only at later comparisons (0..1)
+//   qkeep K               share of the held charge that stays held at each comparison (0..1)
+// The charges are those of a long run of equal comparisons. A code with qzero needs qup and qdn at every
+// width. While one of up and dn is on alone, its pump drives (1 - qhold) times the slope of the
+// piecewise-linear charge between widths, past the last width the last slope. While both are on it drives
+// nothing. When the reset ends, qzero and (1 - qkeep) of the held charge reach vctrl, and qhold of this
+// comparison's charge is added to what stays held. Codes without these keys run at iup and idn throughout.
+
 `timescale 1s / 1fs
 
 module delmash_params;
@@ -8,6 +22,7 @@ module delmash_params;
     localparam int CODES = 64;
     localparam int TAPS = 5;
     localparam int MAX_POINTS = 64;
+    localparam int MAX_PULSE = 8;
     localparam int SCALARS = 10;
 
     string corner;
@@ -28,6 +43,14 @@ module delmash_params;
     real   iup [0:CODES-1];
     real   idn [0:CODES-1];
     bit    code_given [0:CODES-1];
+    int    npulse;
+    real   wpulse [0:MAX_PULSE-1];
+    real   qzero [0:CODES-1];
+    real   qup [0:CODES-1][0:MAX_PULSE-1];
+    real   qdn [0:CODES-1][0:MAX_PULSE-1];
+    bit    pulse_given [0:CODES-1];
+    real   qhold;
+    real   qkeep;
     bit    loaded;
 
     // Seen flags for the completeness check
@@ -39,6 +62,13 @@ module delmash_params;
     bit    f_seen [0:BANDS-1][0:MAX_POINTS-1];
     bit    iup_seen [0:CODES-1];
     bit    idn_seen [0:CODES-1];
+    bit    npulse_seen;
+    bit    qhold_seen;
+    bit    qkeep_seen;
+    bit    wpulse_seen [0:MAX_PULSE-1];
+    bit    qzero_seen [0:CODES-1];
+    bit    qup_seen [0:CODES-1][0:MAX_PULSE-1];
+    bit    qdn_seen [0:CODES-1][0:MAX_PULSE-1];
 
     string source;
     int    line_number;
@@ -173,6 +203,54 @@ module delmash_params;
                     idn_seen[index] = 1'b1;
                     idn[index] = value;
                 end
+            end else if (key == "npulse") begin
+                expect_count(count, 2);
+                if (npulse_seen) reject("key given twice");
+                parse_index(field0, MAX_PULSE + 1, npulse);
+                npulse_seen = 1'b1;
+            end else if (key == "qhold" || key == "qkeep") begin
+                expect_count(count, 2);
+                parse_real(field0, value);
+                if (value < 0.0 || value >= 1.0) reject("share must lie in 0 to 1");
+                if (key == "qhold") begin
+                    if (qhold_seen) reject("key given twice");
+                    qhold_seen = 1'b1;
+                    qhold = value;
+                end else begin
+                    if (qkeep_seen) reject("key given twice");
+                    qkeep_seen = 1'b1;
+                    qkeep = value;
+                end
+            end else if (key == "wpulse") begin
+                expect_count(count, 3);
+                parse_index(field0, MAX_PULSE, index);
+                parse_real(field1, value);
+                if (wpulse_seen[index]) reject("key given twice");
+                if (!(value > 0.0)) reject("pulse width must be positive");
+                wpulse_seen[index] = 1'b1;
+                wpulse[index] = value;
+            end else if (key == "qzero") begin
+                expect_count(count, 3);
+                parse_index(field0, CODES, index);
+                parse_real(field1, value);
+                if (qzero_seen[index]) reject("key given twice");
+                qzero_seen[index] = 1'b1;
+                qzero[index] = value;
+            end else if (key == "qup" || key == "qdn") begin
+                expect_count(count, 4);
+                parse_index(field0, CODES, index);
+                parse_index(field1, MAX_PULSE, band);
+                parse_real(field2, value);
+                if (value < 0.0) reject("pulse charge must not be negative");
+                if (key == "qup") begin
+                    if (qup_seen[index][band]) reject("key given twice");
+                    qup_seen[index][band] = 1'b1;
+                    qup[index][band] = value;
+                end else begin
+                    if (qdn_seen[index][band]) reject("key given twice");
+                    qdn_seen[index][band] = 1'b1;
+                    qdn[index][band] = value;
+                end
             end else begin
                 reject($sformatf("unknown key '%s'", key));
             end
@@ -212,12 +290,45 @@ module delmash_params;
             codes += iup_seen[i];
         end
         if (codes == 0) $fatal(1, "%s: missing keys iup and idn", path);
+        check_pulses(path);
 
         if (!(fref > 0.0 && vdd > 0.0 && r1 > 0.0 && c1 > 0.0 && c2 > 0.0 && rforce > 0.0 && rforce_c1 > 0.0))
             $fatal(1, "%s: fref, vdd, r1, c1, c2, rforce and rforce_c1 must be positive", path);
         if (treset < 0.0 || tretime < 0.0) $fatal(1, "%s: treset and tretime must not be negative", path);
         for (int i = 0; i < TAPS; i++)
             if (vtap[i] < 0.0 || vtap[i] > vdd) $fatal(1, "%s: vtap %0d outside the rails", path, i);
+    endtask
+
+    // Check the pulse charge tables
+    task automatic check_pulses(input string path);
+        bit any;
+        any = 1'b0;
+        for (int i = 0; i < MAX_PULSE; i++) begin
+            if (wpulse_seen[i] && (!npulse_seen || i >= npulse))
+                $fatal(1, "%s: wpulse %0d beyond npulse", path, i);
+            if (npulse_seen && i < npulse && !wpulse_seen[i]) $fatal(1, "%s: missing key wpulse %0d", path, i);
+            if (npulse_seen && i > 0 && i < npulse && !(wpulse[i] > wpulse[i-1]))
+                $fatal(1, "%s: wpulse %0d is not above wpulse %0d", path, i, i - 1);
+        end
+        for (int c = 0; c < CODES; c++) begin
+            pulse_given[c] = qzero_seen[c];
+            any |= qzero_seen[c];
+            for (int i = 0; i < MAX_PULSE; i++) begin
+                if ((qup_seen[c][i] || qdn_seen[c][i]) && !qzero_seen[c])
+                    $fatal(1, "%s: pump code %0d has qup or qdn without qzero", path, c);
+                if (qzero_seen[c] && (!npulse_seen || i >= npulse) && (qup_seen[c][i] || qdn_seen[c][i]))
+                    $fatal(1, "%s: qup or qdn %0d %0d beyond npulse", path, c, i);
+                if (qzero_seen[c] && i < npulse && !(qup_seen[c][i] && qdn_seen[c][i]))
+                    $fatal(1, "%s: missing key qup or qdn %0d %0d", path, c, i);
+                if (qzero_seen[c] && i > 0 && i < npulse && (qup[c][i] < qup[c][i-1] || qdn[c][i] < qdn[c][i-1]))
+                    $fatal(1, "%s: pulse charge of code %0d falls from width %0d to %0d", path, c, i - 1, i);
+            end
+            if (qzero_seen[c] && !code_given[c])
+                $fatal(1, "%s: pump code %0d has pulse charges but no iup and idn", path, c);
+        end
+        if (any && !(npulse_seen && npulse > 0)) $fatal(1, "%s: pulse charges need npulse of 1 or more", path);
+        if (npulse_seen && !(qhold_seen && qkeep_seen)) $fatal(1, "%s: npulse needs qhold and qkeep", path);
+        if (!npulse_seen && (qhold_seen || qkeep_seen)) $fatal(1, "%s: qhold and qkeep need npulse", path);
     endtask
 
 endmodule

@@ -195,7 +195,10 @@ def test_subcircuit_nodes(tmp_path):
 
 
 def test_levels_and_taps():
-    assert blocks.LEVELS[0] == 0.3 and blocks.LEVELS[-1] == 1.5 and len(blocks.LEVELS) == 13
+    assert blocks.LEVELS[0] == 0.5 and blocks.LEVELS[-1] == 1.5 and len(blocks.LEVELS) == 9
+    assert min(blocks.TAPS) > blocks.LEVELS[0] and max(blocks.TAPS) < blocks.LEVELS[-2]
+    assert not set(blocks.FINE_LEVELS) & set(blocks.LEVELS)
+    assert blocks.FINE_LEVELS[0] == 0.55 and blocks.FINE_LEVELS[-1] == 1.15
     assert blocks.RETIME_LEVEL in blocks.LEVELS
     assert sorted(band for group in blocks.BAND_GROUPS for band in group) == list(blocks.BANDS)
 
@@ -204,3 +207,130 @@ def test_environment_missing(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert blocks.main([]) == 1
     assert "missing environment" in capsys.readouterr().err
+
+
+# Synthetic pump: qzero, straight charges with a bend, and held charge
+WIDTHS = blocks.PULSE_WIDTHS
+UP = [4.6e-6 * w for w in WIDTHS]
+DOWN = [3.8e-6 * w * (1 + 0.2 * (w > 5e-10)) for w in WIDTHS]
+QZERO = 5e-17
+HOLD, KEEP = 0.15, 0.55
+
+
+def train_offsets():
+    return np.array([offset * 1e-12 for offset, count in blocks.PULSE_TRAIN for _ in range(count)][:-1])
+
+
+def train_charges(offsets, up=UP, down=DOWN, qzero=QZERO, hold=HOLD, keep=KEEP):
+    held, out = 0.0, []
+    for offset in offsets:
+        charge = 0.0
+        if offset > 0:
+            charge = up[list(WIDTHS).index(round(offset, 15))]
+        elif offset < 0:
+            charge = -down[list(WIDTHS).index(round(-offset, 15))]
+        out.append(qzero + (1 - hold) * charge + (1 - keep) * held)
+        held = keep * held + hold * charge
+    return np.array(out)
+
+
+def test_pulse_fit_known_pump():
+    offsets = train_offsets()
+    fitted = blocks.fit_pulses(offsets, train_charges(offsets))
+    assert fitted["qzero"] == pytest.approx(QZERO, rel=1e-4)
+    assert fitted["qup"] == pytest.approx(UP, rel=1e-4)
+    assert fitted["qdn"] == pytest.approx(DOWN, rel=1e-4)
+    assert fitted["hold"] == pytest.approx(HOLD, abs=1e-3) and fitted["keep"] == pytest.approx(KEEP, abs=1e-3)
+    assert fitted["worst"] < 1e-20
+
+
+@pytest.mark.parametrize("hold, keep", [(0.0, 0.0), (0.3, 0.2), (0.05, 0.8)])
+def test_pulse_fit_finds_the_shares(hold, keep):
+    offsets = train_offsets()
+    fitted = blocks.fit_pulses(offsets, train_charges(offsets, hold=hold, keep=keep))
+    assert fitted["hold"] == pytest.approx(hold, abs=2e-3)
+    if hold > 0:
+        assert fitted["keep"] == pytest.approx(keep, abs=2e-3)
+
+
+def test_pulse_fit_tells_twice_the_current_and_the_direction():
+    offsets = train_offsets()
+    double = blocks.fit_pulses(offsets, train_charges(offsets, up=[2 * value for value in UP]))
+    assert double["qup"] == pytest.approx([2 * value for value in UP], rel=1e-4)
+    assert double["qdn"] == pytest.approx(DOWN, rel=1e-4)
+
+    # fb offsets of the wrong sign make the charges fall with the width
+    with pytest.raises(blocks.BenchError, match="do not rise"):
+        blocks.fit_pulses(-offsets, train_charges(offsets))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda offsets, charges: (offsets[:-1], charges), "missing"),
+    (lambda offsets, charges: (offsets, np.where(np.arange(len(charges)) == 4, np.nan, charges)), "not finite"),
+    (lambda offsets, charges: (np.where(np.arange(len(offsets)) == 9, -2e-10, offsets), charges), "none of the widths"),
+    (lambda offsets, charges: (np.where(np.isclose(offsets, 3e-11, rtol=1e-6, atol=0), 0.0, offsets), charges), "lacks an offset of 30 ps"),
+    (lambda offsets, charges: (offsets, charges * (1 + 0.3 * np.sin(np.arange(len(charges))))), "misses"),
+])
+def test_pulse_fit_rejects_bad_records(change, message):
+    offsets = train_offsets()
+    with pytest.raises(blocks.BenchError, match=message):
+        blocks.fit_pulses(*change(offsets, train_charges(offsets)))
+
+
+class EchoRun(blocks.Blocks):
+    """Blocks whose runs return a fixed log instead of running ngspice."""
+
+    def __init__(self, text):
+        self.text, self.cpu, self.vdd = text, {}, 1.8
+
+    def preamble(self, title):
+        return [title]
+
+    def run(self, part, name, lines):
+        self.lines = lines
+        return self.text
+
+
+def test_pulses_from_a_log():
+    offsets = train_offsets()
+    charges = train_charges(offsets)
+    text = "".join(f"pulse {index} {offset:.3e} {charge:.9e}\n" for index, (offset, charge) in enumerate(zip(offsets, charges)))
+    runner = EchoRun("noise\n" + text)
+    fitted = runner.pulses(9, 0.83)
+    assert fitted["qdn"] == pytest.approx(DOWN, rel=1e-4)
+    deck = "\n".join(runner.lines)
+    assert deck.count("meas tran charge") == len(offsets)
+    assert "vcode0 icp0 0 dc 1.8" in deck and "vcode3 icp3 0 dc 1.8" in deck and "vcode1 icp1 0 dc 0" in deck
+    assert ".ic v(vctrl)=0.83000" in deck
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("pulse 7 ", "pulse 77 "),
+                                  lambda text: text.replace("pulse 3 ", "pulse 3 x"),
+                                  lambda text: "".join(text.splitlines(True)[:-1])])
+def test_pulses_from_a_garbled_log(edit):
+    offsets = train_offsets()
+    text = "".join(f"pulse {index} {offset:.3e} {charge:.9e}\n"
+                   for index, (offset, charge) in enumerate(zip(offsets, train_charges(offsets))))
+    with pytest.raises(blocks.BenchError):
+        EchoRun(edit(text)).pulses(9, 0.83)
+
+
+def test_fill_table_takes_the_measured_shape():
+    levels = [0.5, 0.6, 0.8, 0.9, 1.0]
+    nan = np.nan
+    table = np.array([[nan, nan, 2.0, 2.2, 2.4],    # band 0: measured above the search levels
+                      [nan, nan, 1.5, 1.65, nan],   # band 1: search levels only
+                      [0.8, 0.9, 1.0, 1.1, 1.2]])   # band 2: measured everywhere
+    filled = blocks.fill_table(levels, table, (0.8, 0.9))
+    # below: shape of band 2 alone; above: shape between band 0 (1.2/1.1 at 0.9 V) and band 2, interpolated
+    assert filled[0, 0] == pytest.approx(2.0 * 0.8)
+    assert filled[1, 1] == pytest.approx(1.5 * 0.9)
+    assert filled[1, 4] == pytest.approx(1.65 * 0.5 * (2.4 / 2.2 + 1.2 / 1.1))
+    assert not np.isnan(filled).any()
+    assert np.array_equal(filled[~np.isnan(table)], table[~np.isnan(table)])
+
+
+def test_fill_table_needs_its_search_level():
+    table = np.array([[np.nan, 1.0, np.nan], [0.5, 1.0, 1.5]])
+    with pytest.raises(blocks.BenchError, match="cannot be filled"):
+        blocks.fill_table([0.5, 0.8, 0.9], table, (0.8, 0.9))

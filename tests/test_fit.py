@@ -107,6 +107,69 @@ def test_write_refuses_bad_figures(tmp_path, change, message):
         fit.write_params(values, tmp_path / "model.params", [])
 
 
+def pulse():
+    return {"widths": [3e-11, 1e-10, 1e-9], "hold": 0.13, "keep": 0.5,
+            "codes": {9: {"qzero": 5e-17, "qup": [1.4e-16, 4.6e-16, 4.2e-15], "qdn": [1.6e-16, 4.9e-16, 4.3e-15]}}}
+
+
+def test_pulse_round_trip(tmp_path):
+    values = measured()
+    values["pulse"] = pulse()
+    path = tmp_path / "model.params"
+    fit.write_params(values, path, [])
+    text = path.read_text()
+    assert "\nnpulse 3\n" in text and "\nqzero 9 5e-17\n" in text and "\nqdn 9 2 4.3e-15\n" in text
+    params = fit.read_params(path)
+    assert params["pulse"]["codes"][9]["qup"] == pytest.approx(pulse()["codes"][9]["qup"])
+    assert params["pulse"]["codes"][9]["qdn"] == pytest.approx(pulse()["codes"][9]["qdn"])
+    assert params["pulse"]["widths"] == pytest.approx(pulse()["widths"])
+    assert params["pulse"]["hold"] == 0.13 and params["pulse"]["keep"] == 0.5
+
+
+def test_no_pulse_group(tmp_path):
+    path = tmp_path / "model.params"
+    fit.write_params(measured(), path, [])
+    assert fit.read_params(path)["pulse"] is None
+
+
+def write_pulse_then_edit(tmp_path, edit):
+    values = measured()
+    values["pulse"] = pulse()
+    path = tmp_path / "model.params"
+    fit.write_params(values, path, [])
+    path.write_text(edit(path.read_text()))
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("\nnpulse 3\n", "\n"), "without npulse"),
+    (lambda text: text.replace("\nqkeep 0.5\n", "\n"), "missing qkeep"),
+    (lambda text: text.replace("\nqdn 9 1 ", "\nqdn 9 7 "), "missing qdn 9 1"),
+    (lambda text: text.replace("\nqzero 9 5e-17\n", "\n"), "out of range"),
+    (lambda text: text.replace("\nwpulse 1 1e-10\n", "\nwpulse 1 1e-12\n"), "increase"),
+    (lambda text: text.replace("\nqup 9 2 4.2e-15\n", "\nqup 9 2 4.2e-17\n"), "rise"),
+    (lambda text: text.replace("\nqhold 0.13\n", "\nqhold 1.3\n"), "outside 0 to 1"),
+])
+def test_garbled_pulse_group_fails(tmp_path, edit, message):
+    with pytest.raises(fit.ParamsError, match=message):
+        fit.read_params(write_pulse_then_edit(tmp_path, edit))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda value: value.update(widths=[1e-10, 3e-11, 1e-9]), "increasing"),
+    (lambda value: value.update(keep=1.0), "outside 0 to 1"),
+    (lambda value: value["codes"][9]["qup"].pop(), "must hold 3"),
+    (lambda value: value.update(codes={64: value["codes"][9]}), "outside 0 to 63"),
+    (lambda value: value.update(codes={}), "no code"),
+])
+def test_write_refuses_bad_pulse_group(tmp_path, change, message):
+    values = measured()
+    values["pulse"] = pulse()
+    change(values["pulse"])
+    with pytest.raises(fit.ParamsError, match=message):
+        fit.write_params(values, tmp_path / "model.params", [])
+
+
 def test_committed_typical_parameters_read():
     path = ROOT / "tests" / "cases" / "model_tt.params"
     if not path.exists():

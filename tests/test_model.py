@@ -297,6 +297,97 @@ def test_logic_mode_cold_start(model, tmp_path):
     assert abs(ring / (12 * FREF) - 1) < 1e-6
 
 
+# Synthetic pulse charge of code CODE: widths in s, up and down charges at each width in C
+PULSE_WIDTHS = (1e-10, 4e-10, 1e-9)
+PULSE_UP = 3.0e-6
+PULSE_DOWN = 1.5e-6
+
+
+def pulse_lines(hold=0.0, keep=0.0, qzero=0.0, up=PULSE_UP, down=PULSE_DOWN, code=CODE, bend=1.0):
+    """Pulse charge keys with straight charges up * w and down * w, the last width's charge times bend."""
+    lines = [f"npulse {len(PULSE_WIDTHS)}", f"qhold {hold}", f"qkeep {keep}", f"qzero {code} {qzero:.9e}"]
+    lines += [f"wpulse {index} {width:.9e}" for index, width in enumerate(PULSE_WIDTHS)]
+    for name, current in (("qup", up), ("qdn", down)):
+        charges = [current * width for width in PULSE_WIDTHS]
+        charges[-1] *= bend
+        lines += [f"{name} {code} {index} {charge:.9e}" for index, charge in enumerate(charges)]
+    return lines
+
+
+def test_pulse_charge_sets_the_loop_gain(model, tmp_path):
+    print("phase step with pulse charges of half the DC current: the loop follows the pulse current")
+    params = params_text(extra=pulse_lines(up=ICP / 2, down=ICP / 2))
+    result, data = run_model(model, tmp_path / "pulsestep", PHASE_STEP, params=params)
+    assert result.returncode == 0, result.stdout + result.stderr
+    errors = data["error"]
+    cycles = np.arange(len(errors))
+    half = np.max(np.abs(errors - linear_loop_error((cycles + 0.5) * PERIOD, icp=ICP / 2)))
+    whole = np.max(np.abs(errors - linear_loop_error((cycles + 0.5) * PERIOD, icp=ICP)))
+    print(f"against the loop at ICP/2 {half * 1e12:.2f} ps, at ICP {whole * 1e12:.2f} ps")
+    assert half < 30e-12
+    assert whole > 150e-12
+
+
+@pytest.mark.parametrize("qzero", [4e-17, -4e-17])
+def test_zero_error_charge_sets_the_static_phase(model, tmp_path, qzero):
+    print(f"qzero {qzero * 1e15:+.3f} fC with up twice as strong as down: the loop settles where the pulse cancels it")
+    stimulus = f"0 mode preset 8 {CODE} {V0} {V0}\n0 word 12\n0 ref_start {PERIOD + TRETIME:.6e}\n0 pfd_enable\n6e-6 finish\n"
+    params = params_text(treset=2e-10, extra=pulse_lines(qzero=qzero))
+    result, data = run_model(model, tmp_path / f"static{qzero > 0}", stimulus, params=params)
+    assert result.returncode == 0, result.stdout + result.stderr
+    current = PULSE_DOWN if qzero > 0 else PULSE_UP
+    expected = -qzero / current
+    static = np.mean(data["error"][-20:])
+    print(f"static phase {static * 1e12:.3f} ps, expected {expected * 1e12:.3f} ps")
+    assert abs(static - expected) < 0.3e-12
+
+
+def held_train(charge, count, hold, keep, qzero=0.0):
+    """Charge into vctrl of each comparison of a run of equal pulses of the given charge."""
+    held, out = 0.0, []
+    for _ in range(count):
+        out.append(qzero + (1 - hold) * charge + (1 - keep) * held)
+        held = keep * held + hold * charge
+    return np.array(out)
+
+
+@pytest.mark.parametrize("offset", [3e-10, -7e-10, 1.5e-9])
+def test_pulse_train_with_held_charge(model, tmp_path, offset):
+    print(f"open loop, fb {offset * 1e12:+.0f} ps from the reference each cycle: charge of each comparison")
+    hold, keep, qzero, bend = 0.2, 0.6, 2e-17, 1.1
+    stimulus = f"""0 mode preset 8 {CODE} {V0} {V0}
+0 word 12
+0 knob ring_slope_scale 0
+0 ref_start {PERIOD + TRETIME - offset:.9e}
+0 pfd_enable
+3e-7 finish
+"""
+    params = params_text(treset=2e-10, extra=pulse_lines(hold=hold, keep=keep, qzero=qzero, bend=bend))
+    result, data = run_model(model, tmp_path / f"train{offset:+.0e}", stimulus, params=params)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert np.max(np.abs(data["error"] - offset)) < 1e-15
+    charge = C1 * data["vc1"] + C2 * data["vctrl"]
+    measured = np.diff(charge)[1:]
+
+    # charge of one pulse from the tables, the last piece's slope carried on past the last width
+    width = abs(offset)
+    current = PULSE_UP if offset > 0 else PULSE_DOWN
+    last = np.array(PULSE_WIDTHS[-2:])
+    slope = current * (bend * last[1] - last[0]) / (last[1] - last[0])
+    table = current * width if width <= PULSE_WIDTHS[-2] else current * last[0] + slope * (width - last[0])
+    expected = held_train(np.sign(offset) * table, len(measured) + 1, hold, keep, qzero)[1:]
+    worst = np.max(np.abs(measured - expected))
+    print(f"{len(measured)} comparisons, first {measured[0] * 1e15:+.5f} fC, last {measured[-1] * 1e15:+.5f} fC, "
+          f"worst difference {worst * 1e18:.3f} aC")
+    assert worst < 2e-19
+
+    # swapped shares, no memory or the other direction's current would show
+    for name, other in (("hold and keep swapped", held_train(np.sign(offset) * table, len(measured) + 1, keep, hold, qzero)),
+                        ("no memory", held_train(np.sign(offset) * table, len(measured) + 1, 0, 0, qzero))):
+        print(f"against {name}: {np.max(np.abs(measured - other[1:])) * 1e18:.1f} aC")
+        assert np.max(np.abs(measured - other[1:])) > 20 * 2e-19
+
+
 GOOD_STIMULUS = f"0 mode preset 8 {CODE} {V0} {V0}\n0 word 12\n0 ref_start 1e-9\n1e-7 finish\n"
 
 
@@ -309,6 +400,19 @@ GOOD_STIMULUS = f"0 mode preset 8 {CODE} {V0} {V0}\n0 word 12\n0 ref_start 1e-9\
     ("extra field", params_text().replace("vdd 1.8", "vdd 1.8 V"), "fields"),
     ("falling vctrl points", params_text().replace("v 3 0.600000", "v 3 0.450000"), "not above"),
     ("half a pump code", params_text(drop="idn 14"), "only one of iup and idn"),
+    ("pulse width missing", params_text(extra=[line for line in pulse_lines() if not line.startswith("wpulse 1")]),
+     "missing key wpulse 1"),
+    ("pulse charge missing", params_text(extra=[line for line in pulse_lines() if not line.startswith("qdn 14 2")]),
+     "missing key qup or qdn 14 2"),
+    ("pulse charge without qzero", params_text(extra=[line for line in pulse_lines() if not line.startswith("qzero")]),
+     "without qzero"),
+    ("pulse group without qkeep", params_text(extra=[line for line in pulse_lines() if not line.startswith("qkeep")]),
+     "needs qhold and qkeep"),
+    ("falling pulse charge", params_text(extra=pulse_lines(bend=0.3)), "falls from width"),
+    ("hold share of 1", params_text(extra=[line.replace("qhold 0.0", "qhold 1.0") for line in pulse_lines()]),
+     "share must lie"),
+    ("pulse charge of an unknown code", params_text(drop="iup 14", extra=[f"iup 14 {ICP}"] + pulse_lines(code=70)),
+     "outside 0..63"),
     ("empty", "", "missing key"),
 ])
 def test_bad_parameter_file_fails(model, tmp_path, case, text, message):

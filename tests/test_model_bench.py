@@ -355,3 +355,10 @@ def test_model_run_with_a_garbled_stimulus_fails(compiled):
 def test_stimulus_times_must_not_go_back(tmp_path):
     with pytest.raises(model.BenchError):
         model.write_stimulus(tmp_path / "s.txt", [(1e-6, "finish"), (0.0, "mode logic")])
+
+
+def test_require_measured_refuses_a_filled_band():
+    measured = {"bands_measured": [6, 7, 8]}
+    model.require_measured(measured, [6, 8], "words")
+    with pytest.raises(model.BenchError, match="band 5"):
+        model.require_measured(measured, [5, 6], "words")
