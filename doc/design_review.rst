@@ -7,8 +7,9 @@ concrete case, the plan was fixed, and no limit was eased. A second reading of
 the plan added cases R1 to R4, and the review of the first transistor loop
 added FL1 to FL12. The last column names the test or run that covers each
 finding, or says that the part is not built yet. Figures are from the
-schematic netlists with estimated wire loads; no block is drawn yet. Runs
-named ``BENCH C`` are ``signoff sim signoff/delmash.toml BENCH --corner C``.
+schematic netlists with estimated wire loads; no block is drawn yet. Unless
+a row names another run, they come from the CI run of commit 7fd1c69
+(``.ci/run`` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,9 @@ named ``BENCH C`` are ``signoff sim signoff/delmash.toml BENCH --corner C``.
        at minimum length, bank ratio about 3.5.
      - Ring bench at tt, ss and ff (band0_1v2_ghz, band15_0v5_ghz). On the
        schematic with wire loads band 0 at 1.2 V runs at 1.84 GHz at ss and
-       band 15 at 0.5 V at 0.37 GHz at ff. The bank ratio is 2.75 to 3.1,
-       under the planned 3.5, with band overlap above 180 %. The extracted
+       band 15 at 0.5 V at 0.36 GHz at ff. The bank ratio came out at 2.75 to
+       3.1 in the first ring's runs, under the planned 3.5, and band
+       overlap is 172 to 321 %. The extracted
        ring is not built yet.
    * - DR2
      - In lock at word 12 clk_div is edge-aligned with clk_ref, so a
@@ -94,8 +96,8 @@ named ``BENCH C`` are ``signoff sim signoff/delmash.toml BENCH --corner C``.
      - The vforce block, a res_high_po ladder with transmission gates onto
        vctrl and C1, off in lock.
      - vforce bench and the rows vforce_settle and vforce_error of
-       signoff/delmash.toml. vctrl settles within 1 mV in 175, 230 and
-       130 ns at tt, ss and ff. The model carries vforce as the measured
+       signoff/delmash.toml. vctrl settles within 1 mV in 172, 226 and
+       128 ns at tt, ss and ff. The model carries vforce as the measured
        ladder resistance and tap levels (benches/blocks.py, vforce).
    * - DR8
      - MASH quantisation jitter was budgeted five times too small.
@@ -138,7 +140,7 @@ named ``BENCH C`` are ``signoff sim signoff/delmash.toml BENCH --corner C``.
        0.35 V to vdd - 0.35 V.
      - The pump's replica amplifier has NMOS and PMOS input pairs. The
        pump bench prints dump_offset_mv beside static_phase_ps over 16
-       mismatch samples at every corner (worst 2.9, 3.0 and 2.8 mV). The
+       mismatch samples at every corner (worst 3.98, 3.62 and 4.00 mV). The
        crossings are not run.
    * - DR13
      - A fault planted on bit 0 or 1 of one bank stage leaves the overlap far
@@ -214,8 +216,10 @@ named ``BENCH C`` are ``signoff sim signoff/delmash.toml BENCH --corner C``.
      - The detector's reset pulse is 357 ps at ss.
      - Degrades static phase and noise
      - The reset delay inverters are removed from the detector.
-     - Pump bench: reset_pulse_ps 196, 250 and 146 ps at tt, ss and ff, and
-       charge_m10_fc, charge_0_fc and charge_p10_fc (no dead zone at ff)
+     - Pump bench: reset_pulse_ps 194, 247 and 144 ps at tt, ss and ff
+       (sample 1 of the CI run of commit 7fd1c69), and charge_m10_fc,
+       charge_0_fc and charge_p10_fc, which rise through -0.156, -0.062 and
+       +0.025 fC at ff, so there is no dead zone
        (doc/failures/pfd-reset-width.md).
    * - FL4
      - The retimer's hold is never measured.
@@ -255,7 +259,7 @@ named ``BENCH C`` are ``signoff sim signoff/delmash.toml BENCH --corner C``.
      - clk_div loaded with an inv_2, a clkbuf_1 and 10 fF; vdda through
        0.25 Ohm and 4 nH with 300 pF and 0.5 Ohm of decoupling (an estimate
        until the layout exists).
-     - Loop bench: ref_spur_dbc -43.1, -41.8 and -44.0 dBc at tt, ss and ff
+     - Loop bench: ref_spur_dbc -43.1, -41.8 and -43.9 dBc at tt, ss and ff
        against -74 to -78 dBc without the supply network.
    * - FL9
      - The main bench is not a deck, and the schematics have no wires.

@@ -4,7 +4,8 @@ delmash is a fractional-N clock generator for a system on chip on SKY130. It mul
 word of 6.0 to 12.0 and delivers 0.6 to 1.2 GHz at 1.8 V (plus or minus 5 %) from -40 to 125 C. A three-stage
 current-starved ring with a 4-bit MIM bank runs at the output frequency. A MASH 1-1 modulator moves the divider's
 modulus between 5 and 14, and a TSPC flip-flop clocked by the ring retimes the divider output, so the detector sees a
-ring edge and not the delay of the divider chain.
+ring edge and not the delay of the divider chain. Calibration logic picks the band, trims the pump's current to the
+ring's gain and reports lock; a word written inside the band's reach relocks without a new calibration.
 
 ```
 ref_in -> refbuf -> ref ---------------------------> pfd -> pump -> filter -> vctrl -> ring -> outbuf -> clk_out
@@ -13,59 +14,78 @@ ref_in -> refbuf -> ref ---------------------------> pfd -> pump -> filter -> vc
                                                    retime <- divider <------------------+
                                                       |        ^ m[3:0]
                                                       v        |
-                                     clk_div -> mash11 (and, later, sequencer, counters, refwatch, regs)
+                     clk_div -> delmash_logic: counters, sequencer, refwatch, regs (APB), mash11
 bias (beta multiplier and V/R reference) -> pump, ring, replica amplifier
 ```
 
 The leaf blocks are xschem schematics in `circuits/`. The divider chain (`circuits/divider.spice`) and the analog
 core (`circuits/delmash.spice`, subcircuit `delmash_core`) are hand-written SPICE above them. The logic is
-SystemVerilog in `rtl/`. Benches are ngspice decks and short Python scripts in `benches/`.
+synthesisable SystemVerilog in `rtl/`, and the loop model is real-number SystemVerilog in `model/` that runs the
+logic RTL itself in Icarus. Benches are ngspice decks and short Python scripts in `benches/`. The analog core and
+the logic are not joined in one top netlist yet (`signoff/pending`, top_with_logic).
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads (no block is drawn yet). The runs are
-`signoff sim signoff/delmash.toml BENCH --corner C` or the CI run of `signoff run signoff/delmash.toml`, as named.
-Rows that are not met or not built stand in `signoff/pending`.
+Every figure below comes from the schematic netlists with estimated wire loads; no block is drawn yet, so none
+comes from an extracted layout. They are from the CI run of commit 7fd1c69 (`.ci/run` on a clean clone, which
+runs `signoff run signoff/delmash.toml`). Where a row has several values at a corner (16 mismatch samples, or one
+value a word), the worst is given. Rows that are not met or not built stand in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
-|---|---|---|---|---|---|---|
-| range_low (slowest band at 0.5 V) | at most 0.6 GHz | 0.325 | 0.296 | 0.374 | ring | met |
-| range_high (band 0 at 1.2 V) | at least 1.2 GHz | 2.461 | 1.841 | 3.339 | ring | met |
-| band_overlap | at least 25 % | 317 | 181 | 318 | ring | met |
-| divider_moduli (wrong moduli and periods) | 0 | 0 | 0 | 0 | divider | met |
-| bias_startup | 1 | 1 | 1 | 1 | bias | met |
-| ref_chatter | at most 10 MHz | 0.038 | 0.037 | 0.041 | refbuf | met |
-| static_phase_mismatch, worst of 16 samples | at most 120 ps | 82.6 | 113.4 | 36.9 | pump | met |
-| lock_tt | locked | 1 | | | loop | met |
-| lock_all | locked | 1 | 1 | 1 | loop | met |
-| static_phase | at most 120 ps | 8.0 | 3.5 | 5.3 | loop | met |
-| ref_spur | at most -30 dBc | -77.9 | -73.9 | -77.7 | loop | met |
-| power at 1.2 GHz | at most 18 mW | 3.45 | | | loop | met |
-| duty (stretch) | 45 to 55 % | 48.1 | 52.2 | 44.9 | loop | printed, missed at ff |
-| lock_time, relock_time, bandwidth, phase_margin, frac_spur (stretch) | | | | | model | not built yet |
-| agree_phase_step, agree_freq_step | at most 20 % | | | | agree | not built yet |
-| jitter, 10 kHz to 50 MHz | at most 35 ps | | | | noise | not built yet |
-| logic_failures, logic_cases, reset_unknowns | | | | | logic | not built yet |
-| route_violations, setup_slack, hold_slack | | | | | flow | not built yet |
-| vforce_settle (own row, DR7) | at most 320 ns | 174.6 | 230.2 | 130.1 | vforce | met |
-| vforce_error (own row, DR7) | at most 1 mV | 0.007 | 0.095 | 0.0002 | vforce | met |
+| Row | Limit | Unit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| lock_tt | at least 1 | | 1 | | | loop | met |
+| lock_all | at least 1 | | 1 | 1 | 1 | loop | met |
+| static_phase | at most 120 | ps | 9.78 | 15.8 | 12.6 | loop | met |
+| ref_spur | at most -30 | dBc | -43.1 | -41.8 | -43.9 | loop | met |
+| power | at most 18 | mW | 3.45 | | | loop | met |
+| duty (stretch) | 45 to 55 | % | 48.1 | 52.2 | 44.9 | loop | printed, missed at ff |
+| agree_phase_step | at most 20 | % | 6.47 | 2.50 | 4.48 | loop | met |
+| agree_freq_step | at most 20 | % | 2.77 | 6.29 | 13.5 | loop | met |
+| route_violations | at most 0 | | | | | flow | not built (flow), pending |
+| setup_slack | at least 0 | ns | | | | flow | not built (flow), pending |
+| hold_slack | at least 0 | ns | | | | flow | not built (flow), pending |
+| logic_failures | at most 0 | | 0 | | | logic | met |
+| logic_cases | at least 9 | | 41 | | | logic | met |
+| reset_unknowns | at most 0 | | 0 | | | logic | met |
+| static_phase_mismatch | at most 120 | ps | 59.4 | 66.9 | 58.4 | pump | met |
+| lock_time | at most 20 | us | 15.4 | 14.1 | 16.7 | model | met |
+| relock_time | at most 3 | us | 1.24 | 1.61 | 0.94 | model | met |
+| bandwidth | 1 to 3 | MHz | 1.29 to 2.49 | 1.21 to 2.37 | 1.23 to 2.41 | model | met |
+| phase_margin | at least 50 | deg | 61.6 | 59.5 | 59.4 | model | met |
+| frac_spur (stretch) | at most -40 | dBc | -37.0 | -35.0 | -31.0 | model | printed, missed at every corner (dither off) |
+| jitter | at most 35 | ps | | | | noise | not built (noise), pending |
+| range_low | at most 0.6 | GHz | 0.319 | 0.310 | 0.358 | ring | met |
+| range_high | at least 1.2 | GHz | 2.46 | 1.84 | 3.36 | ring | met |
+| band_overlap | at least 25 | % | 320.7 | 172.5 | 292.8 | ring | met |
+| divider_moduli | at most 0 | | 0 | 0 | 0 | divider | met |
+| bias_startup | at least 1 | | 1 | 1 | 1 | bias | met |
+| ref_chatter | at most 10 | MHz | 0.0379 | 0.0370 | 0.0413 | refbuf | met |
+| vforce_settle (own row) | at most 320 | ns | 171.5 | 226.4 | 127.6 | vforce | met |
+| vforce_error (own row) | at most 1 | mV | 0.006 | 0.082 | 0.0002 | vforce | met |
+| retime_setup (own row) | at least 0 | ps | 184.5 | 263.1 | 122.3 | divider | met |
+| retime_hold (own row) | at least 0 | ps | 33.1 | 37.9 | 24.8 | divider | met |
+| retime_slips (own row) | at most 0 | | 0 | 0 | 0 | divider | met |
+| band0_reach (own row) | at least 1.21 | GHz | 2.41 | 1.81 | 3.29 | ring | met |
+| dump_offset (own row) | at most 5 | mV | 3.98 | 3.62 | 4.00 | pump | met |
+| amp_overshoot (own row) | at most 20 | % | 1.67 | 0.002 | 8.12 | pump_amp | met |
+| switch_drift (own row) | -0.1 to 0.1 | % | 0.0005 | 0.004 | -0.006 | ring | met |
 
-The figures come from the CI run of commit 8cf2b09 (`.ci/run` on a clean clone, `signoff run signoff/delmash.toml`). The loop bench is the transistor loop at integer word 12:
-every analog block is transistors, the band is preset from a short ring run at the same corner, vctrl starts 30 mV
-below its lock value with a 1 ns phase error, and the run lasts 3 us. Locked means that over the last 20
-reference cycles the ref-to-fb offset spreads less than 20 ps and the mean ring period is within 0.1 % of
-1/(12 fref). The run lasts 3 us rather than the plan's 4 us, and the loop settles within 20 ps of spread by
-1.6 us at tt (`doc/lock_transient.png`). Even so a corner of the loop bench takes 32 to 34 CPU minutes in CI, over
-the 30 minutes a corner that the specification allows before the closed loop is split into a behavioural settling
-run and ten reference cycles on transistors. That split is not built yet and stands in `signoff/pending`
-(loop_runtime); the bench's time-out is set to 60 minutes meanwhile. Jitter has no figure yet, and a noiseless
-transient gives none.
+The loop bench is the transistor loop at integer word 12, with the band and pump code that the fitted model's own
+calibration picks (band 6, 3 and 13 and code 9, 15 and 7 at tt, ss and ff). vctrl starts at its lock value with the
+reference 1 ns late, the reference steps up 0.5 % with continuous phase at 0.6 us, and the run ends at 2.4 us.
+vdda comes through a package resistance and inductance with decoupling, and fb drives the logic's clk_div load.
+Locked means that over the last 20 reference cycles the ref-to-fb offset spreads less than 20 ps and the mean ring
+period is within 0.1 % of the stepped reference. The model then runs the same steps from the same start, and the
+agreement rows compare the two records' detector error cycle by cycle (`doc/lock_transient.png`). The model bench
+runs the fitted model, with the logic RTL, over words 6.00 to 12.00, the edges of a band's reach and 2 % word
+changes. Jitter has no figure yet, and a noiseless transient gives none.
 
 ## Tools
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, Icarus Verilog,
-Verilator and Yosys, with the SKY130 kit under `$PDK_ROOT`. Python 3 with the packages in `requirements.txt` runs
-the benches' measurement scripts and the tests.
+Verilator and Yosys (read_slang built in), with the SKY130 kit under `$PDK_ROOT`. Python 3 with the packages in
+`requirements.txt` (numpy, scipy, matplotlib, python-control and pytest) runs the benches' measurement scripts, the
+model's fit and linearised loop, and the tests.
 
 `signoff run signoff/delmash.toml` judges the project against the locked limits in `signoff/delmash.limits.toml`.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
@@ -85,36 +105,50 @@ Run the unit tests and the RTL benches:
 make test
 ```
 
-`make netlist` writes the xschem netlists into `build/netlist/`, and `make signoff` runs the whole sign-off.
-While you work on one block, run its bench at one corner with `signoff sim signoff/delmash.toml BENCH --corner tt`.
+`make model` runs the loop model over the words at tt, `make logic` runs the logic bench around the model, and
+`make cases` rewrites `tests/cases/model_tt.params`, the typical model parameters that the logic bench reads, from a
+model bench run at tt. `make netlist` writes the xschem netlists into `build/netlist/`, `make plots` redraws the
+tuning and lock plots, and `make signoff` runs the whole sign-off. While you work on one block, run its bench at one
+corner with `signoff sim signoff/delmash.toml BENCH --corner tt`.
 
 ## Continuous integration
 
 `.ci/run` installs the packages it uses, netlists every schematic, runs `make test`, runs `signoff run
 signoff/delmash.toml` whole, and prints `signoff/pending`. It fails on SIGNOFF FAIL.
 
-Measured CPU minutes of each bench at tt, from the CI run of commit 8cf2b09 (`.ci/run` on a clean clone; each run is one ngspice thread, timed by
-its log files while eight ran side by side, so these are upper bounds):
+CPU minutes of each bench at each corner in the CI run of commit 7fd1c69 on 8 cores. The command benches (loop,
+model, logic) print their own CPU time, summed over their ngspice and Icarus runs. For the deck benches, signoff
+runs one ngspice thread a deck, and the figure is the wall time of each run from its run folder's file times while
+eight runs shared the cores, so it is an upper bound of the CPU time.
 
-| Bench | CPU minutes at tt |
-|---|---|
-| ring | 2.2 |
-| divider | 9.3 |
-| bias | under 0.1 |
-| refbuf | 1.2 |
-| vforce | 0.4 |
-| pump, 16 mismatch samples | 21.7 |
-| loop (band search, phase preset and 3 us run) | 32 |
+| Bench | tt | ss | ff | Budget a corner | Source |
+|---|---|---|---|---|---|
+| loop (blocks, fit, presets, 2.4 us on transistors, model) | 20.8 | 19.4 | 21.4 | 25 | printed cpu_s |
+| model (blocks, fit, words 6.00 to 12.00) | 4.2 | 4.0 | 4.1 | 5 | printed cpu_s |
+| pump, 16 mismatch samples | 8.0 | 8.9 | 7.4 | 8 | wall time of the 16 runs |
+| divider | 3.2 | 3.1 | 3.5 | 4 | wall time |
+| ring | 2.8 | 2.5 | 3.1 | | wall time |
+| refbuf | 0.8 | 0.7 | 1.1 | | wall time |
+| vforce | 0.2 | 0.2 | 0.2 | | wall time |
+| pump_amp | under 0.1 | under 0.1 | under 0.1 | | wall time |
+| bias | under 0.1 | under 0.1 | under 0.1 | | wall time |
+| logic (41 cases and the reset test, once) | 1.3 | | | | printed cpu_s |
+| fault pump_mirror_half (model bench, three corners) | 3.5 | 3.4 | 3.2 | | printed cpu_s |
+| fault band_search_reversed (logic bench, once) | 0.7 | | | | printed cpu_s |
 
-The benches run at tt, ss and ff side by side on every core. The loop starts last, because its rows come last, so a
-whole CI run took 47 minutes on 8 cores.
+The benches and faults add up to about 132 CPU minutes (the unit tests, with the RTL benches and the synthesis, took
+1.3 minutes of wall time and are not in that sum), and the whole CI run, with the package installation, the netlists and
+the tests, took 26.5 minutes of wall time on 8 cores (`.ci/run` exit 0, 1589 s). The loop corners start first,
+because their rows come first, and set the wall time. The pump's 8.9 minutes at ss is over its budget of 8 in this
+shared-core figure; one of its samples alone on an idle core (ss sample 10) takes 25.8 CPU seconds, 6.9 minutes for
+16 samples.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.md | Ports, operating conditions, results and what was run |
-| doc/design_review.rst | Findings of the plan's design review and the test or run that covers each |
+| doc/datasheet.md | Ports, registers, calibration sequence, characteristics and what was run |
+| doc/design_review.rst | Findings of the plan's design review and of the first loop's review, and the test or run that covers each |
 | doc/failures/ | One note for each design failure, with its cause and fix |
 | doc/ring_tuning.png | Ring tuning curves, 16 bands, tt |
-| doc/lock_transient.png | vctrl and phase error of the transistor loop at tt |
+| doc/lock_transient.png | vctrl and detector error of the transistor loop and the model at tt |

@@ -2,9 +2,14 @@
 
 delmash generates 0.6 to 1.2 GHz from a 100 MHz reference on SKY130. The ring oscillator runs at the output
 frequency and is retuned in 16 capacitor bands. A charge pump with a 6-bit current DAC sets the loop gain for each
-band, and a TSPC flip-flop clocked by the ring retimes the divider output before the detector. This release contains
-the analog core as transistors and the MASH 1-1 modulator as RTL. The sequencer, the register block and the loop
-model are not built yet, so you drive the band, pump code and modulus bits of the core directly.
+band, and a TSPC flip-flop clocked by the ring retimes the divider output before the detector. The calibration
+logic finds the band, trims the pump code to the ring's measured gain, closes the loop and reports lock; software
+writes the word over APB and a new word inside the band's reach relocks without a new calibration.
+
+This release holds the analog core as transistors (xschem schematics and hand-written SPICE above them), the logic
+as synthesisable SystemVerilog, and a real-number loop model fitted to the blocks at each corner. The analog core
+and the logic are not yet joined in one top netlist: the transistor loop bench drives band, code and modulus from
+the bench, and the logic bench runs the logic RTL around the loop model.
 
 ## Operating conditions
 
@@ -14,7 +19,9 @@ model are not built yet, so you drive the band, pump code and modulus bits of th
 | Temperature | -40 to 125 C |
 | Reference | 100 MHz, 0.4 to 1.8 Vpp, sine or square, AC-coupled inside |
 | Output | 0.6 to 1.2 GHz into 500 fF, from sky130_fd_sc_hd__clkbuf_16 |
-| Word | 6.0 to 12.0 (modulus 5 to 14 with the MASH) |
+| Word | 6.0 to 12.0 (modulus 5 to 14 with the MASH 1-1) |
+| Supply network assumed by the loop bench | 0.25 Ohm and 4 nH in series, 300 pF with 0.5 Ohm of decoupling on vdda (an estimate until the layout exists) |
+| clk_div load assumed by the loop bench | sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__clkbuf_1 and 10 fF |
 
 ## Ports of the analog core
 
@@ -33,43 +40,115 @@ The subcircuit `delmash_core` in `circuits/delmash.spice` has these ports.
 | force_en | in | Turns on the forcing ladder |
 | s055, s075, s085, s095, s115 | in | One-hot tap of the forcing ladder onto vctrl and C1 |
 
+## Ports of the logic
+
+`delmash_logic` in `rtl/delmash_logic.sv` holds the register block, the reference watchdog, the counters, the
+sequencer and the MASH 1-1. clk_ref is the buffered reference and clk_div the retimed divider output (fb).
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref, clk_div, rst_n | in | Reference clock, divider clock, asynchronous reset (active low) |
+| psel, penable, pwrite, paddr[3:0], pwdata[31:0] | in | APB access in the clk_ref domain |
+| prdata[31:0], pready | out | APB read data and ready |
+| band[3:0], icp[5:0], modulus[3:0] | out | Ring band, pump code and divider modulus to the core |
+| pfd_en, force_en, force_sel[4:0] | out | Detector enable and forcing ladder control |
+| div_restart | out | Divider restart, a pulse that clk_div ends |
+| lock | out | Lock, cleared at once when the reference is lost |
+| error | out | Any sticky error bit, or the reference lost |
+
+## Registers
+
+| Offset | Name | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0x0 | WORD | [19:0] | 0xC0000 (12.0) | Word, 4 integer and 16 fraction bits; 6.0 to 12.0, anything else is refused with BAD_WORD and the old word kept |
+| 0x4 | CTRL | [0] EN, [1] DITHER, [2] RECAL, [3] MANUAL | EN 1 | Enable, modulator dither, recalibrate (self-clearing), manual band and code |
+| 0x8 | MANUAL | [3:0] BAND, [13:8] ICP | 0x0E08 | Band and pump code used while MANUAL is set |
+| 0xC | STATUS | [0] LOCK, [1] BUSY, [2] REF_LOST, [3] NO_BAND, [4] TRIM_FAIL, [5] BAD_WORD, [6] NO_LOCK, [11:8] BAND, [17:12] ICP | 0 | Bits 2 to 6 are sticky and cleared by writing 1 |
+
+A word written while BUSY waits and restarts calibration with it when the running one ends. A word written in
+the Start step is taken at once. A word inside the band's reach (from the trim counts, ending a quarter of the trim
+span short of the 0.95 V trim point above and reaching a quarter span below the 0.75 V point) is taken without a
+new calibration; one outside it, or a walk of changes whose lock windows add up to 3 counts of slip, recalibrates.
+
+## Calibration sequence
+
+Cycles of clk_ref at 100 MHz, from the sequencer's parameters (`rtl/sequencer.sv`).
+
+| Step | Cycles | What it does |
+|---|---|---|
+| Start | 64 | The forcing ladder holds vctrl and C1 at 0.85 V, the detector is off; band 8 |
+| Search | 4 x 86 | Binary search over the 16 bands, MSB first, counting clk_div in 64-cycle windows at the requested word |
+| Nearest | 86 | Counts the neighbouring band and keeps the nearer one |
+| Recount | 102 | At band 0 or 15 only, counts it at 1.15 or 0.55 V; NO_BAND if the word is still out of reach |
+| Trim | 2 x 294 | Counts the chosen band at 0.75 and 0.95 V in 256-cycle windows |
+| Arithmetic | 41 + code | Pump code round(K_TRIM / (c2 - c1)) with K_TRIM 504, clamped to 1..63, and the band's reach; if c2 - c1 is not positive, TRIM_FAIL and the nominal code 14 |
+| Close | 16 | vctrl still forced; at its end the ladder lets go, the detector turns on and div_restart pulses |
+| Lock | at least 261 | LOCK after 4 clean 64-cycle windows |
+
+A calibration whose LOCK does not come within 16 windows, or that a slip ends within 15 windows of LOCK, runs
+again; a second one in a row stops with NO_LOCK. With MANUAL set, Start goes straight to Close with the MANUAL
+band and code. A lost reference (no change of the clk_ref Gray count seen in clk_div for 32 cycles) clears LOCK at
+once, sets REF_LOST and the error pin, and holds until the reference returns; then calibration starts again.
+
+Calibration takes 14.0 to 16.7 us from reset release to LOCK over the words and corners (model bench, below).
+
 ## Results
 
-The README's results table gives every row of the specification with its limit, corner and bench. The
-characteristics below come from the same CI run (`.ci/run` on a clean clone of commit 8cf2b09), on the schematic netlists with estimated wire
-loads. No block is drawn yet, so no figure comes from an extracted layout.
+The README's results table gives every row of the specification with its limit, unit, corner and bench. The
+characteristics below come from the same CI run (`.ci/run` on a clean clone of commit 7fd1c69), on the schematic
+netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Characteristic | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band locking at 1.2 GHz | 6 | 3 | 12 | loop |
-| vctrl in lock (V) | 0.827 | 0.873 | 0.860 | loop |
-| Ring gain at lock (GHz/V) | 1.39 | 0.62 | 1.85 | loop |
-| Band 0 at 1.2 V (GHz) | 2.46 | 1.84 | 3.34 | ring |
-| Band 15 at 0.5 V (GHz) | 0.325 | 0.296 | 0.374 | ring |
-| Pump reference ipump (uA, nominal 5) | 4.98 | 4.08 | 6.06 | bias |
+| Band and pump code chosen at word 12 | 6, 9 | 3, 15 | 13, 7 | model |
+| vctrl in lock at word 12 (V) | 0.822 | 0.855 | 0.895 | model |
+| Ring gain at lock, word 12 (GHz/V) | 1.45 | 0.68 | 1.58 | model |
+| Loop bandwidth and phase margin at word 12 (MHz, deg) | 1.63, 63.4 | 1.21, 63.6 | 1.52, 61.7 | model |
+| Bandwidth over words 6.00 to 12.00 and reach edges (MHz) | 1.29 to 2.49 | 1.21 to 2.37 | 1.23 to 2.41 | model |
+| Phase margin with the pump forced to fc 3 MHz (deg) | 59.5 | 55.7 | 61.9 | model |
+| Lock time from reset release, worst word (us) | 15.4 | 14.1 | 16.7 | model |
+| Relock after a 2 % change within a band, worst (us) | 1.24 | 1.61 | 0.94 | model |
+| Capacitance that pump and vforce add to vctrl (pF) | 0.23 to 0.34 | 0.23 to 0.33 | 0.23 to 0.34 | model |
+| C2 with its loads (pF) | 1.19 | 1.31 | 1.08 | model |
+| Detector reset pulse, as the model measures it (ps) | 134 | 172 | 98 | model |
+| Detector reset pulse, pump bench sample 1 (ps) | 194 | 247 | 144 | pump |
+| Pump charge at zero error, code of word 12 (fC a comparison, ps) | +0.050, -11.2 | -0.116, +19.1 | +0.102, -23.9 | model |
+| Static phase of the transistor loop, fb late positive (ps) | -9.8 | +15.8 | -12.6 | loop |
+| Phase drift over the loop's last 500 ns (ps) | -7.0 | -30.0 | -0.2 | loop |
+| Reference spur (dBc) | -43.1 | -41.8 | -43.9 | loop |
+| Supply power at 1.2 GHz (mW) | 3.45 | 2.82 | 4.18 | loop |
+| Output duty cycle (%) | 48.1 | 52.2 | 44.9 | loop |
+| Band 0 at 1.1 and 1.2 V (GHz) | 2.41, 2.46 | 1.81, 1.84 | 3.29, 3.36 | ring |
+| Slowest band at 0.5 V (GHz) | 0.319 | 0.310 | 0.358 | ring |
+| Retimer setup and hold margin, worst modulus (ps) | 184.5, 33.1 | 263.1, 37.9 | 122.3, 24.8 | divider |
 | Pump unit current times R1 (mV, nominal 10) | 9.96 | 9.46 | 10.45 | bias |
-| Ring and amplifier bias currents (uA, nominal 10) | 9.7 | 10.7 | 9.5 | bias |
-| Bias supply current including its sinks (uA) | 43 | 44 | 45 | bias |
-| Reference buffer duty, worst of 0.4 and 1.8 Vpp (%) | 51.1 | 48.3 | 52.7 | refbuf |
-| Retimer setup margin (ps) | 212 | 291 | 151 | divider |
-| Forcing ladder current while forcing (uA) | 382 | 311 | 472 | vforce |
+| vforce settling to 1 mV (ns) | 172 | 226 | 128 | vforce |
 
-The ring's gain spread over corners (0.6 to 1.6 times the frequency per volt near 0.85 V) is left to the pump trim, which belongs
-to the sequencer and is not built yet. The loop bench runs with pump code 14 at every corner.
+At ss the loop is still moving 30 ps over its last 500 ns after the 0.5 % reference step, so its static phase
+there is not a settled figure (doc/failures/loop-static-phase-fl2.md). At ff, words 6.0 to 6.5 lock in band 15
+below its reach, so a 2 % change there recalibrates (about 14 us) instead of relocking (signoff/pending,
+model_ff_low_words). The fractional spur near an integer word with dither off is -37.0, -35.0 and -31.0 dBc, a
+stretch row missed at every corner; the pump's up and down pulse charges differ near zero error, which folds the
+modulator's phase into tones (doc/failures/loop-model-agreement.md).
 
 ## Area
 
-No block is drawn, so the area is not measured. The MIM capacitors of the schematics add up to about
-12,000 um2 (sizes read from the netlists), of which the loop filter's C1 is 9,900 um2.
+No block is drawn, so no area is measured. The MIM capacitors of the schematics add up to about 12,000 um2 (sizes
+read from the netlists), of which the loop filter's C1 is 9,900 um2. The logic maps to 1,490 cells of
+sky130_fd_sc_hd and 15,348 um2 of cell area before placement (Yosys `stat -liberty` at tt, `make -C tests/rtl
+synth_logic`), above the plan's 10,000 um2 (doc/failures/logic-area.md, listed in `signoff/pending`).
 
 ## What was run and what was not
 
-Run, on the schematic at tt, ss and ff: every block bench of the README's table, the pump bench over 16 mismatch
-samples, the transistor loop at word 12, the MASH 1-1 RTL bench in Icarus and Verilator with its Icarus reset test
-and a Yosys synthesis check, and the unit tests of the measurement scripts. The bias, vforce and refbuf benches
-were also run once at the crossings (ss at -40 C, ff at 125 C, ff at 1.71 V and 125 C for the bias), where
-vforce leaks 3.3 nA onto vctrl at ff and 125 C (listed in `signoff/pending`).
+Run in the CI run of commit 7fd1c69, on the schematic: the ring, divider, bias, refbuf, vforce, pump (16 mismatch
+samples), pump_amp, model and loop benches at tt, ss and ff; the logic bench once (41 cases around the model with the
+typical parameters, and the Icarus reset test of the whole logic); the two planted faults, both caught
+(band_search_reversed fails logic_failures with 49 failed checks, pump_mirror_half fails bandwidth with 0.661 MHz at
+ss); the unit tests of the scripts and the model, the RTL benches of every logic block in Icarus and Verilator, and
+the Yosys mapping of the logic to sky130_fd_sc_hd with no latch. The bias, vforce and refbuf benches and the ring
+were run once at crossings (ss at -40 C, ff at 125 C) in earlier runs.
 
-Not run: any layout, DRC, LVS or extracted netlist; the loop at fractional words; the sequencer, counters,
-watchdog, registers and their bench; the loop model and its agreement with the transistors; the noise budget; the
-stock flow; the planted faults; the crossings of the ring, divider, pump and loop.
+Not run: any layout, DRC, LVS or extracted netlist; the analog core and the logic in one netlist; the transistor
+loop at fractional words or with the logic (the model covers both); the noise budget and jitter; the stock flow
+(routing, setup and hold); the crossings of the divider, pump, model and loop; the planted bank faults, which need
+the ring's layout; the tuning bench, which no row uses (it draws doc/ring_tuning.png).
