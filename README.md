@@ -29,7 +29,7 @@ the logic are not joined in one top netlist yet (`signoff/pending`, top_with_log
 Every figure below comes from the schematic netlists with estimated wire loads; no block is drawn yet, so none
 comes from an extracted layout. They are from the CI run of commit 7fd1c69 (`.ci/run` on a clean clone, which
 runs `signoff run signoff/delmash.toml`). Where a row has several values at a corner (16 mismatch samples, or one
-value a word), the worst is given. Rows that are not met or not built stand in `signoff/pending`.
+value a word), the worst is given, and a row with two limits gives its range. Rows that are not met or not built stand in `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|---|
