@@ -413,19 +413,14 @@ class Blocks:
         print(f"ring: bands {used[0]} to {used[-1]} can lock and are measured at every level", flush=True)
 
         # the bands that can lock, up with band 0 and down with band 15
-        previous = search[1]
-        for level in [level for level in LEVELS if level > search[1]]:
-            bands = sorted(set(used) | {BANDS[0]})
-            before = table[:, LEVELS.index(previous)]
-            store(level, self.ring_level(level, dict(enumerate(before)), FASTEST_RISE, bands))
-            previous = level
-        previous = search[0]
-        for level in [level for level in LEVELS if level < search[0]][::-1]:
-            bands = sorted(set(used) | {BANDS[-1]})
-            before = table[:, LEVELS.index(previous)]
-            store(level, self.ring_level(level, {band: DESCENT * value for band, value in enumerate(before)},
-                                         1 / DESCENT, bands))
-            previous = level
+        above = [level for level in LEVELS if level > search[1]]
+        below = [level for level in LEVELS if level < search[0]][::-1]
+        for start, levels, extreme, scale, rise in ((search[1], above, BANDS[0], 1.0, FASTEST_RISE),
+                                                    (search[0], below, BANDS[-1], DESCENT, 1 / DESCENT)):
+            bands = sorted(set(used) | {extreme})
+            for previous, level in zip([start] + levels, levels):
+                guesses = {band: scale * value for band, value in enumerate(table[:, LEVELS.index(previous)])}
+                store(level, self.ring_level(level, guesses, rise, bands))
         measured_mask = ~np.isnan(table)
         table = fill_table(LEVELS, table, search)
 

@@ -648,9 +648,9 @@ def run_bench(folder, header, netlist, vdd, corner, cases=None):
     locked = [figures for figures in results if figures["locked"]]
     if not locked:
         raise BenchError("no word locks")
+    changes = [change for figures in locked for change in figures["changes"]] + reach
     bands = {figures["band"] for figures in locked}
-    bands |= {change["band"] for figures in locked + reach for change in figures.get("changes", [figures])
-              if not change.get("recalibrated")}
+    bands |= {change["band"] for change in changes if not change["recalibrated"]}
     require_measured(measured, bands, "the model bench's words")
     margin_3mhz, icp_3mhz = forced_margin(locked[-1]["loop"])
     print(f"loop of word {locked[-1]['word']} with the pump at {icp_3mhz * 1e6:.2f} uA: crossover 3 MHz, margin "

@@ -325,9 +325,19 @@ module delmash_model #(
         return int'(value);
     endfunction
 
+    // Pulse charge table at width index k, zero below the first width
+    function automatic real pulse_width_at(input int k);
+        return k >= 0 ? params.wpulse[k] : 0.0;
+    endfunction
+
+    function automatic real pulse_charge_at(input bit is_up, input int k);
+        if (k < 0) return 0.0;
+        return is_up ? params.qup[icp_used][k] : params.qdn[icp_used][k];
+    endfunction
+
     // Slope of the pulse charge at the time since one flop set alone; sets the next break
     function automatic real pulse_current(input bit is_up);
-        real tau, w_low, q_low, q_high;
+        real tau;
         int k;
         tau = t_state - t_pulse_start;
         k = 0;
@@ -336,22 +346,19 @@ module delmash_model #(
             break_pending = 1'b1;
             t_break = t_pulse_start + params.wpulse[k];
         end
-        w_low = k > 0 ? params.wpulse[k-1] : 0.0;
-        q_low = k > 0 ? (is_up ? params.qup[icp_used][k-1] : params.qdn[icp_used][k-1]) : 0.0;
-        q_high = is_up ? params.qup[icp_used][k] : params.qdn[icp_used][k];
-        return (1.0 - params.qhold) * (q_high - q_low) / (params.wpulse[k] - w_low);
+        return (1.0 - params.qhold) * (pulse_charge_at(is_up, k) - pulse_charge_at(is_up, k - 1))
+               / (params.wpulse[k] - pulse_width_at(k - 1));
     endfunction
 
     // Charge of a long run of pulses of width w, piecewise linear, into vctrl for up
     function automatic real pulse_table_charge(input bit is_up, input real w);
-        real w_low, q_low, q_high;
+        real q_low;
         int k;
         k = 0;
         while (k < params.npulse - 1 && params.wpulse[k] < w) k++;
-        w_low = k > 0 ? params.wpulse[k-1] : 0.0;
-        q_low = k > 0 ? (is_up ? params.qup[icp_used][k-1] : params.qdn[icp_used][k-1]) : 0.0;
-        q_high = is_up ? params.qup[icp_used][k] : params.qdn[icp_used][k];
-        return (is_up ? 1.0 : -1.0) * (q_low + (q_high - q_low) * (w - w_low) / (params.wpulse[k] - w_low));
+        q_low = pulse_charge_at(is_up, k - 1);
+        return (is_up ? 1.0 : -1.0) * (q_low + (pulse_charge_at(is_up, k) - q_low) * (w - pulse_width_at(k - 1))
+                                       / (params.wpulse[k] - pulse_width_at(k - 1)));
     endfunction
 
     // Pump current and forcing conductances for the present switches
