@@ -8,7 +8,7 @@ the plan added cases R1 to R4, and the review of the first transistor loop
 added FL1 to FL12. The last column names the test or run that covers each
 finding, or says that the part is not built yet. Figures are from the
 schematic netlists with estimated wire loads; no block is drawn yet. Unless
-a row names another run, they come from the CI run of commit 7fd1c69
+a row names another run, they come from the CI run of commit 85708a5
 (``.ci/run`` on a clean clone).
 
 .. list-table::
@@ -217,7 +217,7 @@ a row names another run, they come from the CI run of commit 7fd1c69
      - Degrades static phase and noise
      - The reset delay inverters are removed from the detector.
      - Pump bench: reset_pulse_ps 194, 247 and 144 ps at tt, ss and ff
-       (sample 1 of the CI run of commit 7fd1c69), and charge_m10_fc,
+       (sample 1 of the CI run of commit 85708a5), and charge_m10_fc,
        charge_0_fc and charge_p10_fc, which rise through -0.156, -0.062 and
        +0.025 fC at ff, so there is no dead zone
        (doc/failures/pfd-reset-width.md).

@@ -27,8 +27,8 @@ the logic are not joined in one top netlist yet (`signoff/pending`, top_with_log
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire loads; no block is drawn yet, so none
-comes from an extracted layout. They are from the CI run of commit 7fd1c69 (`.ci/run` on a clean clone, which
-runs `signoff run signoff/delmash.toml`). Where a row has several values at a corner (16 mismatch samples, or one
+comes from an extracted layout. They are from the CI run of commit 85708a5 (`.ci/run` on a clean clone, which
+runs `signoff run signoff/delmash.toml`); the run of 7fd1c69 gave the same figures. Where a row has several values at a corner (16 mismatch samples, or one
 value a word), the worst is given, and a row with two limits gives its range. Rows that are not met or not built stand in `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Status |
@@ -116,32 +116,33 @@ corner with `signoff sim signoff/delmash.toml BENCH --corner tt`.
 `.ci/run` installs the packages it uses, netlists every schematic, runs `make test`, runs `signoff run
 signoff/delmash.toml` whole, and prints `signoff/pending`. It fails on SIGNOFF FAIL.
 
-CPU minutes of each bench at each corner in the CI run of commit 7fd1c69 on 8 cores. The command benches (loop,
+CPU minutes of each bench at each corner in the CI run of commit 85708a5 on 8 cores. The command benches (loop,
 model, logic) print their own CPU time, summed over their ngspice and Icarus runs. For the deck benches, signoff
 runs one ngspice thread a deck, and the figure is the wall time of each run from its run folder's file times while
 eight runs shared the cores, so it is an upper bound of the CPU time.
 
 | Bench | tt | ss | ff | Budget a corner | Source |
 |---|---|---|---|---|---|
-| loop (blocks, fit, presets, 2.4 us on transistors, model) | 20.8 | 19.4 | 21.4 | 25 | printed cpu_s |
-| model (blocks, fit, words 6.00 to 12.00) | 4.2 | 4.0 | 4.1 | 5 | printed cpu_s |
-| pump, 16 mismatch samples | 8.0 | 8.9 | 7.4 | 8 | wall time of the 16 runs |
-| divider | 3.2 | 3.1 | 3.5 | 4 | wall time |
-| ring | 2.8 | 2.5 | 3.1 | | wall time |
-| refbuf | 0.8 | 0.7 | 1.1 | | wall time |
-| vforce | 0.2 | 0.2 | 0.2 | | wall time |
+| loop (blocks, fit, presets, 2.4 us on transistors, model) | 16.7 | 16.2 | 17.4 | 25 | printed cpu_s |
+| model (blocks, fit, words 6.00 to 12.00) | 3.2 | 3.2 | 3.1 | 5 | printed cpu_s |
+| pump, 16 mismatch samples | 7.0 | 7.1 | 5.9 | 8 | wall time of the 16 runs |
+| divider | 3.2 | 2.8 | 3.2 | 4 | wall time |
+| ring | 2.2 | 1.7 | 2.8 | | wall time |
+| refbuf | 0.7 | 0.8 | 1.1 | | wall time |
+| vforce | 0.2 | 0.3 | 0.2 | | wall time |
 | pump_amp | under 0.1 | under 0.1 | under 0.1 | | wall time |
 | bias | under 0.1 | under 0.1 | under 0.1 | | wall time |
 | logic (41 cases and the reset test, once) | 1.3 | | | | printed cpu_s |
-| fault pump_mirror_half (model bench, three corners) | 3.5 | 3.4 | 3.2 | | printed cpu_s |
-| fault band_search_reversed (logic bench, once) | 0.7 | | | | printed cpu_s |
+| fault pump_mirror_half (model bench, three corners) | 3.4 | 3.5 | 3.4 | | printed cpu_s |
+| fault band_search_reversed (logic bench, once) | 0.6 | | | | printed cpu_s |
 
-The benches and faults add up to about 132 CPU minutes (the unit tests, with the RTL benches and the synthesis, took
-1.3 minutes of wall time and are not in that sum), and the whole CI run, with the package installation, the netlists and
-the tests, took 26.5 minutes of wall time on 8 cores (`.ci/run` exit 0, 1589 s). The loop corners start first,
-because their rows come first, and set the wall time. The pump's 8.9 minutes at ss is over its budget of 8 in this
-shared-core figure; one of its samples alone on an idle core (ss sample 10) takes 25.8 CPU seconds, 6.9 minutes for
-16 samples.
+The benches and faults add up to about 111 CPU minutes (the unit tests, with the RTL benches and the synthesis, took
+1.2 minutes of wall time and are not in that sum), and the whole CI run, with the package installation, the netlists
+and the tests, took 22.3 minutes of wall time on 8 cores (`.ci/run` exit 0, 1335 s). The loop corners start first,
+because their rows come first, and set the wall time. The figures vary from run to run with the load on the
+machine: the CI run of commit 7fd1c69, with the same benches, took 26.5 minutes and about 132 CPU minutes, and its
+pump bench took 8.9 minutes at ss, over the budget of 8 (one ss sample alone on an idle core takes 25.8 CPU
+seconds, 6.9 minutes for 16).
 
 ## Documents
 

@@ -95,7 +95,7 @@ Calibration takes 14.0 to 16.7 us from reset release to LOCK over the words and 
 ## Results
 
 The README's results table gives every row of the specification with its limit, unit, corner and bench. The
-characteristics below come from the same CI run (`.ci/run` on a clean clone of commit 7fd1c69), on the schematic
+characteristics below come from the same CI run (`.ci/run` on a clean clone of commit 85708a5; the run of 7fd1c69 gave the same figures), on the schematic
 netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Characteristic | tt | ss | ff | Bench |
@@ -140,7 +140,7 @@ synth_logic`), above the plan's 10,000 um2 (doc/failures/logic-area.md, listed i
 
 ## What was run and what was not
 
-Run in the CI run of commit 7fd1c69, on the schematic: the ring, divider, bias, refbuf, vforce, pump (16 mismatch
+Run in the CI run of commit 85708a5, on the schematic: the ring, divider, bias, refbuf, vforce, pump (16 mismatch
 samples), pump_amp, model and loop benches at tt, ss and ff; the logic bench once (41 cases around the model with the
 typical parameters, and the Icarus reset test of the whole logic); the two planted faults, both caught
 (band_search_reversed fails logic_failures with 49 failed checks, pump_mirror_half fails bandwidth with 0.661 MHz at
