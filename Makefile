@@ -2,16 +2,18 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/delmash.toml
 
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist loop model logic cases test rtl signoff plots clean
+.PHONY: all deps netlist layout loop model logic cases test rtl signoff plots clean
 
-all: netlist
+all: netlist layout
 
 # Python packages the scripts import
 deps: build/deps.stamp
@@ -31,12 +33,22 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym)
 	    -o build/netlist -N $*.spice $<
 	@test -s $@
 
+# Draw the ring's layout with Magic; the GDS stays in build/
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	RING_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/ring.log 2>&1 \
+	    || { cat build/layout/ring.log; exit 1; }
+	@test -s $@ || { cat build/layout/ring.log; echo "no GDS written"; exit 1; }
+
 # Run the transistor loop at the typical corner
-loop: deps netlist
+loop: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 # Run the loop model over the words at the typical corner
-model: deps netlist
+model: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # Run the logic bench around the loop model
@@ -44,7 +56,7 @@ logic: deps netlist
 	$(SIGNOFF) sim $(CONFIG) logic
 
 # Write the typical model parameters that the logic bench reads
-cases: deps netlist
+cases: deps netlist layout
 	DELMASH_MODEL_CASES=$(CURDIR)/tests/cases/model_tt.params $(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # Unit tests and the RTL benches
@@ -54,18 +66,20 @@ test: deps netlist
 rtl:
 	$(MAKE) -C tests/rtl
 
-# Plots of the tuning curves and the lock transient at tt
-plots: deps netlist
+# Plots of the tuning curves and the lock transient at tt, and the ring's layout
+plots: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) tuning --corner tt
 	$(PYTHON) benches/plot_tuning.py build/signoff/delmash.sim.tuning/spec/tuning/tt \
-	    --name "signoff sim signoff/delmash.toml tuning --corner tt, schematic"
+	    --name "signoff sim signoff/delmash.toml tuning --corner tt, extracted ring"
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py build/signoff/delmash.sim.loop/spec/loop/tt/loop.txt \
-	    --run "signoff sim signoff/delmash.toml loop --corner tt, schematic"
+	    --run "signoff sim signoff/delmash.toml loop --corner tt, extracted ring"
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/ring.gds doc/ring_layout.png
 
 # The whole sign-off
-signoff: deps netlist
+signoff: deps netlist layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/delmash_ring.toml
 
 clean:
 	rm -rf build

@@ -52,7 +52,7 @@ def main():
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
     name = args.name or os.path.normpath(args.run)
-    axes.set_title(f"Ring tuning, fed from the bias cell, schematic with wire loads, tt\nrun {name}", fontsize=10)
+    axes.set_title(f"Ring tuning, fed from the bias cell, tt\nrun {name}", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=2, loc="upper left")
     figure.tight_layout()

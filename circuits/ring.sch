@@ -94,7 +94,7 @@ T {eight times the nbias diode} 1440 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=C1 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -230 0 0 {name=l52 lab=p1}
 C {devices/lab_pin.sym} 1600 -170 0 0 {name=l53 lab=sw10}
-T {unit, band 0 to 15 ratio about 3 with the fixed load} 1630 -250 0 0 0.15 0.15 {}
+T {unit, band 0 to 15 about 2.4 to 1 on the extracted ring} 1630 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -110 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -140 0 0 {name=l54 lab=sw10}
 C {devices/lab_pin.sym} 1600 -80 0 0 {name=l55 lab=vssa}
@@ -131,14 +131,6 @@ C {devices/lab_pin.sym} 1850 320 0 0 {name=l73 lab=vssa}
 C {devices/lab_pin.sym} 1810 290 0 0 {name=l74 lab=sg3}
 C {devices/lab_pin.sym} 1850 290 0 0 {name=l75 lab=vssa}
 T {width scaled with the capacitor} 1870 240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2100 0 0 0 {name=Cw1 value=3f}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l76 lab=p1}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l77 lab=vssa}
-T {stage wire estimate} 2130 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=C13 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 170 0 0 {name=l178 lab=p1}
-C {devices/lab_pin.sym} 2100 230 0 0 {name=l179 lab=vssa}
-T {fixed load of one unit, band 0 at 1.2 V near 1.8 GHz at ss} 2130 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M17 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -230 0 0 {name=l78 lab=vdda}
 C {devices/lab_pin.sym} 2220 -170 0 0 {name=l79 lab=tp2}
@@ -166,7 +158,7 @@ T {eight times the nbias diode} 2240 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=C5 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -230 0 0 {name=l94 lab=p2}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l95 lab=sw20}
-T {unit, band 0 to 15 ratio about 3 with the fixed load} 2430 -250 0 0 0.15 0.15 {}
+T {unit, band 0 to 15 about 2.4 to 1 on the extracted ring} 2430 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -110 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -140 0 0 {name=l96 lab=sw20}
 C {devices/lab_pin.sym} 2400 -80 0 0 {name=l97 lab=vssa}
@@ -203,14 +195,6 @@ C {devices/lab_pin.sym} 2650 320 0 0 {name=l115 lab=vssa}
 C {devices/lab_pin.sym} 2610 290 0 0 {name=l116 lab=sg3}
 C {devices/lab_pin.sym} 2650 290 0 0 {name=l117 lab=vssa}
 T {width scaled with the capacitor} 2670 240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2900 0 0 0 {name=Cw2 value=3f}
-C {devices/lab_pin.sym} 2900 -30 0 0 {name=l118 lab=p2}
-C {devices/lab_pin.sym} 2900 30 0 0 {name=l119 lab=vssa}
-T {stage wire estimate} 2930 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=C14 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 170 0 0 {name=l180 lab=p2}
-C {devices/lab_pin.sym} 2900 230 0 0 {name=l181 lab=vssa}
-T {fixed load of one unit, band 0 at 1.2 V near 1.8 GHz at ss} 2930 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=M25 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -230 0 0 {name=l120 lab=vdda}
 C {devices/lab_pin.sym} 3020 -170 0 0 {name=l121 lab=tp3}
@@ -238,7 +222,7 @@ T {eight times the nbias diode} 3040 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=C9 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -230 0 0 {name=l136 lab=p3}
 C {devices/lab_pin.sym} 3200 -170 0 0 {name=l137 lab=sw30}
-T {unit, band 0 to 15 ratio about 3 with the fixed load} 3230 -250 0 0 0.15 0.15 {}
+T {unit, band 0 to 15 about 2.4 to 1 on the extracted ring} 3230 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3180 -110 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -140 0 0 {name=l138 lab=sw30}
 C {devices/lab_pin.sym} 3200 -80 0 0 {name=l139 lab=vssa}
@@ -275,14 +259,6 @@ C {devices/lab_pin.sym} 3450 320 0 0 {name=l157 lab=vssa}
 C {devices/lab_pin.sym} 3410 290 0 0 {name=l158 lab=sg3}
 C {devices/lab_pin.sym} 3450 290 0 0 {name=l159 lab=vssa}
 T {width scaled with the capacitor} 3470 240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3700 0 0 0 {name=Cw3 value=3f}
-C {devices/lab_pin.sym} 3700 -30 0 0 {name=l160 lab=p3}
-C {devices/lab_pin.sym} 3700 30 0 0 {name=l161 lab=vssa}
-T {stage wire estimate} 3730 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 200 0 0 {name=C15 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3700 170 0 0 {name=l182 lab=p3}
-C {devices/lab_pin.sym} 3700 230 0 0 {name=l183 lab=vssa}
-T {fixed load of one unit, band 0 at 1.2 V near 1.8 GHz at ss} 3730 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l162 lab=vdda}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l163 lab=dummy}

@@ -82,18 +82,21 @@ changes. Jitter has no figure yet, and a noiseless transient gives none.
 
 ## Tools
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, Icarus Verilog,
-Verilator and Yosys (read_slang built in), with the SKY130 kit under `$PDK_ROOT`. Python 3 with the packages in
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, Magic, Icarus
+Verilog, Verilator and Yosys (read_slang built in), with the SKY130 kit under `$PDK_ROOT`. KLayout's Python module
+(in `$PYTHON_EXE`) draws the layout plot. Python 3 with the packages in
 `requirements.txt` (numpy, scipy, matplotlib, python-control and pytest) runs the benches' measurement scripts, the
 model's fit and linearised loop, and the tests.
 
-`signoff run signoff/delmash.toml` judges the project against the locked limits in `signoff/delmash.limits.toml`.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-listed in `signoff/pending`.
+`signoff run signoff/delmash.toml` judges the project against the locked limits in `signoff/delmash.limits.toml`,
+and `signoff run signoff/delmash_ring.toml` judges the drawn ring on its own (DRC, LVS, extraction and range_high,
+against `signoff/delmash_ring.limits.toml`). The last line of each is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ## Running
 
-Run the transistor loop at the typical corner (this installs the Python packages and netlists the schematics first):
+Run the transistor loop at the typical corner (this installs the Python packages, netlists the schematics and draws
+the ring first):
 
 ```
 make loop
@@ -107,14 +110,16 @@ make test
 
 `make model` runs the loop model over the words at tt, `make logic` runs the logic bench around the model, and
 `make cases` rewrites `tests/cases/model_tt.params`, the typical model parameters that the logic bench reads, from a
-model bench run at tt. `make netlist` writes the xschem netlists into `build/netlist/`, `make plots` redraws the
-tuning and lock plots, and `make signoff` runs the whole sign-off. While you work on one block, run its bench at one
+model bench run at tt. `make netlist` writes the xschem netlists into `build/netlist/`, `make layout` runs
+`layout/ring.tcl` in Magic and writes `build/layout/ring.gds`, `make plots` redraws the tuning, lock and layout
+plots, and `make signoff` runs the whole sign-off of both configurations. While you work on one block, run its bench at one
 corner with `signoff sim signoff/delmash.toml BENCH --corner tt`.
 
 ## Continuous integration
 
-`.ci/run` installs the packages it uses, netlists every schematic, runs `make test`, runs `signoff run
-signoff/delmash.toml` whole, and prints `signoff/pending`. It fails on SIGNOFF FAIL.
+`.ci/run` installs the packages it uses, netlists every schematic, draws the ring, runs `make test`, runs `signoff
+run` whole on `signoff/delmash.toml` and then on `signoff/delmash_ring.toml`, and prints `signoff/pending`. It fails
+on SIGNOFF FAIL from either.
 
 CPU minutes of each bench at each corner in the CI run of commit 85708a5 on 8 cores. The command benches (loop,
 model, logic) print their own CPU time, summed over their ngspice and Icarus runs. For the deck benches, signoff
@@ -152,4 +157,5 @@ seconds, 6.9 minutes for 16).
 | doc/design_review.rst | Findings of the plan's design review and of the first loop's review, and the test or run that covers each |
 | doc/failures/ | One note for each design failure, with its cause and fix |
 | doc/ring_tuning.png | Ring tuning curves, 16 bands, tt |
+| doc/ring_layout.png | Layout of the ring and its bank (`layout/plot_layout.py`) |
 | doc/lock_transient.png | vctrl and detector error of the transistor loop and the model at tt |

@@ -13,3 +13,8 @@ crossing gives 0.502 GHz with the ideal 10 uA source and 0.621 GHz with the bias
 This case is not mended yet, and no circuit was changed. A fixed part that does not grow with temperature, or a
 bank that reaches lower, are the candidates, and each must be rechecked against the small-swing mode of
 ring-small-swing.md, which appeared near 6 uA, and against band 0 at 1.1 V at ss.
+
+On the extracted ring (layout/ring.tcl) the same crossing meets range_low: band 15 at vctrl 0.5 V runs at 0.556 GHz,
+band 0 at 1.2 V at 2.25 GHz and the overlap is 481 % (`signoff sim signoff/delmash.toml ring --corner ff --at
+temp=125`). The extracted wiring slows every band, and with it band 15 falls below 0.6 GHz even with the bias
+cell's larger sink there. The margin is 7 %, and no circuit was changed for it.
