@@ -38,9 +38,11 @@ PLATE_SETTLE = 4e-9
 SLOW_LEVEL = 0.55
 MEASURED_PERIODS = 2
 SETTLED = 0.002
-# first guesses at 0.8 V: band 0 runs at 1.6 (ss) to 2.7 GHz (ff), band 15 at 0.42 to 0.6 GHz. Low
-# guesses give long enough windows; the first step allows for FIRST_RISE above them. Going down a level,
-# the ring slows to 0.75 to 0.9 of its frequency, so a guess of DESCENT of the level above keeps the windows long.
+# first guesses at 0.8 V, set on the schematic ring: band 0 ran at 1.6 (ss) to 2.7 GHz (ff), band 15 at 0.42
+# to 0.6 GHz. The extracted ring runs band 0 at 1.21 to 1.79 GHz and band 15 at 0.49 to 0.82 GHz there, but
+# guesses fitted to it left the 18 repeated runs at ss unchanged, so these stay. Low guesses give long enough
+# windows; the first step allows for FIRST_RISE above them. Going down a level, the ring slows to 0.75 to
+# 0.9 of its frequency, so a guess of DESCENT of the level above keeps the windows long.
 FIRST_GUESS = 1.5e9
 GUESS_SPAN = 0.28
 FIRST_RISE = 2.0

@@ -6,10 +6,12 @@ specification and the plan. Each finding below was worked through with a
 concrete case, the plan was fixed, and no limit was eased. A second reading of
 the plan added cases R1 to R4, and the review of the first transistor loop
 added FL1 to FL12. The last column names the test or run that covers each
-finding, or says that the part is not built yet. Figures are from the
-schematic netlists with estimated wire loads; no block is drawn yet. Unless
-a row names another run, they come from the CI run of commit 85708a5
-(``.ci/run`` on a clean clone).
+finding, or says that the part is not built yet. The ring is now drawn and
+extracted (``layout/ring.tcl``). DR1, DR13 and FL12 give figures of the CI run
+of commit 0f1989b (``.ci/run`` on a clean clone), on the extracted ring. Unless
+a row names another run, the other rows give figures of the CI run of commit
+85708a5, on the schematic netlists with estimated wire loads, before the ring
+was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +30,12 @@ a row names another run, they come from the CI run of commit 85708a5
      - Size at the worst corner with wire loads: band 0 at 1.2 V at least
        1.6 GHz at ss, band 15 at 0.5 V at most 0.45 GHz at ff, switching pair
        at minimum length, bank ratio about 3.5.
-     - Ring bench at tt, ss and ff (band0_1v2_ghz, band15_0v5_ghz). On the
-       schematic with wire loads band 0 at 1.2 V runs at 1.84 GHz at ss and
-       band 15 at 0.5 V at 0.36 GHz at ff. The bank ratio came out at 2.75 to
-       3.1 in the first ring's runs, under the planned 3.5, and band
-       overlap is 172 to 321 %. The extracted
-       ring is not built yet.
+     - Ring bench at tt, ss and ff (band0_1v2_ghz, band15_0v5_ghz). The
+       extracted ring runs band 0 at 1.2 V at 1.81, 1.40 and 2.39 GHz and
+       band 15 at 0.5 V at 0.29, 0.29 and 0.33 GHz at tt, ss and ff, about
+       0.53 of its schematic's speed, once the fixed MIM unit was given back
+       (doc/failures/ring-extracted-speed.md). Its wiring lowers the bank
+       ratio to about 2.4 at 0.85 V, and band overlap is 401 to 772 %.
    * - DR2
      - In lock at word 12 clk_div is edge-aligned with clk_ref, so a
        synchronised copy of the reference reads constant and REF_LOST fires.
@@ -150,7 +152,8 @@ a row names another run, they come from the CI run of commit 85708a5
        order.
      - benches/bands.py takes overlap_pct signed and in code order.
        tests/test_bands.py covers a swapped pair in both orders, a missing
-       band and a garbled line. The planted bit-3 fault is not built yet.
+       band and a garbled line. The planted fault bank_switch_off ties off
+       bit 3's switch in stage 1 and fails band_overlap at -489 to -1122 %.
    * - DR14
      - The CI time table was mis-added.
      - Degrades margin
@@ -289,6 +292,8 @@ a row names another run, they come from the CI run of commit 85708a5
      - Blocks CI and lock at ss
      - Band 0 at 1.1 V at least 1.21 GHz at ss, a row of the project's own;
        the fault patches the layout script and the schematic together.
-     - Row band0_reach: 2.414, 1.811 and 3.292 GHz at tt, ss and ff (ring
-       bench, schematic). The fault waits for the ring's layout
-       (signoff/pending, fault_bank_switch).
+     - Row band0_reach on the extracted ring: 1.757, 1.367 and 2.317 GHz
+       at tt, ss and ff (ring bench). The fault bank_switch_off patches
+       layout/ring.tcl and circuits/ring.sch together; LVS still matches and
+       band_overlap fails at every corner. bank_via_missing, a via left out
+       of the layout script, fails lvs in signoff/delmash_ring.toml.

@@ -26,52 +26,62 @@ the logic are not joined in one top netlist yet (`signoff/pending`, top_with_log
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads; no block is drawn yet, so none
-comes from an extracted layout. They are from the CI run of commit 85708a5 (`.ci/run` on a clean clone, which
-runs `signoff run signoff/delmash.toml`); the run of 7fd1c69 gave the same figures. Where a row has several values at a corner (16 mismatch samples, or one
-value a word), the worst is given, and a row with two limits gives its range. Rows that are not met or not built stand in `signoff/pending`.
+The ring oscillator with its bank is drawn (`layout/ring.tcl`), and every bench that holds the ring (ring, divider,
+model and loop) simulates its extracted netlist, capacitance only, with the other blocks as schematics. The pump,
+bias, refbuf and vforce benches simulate schematics, and the logic bench simulates RTL; the Netlist column says which.
+signoff reports every row as "met on the schematic" while any block of its bench has no layout. The figures are from
+the CI run of commit 0f1989b (`.ci/run` on a clean clone, which runs `signoff run` on `signoff/delmash.toml` and on
+`signoff/delmash_ring.toml`). Where a row has several values at a corner (16 mismatch samples, or one value a word),
+the worst is given, and a row with two limits gives its range. Rows that are not met or not built stand in
+`signoff/pending`.
 
-| Row | Limit | Unit | tt | ss | ff | Bench | Status |
-|---|---|---|---|---|---|---|---|
-| lock_tt | at least 1 | | 1 | | | loop | met |
-| lock_all | at least 1 | | 1 | 1 | 1 | loop | met |
-| static_phase | at most 120 | ps | 9.78 | 15.8 | 12.6 | loop | met |
-| ref_spur | at most -30 | dBc | -43.1 | -41.8 | -43.9 | loop | met |
-| power | at most 18 | mW | 3.45 | | | loop | met |
-| duty (stretch) | 45 to 55 | % | 48.1 | 52.2 | 44.9 | loop | printed, missed at ff |
-| agree_phase_step | at most 20 | % | 6.47 | 2.50 | 4.48 | loop | met |
-| agree_freq_step | at most 20 | % | 2.77 | 6.29 | 13.5 | loop | met |
-| route_violations | at most 0 | | | | | flow | not built (flow), pending |
-| setup_slack | at least 0 | ns | | | | flow | not built (flow), pending |
-| hold_slack | at least 0 | ns | | | | flow | not built (flow), pending |
-| logic_failures | at most 0 | | 0 | | | logic | met |
-| logic_cases | at least 9 | | 41 | | | logic | met |
-| reset_unknowns | at most 0 | | 0 | | | logic | met |
-| static_phase_mismatch | at most 120 | ps | 59.4 | 66.9 | 58.4 | pump | met |
-| lock_time | at most 20 | us | 15.4 | 14.1 | 16.7 | model | met |
-| relock_time | at most 3 | us | 1.24 | 1.61 | 0.94 | model | met |
-| bandwidth | 1 to 3 | MHz | 1.29 to 2.49 | 1.21 to 2.37 | 1.23 to 2.41 | model | met |
-| phase_margin | at least 50 | deg | 61.6 | 59.5 | 59.4 | model | met |
-| frac_spur (stretch) | at most -40 | dBc | -37.0 | -35.0 | -31.0 | model | printed, missed at every corner (dither off) |
-| jitter | at most 35 | ps | | | | noise | not built (noise), pending |
-| range_low | at most 0.6 | GHz | 0.319 | 0.310 | 0.358 | ring | met |
-| range_high | at least 1.2 | GHz | 2.46 | 1.84 | 3.36 | ring | met |
-| band_overlap | at least 25 | % | 320.7 | 172.5 | 292.8 | ring | met |
-| divider_moduli | at most 0 | | 0 | 0 | 0 | divider | met |
-| bias_startup | at least 1 | | 1 | 1 | 1 | bias | met |
-| ref_chatter | at most 10 | MHz | 0.0379 | 0.0370 | 0.0413 | refbuf | met |
-| vforce_settle (own row) | at most 320 | ns | 171.5 | 226.4 | 127.6 | vforce | met |
-| vforce_error (own row) | at most 1 | mV | 0.006 | 0.082 | 0.0002 | vforce | met |
-| retime_setup (own row) | at least 0 | ps | 184.5 | 263.1 | 122.3 | divider | met |
-| retime_hold (own row) | at least 0 | ps | 33.1 | 37.9 | 24.8 | divider | met |
-| retime_slips (own row) | at most 0 | | 0 | 0 | 0 | divider | met |
-| band0_reach (own row) | at least 1.21 | GHz | 2.41 | 1.81 | 3.29 | ring | met |
-| dump_offset (own row) | at most 5 | mV | 3.98 | 3.62 | 4.00 | pump | met |
-| amp_overshoot (own row) | at most 20 | % | 1.67 | 0.002 | 8.12 | pump_amp | met |
-| switch_drift (own row) | -0.1 to 0.1 | % | 0.0005 | 0.004 | -0.006 | ring | met |
+| Row | Limit | Unit | tt | ss | ff | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| lock_tt | at least 1 |  | 1 |  |  | loop | extracted ring | met |
+| lock_all | at least 1 |  | 1 | 1 | 1 | loop | extracted ring | met |
+| static_phase | at most 120 | ps | 9.85 | 9.89 | 17.5 | loop | extracted ring | met |
+| ref_spur | at most -30 | dBc | -43.0 | -42.0 | -43.2 | loop | extracted ring | met |
+| power | at most 18 | mW | 3.47 |  |  | loop | extracted ring | met |
+| duty (stretch) | 45 to 55 | % | 48.4 | 53.0 | 45.04 | loop | extracted ring | met |
+| agree_phase_step | at most 20 | % | 6.72 | 2.29 | 2.92 | loop | extracted ring | met |
+| agree_freq_step | at most 20 | % | 4.53 | 4.47 | 5.85 | loop | extracted ring | met |
+| route_violations | at most 0 |  |  |  |  | flow |  | not built (flow), pending |
+| setup_slack | at least 0 | ns |  |  |  | flow |  | not built (flow), pending |
+| hold_slack | at least 0 | ns |  |  |  | flow |  | not built (flow), pending |
+| logic_failures | at most 0 |  | 0 |  |  | logic | RTL | met |
+| logic_cases | at least 9 |  | 41 |  |  | logic | RTL | met |
+| reset_unknowns | at most 0 |  | 0 |  |  | logic | RTL | met |
+| static_phase_mismatch | at most 120 | ps | 59.4 | 66.9 | 58.4 | pump | schematic | met |
+| lock_time | at most 20 | us | 14.19 | 14.15 | 16.67 | model | extracted ring | met |
+| relock_time | at most 3 | us | 1.21 | 1.58 | 0.93 | model | extracted ring | met |
+| bandwidth | 1 to 3 | MHz | 1.30 to 2.40 | 1.31 to 2.31 | 1.27 to 2.39 | model | extracted ring | met |
+| phase_margin | at least 50 | deg | 61.9 | 59.8 | 59.8 | model | extracted ring | met |
+| frac_spur (stretch) | at most -40 | dBc | -34.8 | -36.7 | -33.1 | model | extracted ring | printed, missed at every corner (dither off) |
+| jitter | at most 35 | ps |  |  |  | noise |  | not built (noise), pending |
+| range_low | at most 0.6 | GHz | 0.293 | 0.289 | 0.327 | ring | extracted ring | met |
+| range_high | at least 1.2 | GHz | 1.81 | 1.40 | 2.39 | ring | extracted ring | met |
+| band_overlap | at least 25 | % | 749 | 401 | 772 | ring | extracted ring | met |
+| divider_moduli | at most 0 |  | 0 | 0 | 0 | divider | extracted ring | met |
+| bias_startup | at least 1 |  | 1 | 1 | 1 | bias | schematic | met |
+| ref_chatter | at most 10 | MHz | 0.0379 | 0.0370 | 0.0413 | refbuf | schematic | met |
+| vforce_settle (own row) | at most 320 | ns | 171.5 | 226.4 | 127.6 | vforce | schematic | met |
+| vforce_error (own row) | at most 1 | mV | 0.006 | 0.082 | 0.0002 | vforce | schematic | met |
+| retime_setup (own row) | at least 0 | ps | 331 | 436 | 235 | divider | extracted ring | met |
+| retime_hold (own row) | at least 0 | ps | 29.9 | 34.1 | 27.5 | divider | extracted ring | met |
+| retime_slips (own row) | at most 0 |  | 0 | 0 | 0 | divider | extracted ring | met |
+| band0_reach (own row) | at least 1.21 | GHz | 1.76 | 1.37 | 2.32 | ring | extracted ring | met |
+| dump_offset (own row) | at most 5 | mV | 3.98 | 3.63 | 4.00 | pump | schematic | met |
+| amp_overshoot (own row) | at most 20 | % | 1.67 | 0.002 | 8.12 | pump_amp | schematic | met |
+| switch_drift (own row) | -0.1 to 0.1 | % | 0.0007 | -0.0016 | -0.0010 | ring | extracted ring | met |
+| range_high, ring alone (signoff/delmash_ring.toml) | at least 1.2 | GHz | 1.79 | 1.38 | 2.38 | ring (ring_alone.sp) | extracted ring | met |
+
+The ring's own configuration passes DRC (Magic's full rules and the kit's KLayout deck), LVS (65 devices and 10
+ports) and extraction (238 fF of wiring, 1,954 um2), and its SIGNOFF PASS closes that configuration. Its planted
+fault, a via left out under a bank switch's plate tab, fails lvs. In `signoff/delmash.toml` the planted bank fault
+(bit 3's switch tied off in layout and schematic together) fails band_overlap at every corner (-489 to -1122 %).
 
 The loop bench is the transistor loop at integer word 12, with the band and pump code that the fitted model's own
-calibration picks (band 6, 3 and 13 and code 9, 15 and 7 at tt, ss and ff). vctrl starts at its lock value with the
+calibration picks (band 3, 0 and 9 and code 9, 15 and 7 at tt, ss and ff). vctrl starts at its lock value with the
 reference 1 ns late, the reference steps up 0.5 % with continuous phase at 0.6 us, and the run ends at 2.4 us.
 vdda comes through a package resistance and inductance with decoupling, and fb drives the logic's clk_div load.
 Locked means that over the last 20 reference cycles the ref-to-fb offset spreads less than 20 ps and the mean ring
@@ -121,33 +131,38 @@ corner with `signoff sim signoff/delmash.toml BENCH --corner tt`.
 run` whole on `signoff/delmash.toml` and then on `signoff/delmash_ring.toml`, and prints `signoff/pending`. It fails
 on SIGNOFF FAIL from either.
 
-CPU minutes of each bench at each corner in the CI run of commit 85708a5 on 8 cores. The command benches (loop,
+CPU minutes of each bench at each corner in the CI run of commit 0f1989b on 8 cores. The command benches (loop,
 model, logic) print their own CPU time, summed over their ngspice and Icarus runs. For the deck benches, signoff
 runs one ngspice thread a deck, and the figure is the wall time of each run from its run folder's file times while
 eight runs shared the cores, so it is an upper bound of the CPU time.
 
 | Bench | tt | ss | ff | Budget a corner | Source |
 |---|---|---|---|---|---|
-| loop (blocks, fit, presets, 2.4 us on transistors, model) | 16.7 | 16.2 | 17.4 | 25 | printed cpu_s |
-| model (blocks, fit, words 6.00 to 12.00) | 3.2 | 3.2 | 3.1 | 5 | printed cpu_s |
-| pump, 16 mismatch samples | 7.0 | 7.1 | 5.9 | 8 | wall time of the 16 runs |
-| divider | 3.2 | 2.8 | 3.2 | 4 | wall time |
-| ring | 2.2 | 1.7 | 2.8 | | wall time |
-| refbuf | 0.7 | 0.8 | 1.1 | | wall time |
-| vforce | 0.2 | 0.3 | 0.2 | | wall time |
+| loop (blocks, fit, presets, 2.4 us on transistors, model) | 22.0 | 23.0 | 23.5 | 25 | printed cpu_s |
+| model (blocks, fit, words 6.00 to 12.00) | 5.9 | 7.3 | 5.9 | 5 | printed cpu_s |
+| pump, 16 mismatch samples | 8.1 | 9.6 | 8.3 | 8 | wall time of the 16 runs |
+| divider | 4.8 | 3.9 | 4.4 | 4 | wall time |
+| ring | 3.8 | 3.1 | 4.7 | 3 | wall time |
+| refbuf | 0.9 | 0.9 | 1.2 | 2 | wall time |
+| vforce | 0.3 | 0.2 | 0.3 | 1 | wall time |
 | pump_amp | under 0.1 | under 0.1 | under 0.1 | | wall time |
-| bias | under 0.1 | under 0.1 | under 0.1 | | wall time |
-| logic (41 cases and the reset test, once) | 1.3 | | | | printed cpu_s |
-| fault pump_mirror_half (model bench, three corners) | 3.4 | 3.5 | 3.4 | | printed cpu_s |
-| fault band_search_reversed (logic bench, once) | 0.6 | | | | printed cpu_s |
+| bias | under 0.1 | under 0.1 | under 0.1 | 1 | wall time |
+| logic (41 cases and the reset test, once) | 1.4 | | | 3 | printed cpu_s |
+| ring alone, `signoff/delmash_ring.toml` | 0.6 | 0.4 | 0.8 | | wall time |
+| fault pump_mirror_half (model bench, three corners) | 4.5 | 6.0 | 4.4 | | printed cpu_s |
+| fault bank_switch_off (ring bench, three corners) | 2.8 | 2.2 | 3.4 | | wall time |
+| fault band_search_reversed (logic bench, once) | 0.8 | | | | printed cpu_s |
+| fault bank_via_missing (Magic and LVS) | under 0.1 | | | | signoff's seconds |
 
-The benches and faults add up to about 111 CPU minutes (the unit tests, with the RTL benches and the synthesis, took
-1.2 minutes of wall time and are not in that sum), and the whole CI run, with the package installation, the netlists
-and the tests, took 22.3 minutes of wall time on 8 cores (`.ci/run` exit 0, 1335 s). The loop corners start first,
-because their rows come first, and set the wall time. The figures vary from run to run with the load on the
-machine: the CI run of commit 7fd1c69, with the same benches, took 26.5 minutes and about 132 CPU minutes, and its
-pump bench took 8.9 minutes at ss, over the budget of 8 (one ss sample alone on an idle core takes 25.8 CPU
-seconds, 6.9 minutes for 16).
+The benches and faults add up to about 170 CPU minutes (the unit tests, with the RTL benches and the synthesis, took
+1.3 minutes of wall time and are not in that sum), and the whole CI run, with the package installation, the
+netlists, the layout and the tests, took 35.8 minutes of wall time on 8 cores (`.ci/run` exit 0, 2145 s). The loop
+corners start first, because their rows come first, and set the wall time. The deck figures are upper bounds and
+vary with the load on the machine: the pump bench took 7.0, 7.1 and 5.9 minutes in the CI run of 85708a5 with the
+same deck, and one ss sample alone on an idle core takes 25.8 CPU seconds (6.9 minutes for 16). Run alone on an idle
+machine (`time signoff sim signoff/delmash.toml BENCH --corner C`), the model bench takes 6.3 CPU minutes at ss,
+over its budget, the ring bench 3.2 minutes at ff, over its budget of 3 (both in signoff/pending, bench_cpu),
+and the divider bench 3.5 minutes at tt, within its 4.
 
 ## Documents
 
