@@ -39,8 +39,8 @@ proc v3 {x y} {
 # alternate from column 0 (a source) and carry contacts up to metal 1. The fingers join in a poly bar above
 # the diffusion (BAR top) or below it (bot), with the gate's contact pad past the right end (PAD r) or
 # at the bar's middle (PAD c).
-# Leaves the x of column i in ::col(NAME,i), the diffusion's bottom and top in ::yb(NAME) and ::yt(NAME),
-# its right end in ::xr(NAME) and the gate pad's centre in ::padx(NAME) ::pady(NAME).
+# Leaves the x of column i in ::col(NAME,i), the diffusion's bottom and top in ::yb(NAME) and ::yt(NAME)
+# and the gate pad's centre in ::padx(NAME) ::pady(NAME).
 proc mos {name type x y w l nf bar {pad r}} {
     set d [expr {[string index $type 0] eq "n" ? "ndiff" : "pdiff"}]
     set pitch [expr {$l + 0.29}]
@@ -83,7 +83,6 @@ proc mos {name type x y w l nf bar {pad r}} {
     }
     set ::yb($name) $y
     set ::yt($name) $yt
-    set ::xr($name) $xr
     set ::padx($name) $px
     set ::pady($name) $py
 }
@@ -110,6 +109,14 @@ proc to_vdd {name i} { vw m1 $::col($name,$i) $::yt($name) 14.9 }
 proc diode {name i} {
     vw m1 $::col($name,$i) [expr {min($::pady($name), $::yb($name))}] [expr {max($::pady($name), $::yt($name))}]
     r m1 [expr {$::col($name,$i) - 0.115}] [expr {$::pady($name) - 0.14}] $::padx($name) [expr {$::pady($name) + 0.14}]
+}
+# Height of band select line sg$B
+proc sgy {b} { expr {-2.9 - 0.55 * $b} }
+# Step from metal 1 at X Y up to metal 3 just right of it
+proc m1_to_m3 {x y} {
+    v1 $x $y
+    hw m2 $y [expr {$x - 0.16}] [expr {$x + 0.75}]
+    v2 [expr {$x + 0.5}] $y
 }
 # A vertical metal 1 line at X from Y0 to the track at Y1, with a via onto the track
 proc drop {x y0 y1} {
@@ -175,7 +182,7 @@ for {set k 0} {$k < 3} {incr k} {
     vw m4 [expr {$xd + 0.6}] -6.0 $ty 0.6
 
     # Bank: bit b's MIM (W x L) with its bottom plate on metal 3, a tab above the plate for the switch
-    # and the top plate on the stage's metal 4 plate. Switch widths scale with the capacitor.
+    # and its top plate on metal 4. Switch widths scale with the capacitor.
     set b 0
     foreach bit $bits {
         lassign $bit sw cx cw cl
@@ -184,25 +191,19 @@ for {set k 0} {$k < 3} {incr k} {
         r m3 [expr {$cx - 0.14}] [expr {$ymim - $cl - 0.14}] [expr {$c1 + 0.14}] [expr {$ymim + 0.14}]
         r mimcap $cx [expr {$ymim - $cl}] $c1 $ymim
         r mimcc [expr {$cx + 0.2}] [expr {$ymim - $cl + 0.2}] [expr {$c1 - 0.2}] [expr {$ymim - 0.2}]
+        r m4 $cx [expr {$ymim - $cl}] $c1 $ymim
         # Switch: minimum length, its drain column over the tab
         set xs [expr {$cx - 0.3}]
         mos sw$s$b nfet $xs [expr {$ys - $sw}] $sw 0.15 1 bot
         vw m1 $::col(sw$s$b,0) $::yt(sw$s$b) 0.5
         set dx $::col(sw$s$b,1)
         vw m1 $dx -5.3 $::yb(sw$s$b)
-        v1 $dx -5.3
-        hw m2 -5.3 [expr {$dx - 0.16}] [expr {$dx + 0.75}]
-        v2 [expr {$dx + 0.5}] -5.3
+        m1_to_m3 $dx -5.3
         r m3 [expr {$dx + 0.25}] -5.55 [expr {$dx + 0.75}] [expr {$ymim + 0.14}]
-        set gy [expr {-2.9 - 0.55 * $b}]
-        drop $::padx(sw$s$b) $::pady(sw$s$b) $gy
+        drop $::padx(sw$s$b) $::pady(sw$s$b) [sgy $b]
         incr b
     }
-    # Top plates: metal 4 over each capacitor, joined along the row's top edge
-    foreach bit $bits {
-        lassign $bit sw cx cw cl
-        r m4 [expr {$x0 + $cx}] [expr {$ymim - $cl}] [expr {$x0 + $cx + $cw}] $ymim
-    }
+    # Top plates joined along the row's top edge
     r m4 [expr {$x0 + 0.2}] [expr {$ymim - 0.5}] [expr {$x0 + 11.24}] $ymim
 }
 # Node tracks: p1 from stage 1's output to stage 2's gate, p2 on to stage 3, p3 back to stage 1 and on
@@ -221,7 +222,7 @@ hw m2 $tc [expr {$::padx(in1) - 0.16}] [expr {$::padx(dn) + 0.16}]
 
 # Band select lines, from the drivers at the left to the last switch
 for {set b 0} {$b < 4} {incr b} {
-    hw m2 [expr {-2.9 - 0.55 * $b}] -35.0 [expr {$::padx(sw3$b) + 0.16}]
+    hw m2 [sgy $b] -35.0 [expr {$::padx(sw3$b) + 0.16}]
 }
 
 # --- Bias mirror -------------------------------------------------------------------------------------
@@ -307,12 +308,10 @@ for {set b 0} {$b < 4} {incr b} {
     # voff on track a from the second inverter's NMOS source
     drop $::col(en$b,0) $::yt(en$b) $ta
     # sg$b down to its select line on metal 3
-    set sx [expr {$::col(en$b,1)}]
-    v1 $sx $tc
-    hw m2 $tc [expr {$sx - 0.16}] [expr {$sx + 0.75}]
-    v2 [expr {$sx + 0.5}] $tc
-    vw m3 [expr {$sx + 0.5}] [expr {-2.9 - 0.55 * $b}] $tc 0.5
-    v2 [expr {$sx + 0.5}] [expr {-2.9 - 0.55 * $b}]
+    set sx $::col(en$b,1)
+    m1_to_m3 $sx $tc
+    vw m3 [expr {$sx + 0.5}] [sgy $b] $tc 0.5
+    v2 [expr {$sx + 0.5}] [sgy $b]
 }
 hw m2 $ta [expr {$::col(en0,0) - 0.16}] [expr {$::col(m51,1) + 0.16}]
 
@@ -324,19 +323,20 @@ set ports [list \
     b2 [list m1 $::padx(dn2) 5.0] b3 [list m1 $::padx(dn3) 5.0] \
     p1 [list m2 [expr {$::col(in1,1) + 1.0}] $ta] p2 [list m2 [expr {$::col(in2,1) + 1.0}] $tb] \
     vdda [list m1 0 15.35] vssa [list m1 0 0.05]]
-set idx 1
-foreach {name where} $ports {
-    lassign $where layer x y
+proc mark {name layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
+}
+set idx 1
+foreach {name where} $ports {
+    mark $name {*}$where
     port make $idx
     incr idx
 }
 # Inner nets named as in the schematic, for probes and the extracted netlist
 foreach {name layer x y} [list p3 m2 [expr {$::padx(in1) + 1.0}] $tc nbias m2 -1.0 $tnb pbias m2 -1.0 $tpb \
         pvi m2 [expr {$::padx(m4) + 1.0}] $tb voff m2 -4.0 $ta] {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $layer
+    mark $name $layer $x $y
 }
 
 select top cell

@@ -62,9 +62,9 @@ def test_format_lines(tmp_path):
     assert "\nf 3 4 " in text and "\niup 14 " in text and "\nvtap 4 1.15\n" in text and "\nnv 13\n" in text
 
 
-def write_then_edit(tmp_path, edit):
+def write_then_edit(tmp_path, edit, values=None):
     path = tmp_path / "model.params"
-    fit.write_params(measured(), path, [])
+    fit.write_params(measured() if values is None else values, path, [])
     path.write_text(edit(path.read_text()))
     return path
 
@@ -135,10 +135,7 @@ def test_no_pulse_group(tmp_path):
 def write_pulse_then_edit(tmp_path, edit):
     values = measured()
     values["pulse"] = pulse()
-    path = tmp_path / "model.params"
-    fit.write_params(values, path, [])
-    path.write_text(edit(path.read_text()))
-    return path
+    return write_then_edit(tmp_path, edit, values)
 
 
 @pytest.mark.parametrize("edit, message", [
