@@ -8,6 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
 TESTBENCH = ROOT / "benches" / "logic_tb.sv"
@@ -107,6 +110,17 @@ def run(command, cwd, timeout=CASE_TIMEOUT):
         raise LogicBenchError(f"{' '.join(map(str, command))} timed out after {timeout} s")
 
 
+def check_sources(params, root=ROOT):
+    """Fail unless the parameter file's source record matches the source files under root."""
+    try:
+        stale = fit.stale_sources(params, root)
+    except fit.ParamsError as error:
+        raise LogicBenchError(str(error))
+    if stale:
+        raise LogicBenchError(f"{params} was fitted from other sources than the checkout; regenerate it with "
+                              f"make cases. Files that differ:\n" + "\n".join(f"  {name}" for name in stale))
+
+
 def compile_bench(work):
     sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
     if not sources or not TESTBENCH.is_file():
@@ -149,6 +163,8 @@ def main(argv=None):
         if not params.is_file():
             raise LogicBenchError(f"missing parameter file {params}")
         print(f"logic bench: parameters {params}", flush=True)
+        check_sources(params)
+        print("logic bench: source record matches the checkout", flush=True)
         compile_bench(work)
 
         # Run the cases

@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import fit  # noqa: E402
 import logic  # noqa: E402
 
 CASE_LOG = """case word_in_trim
@@ -84,11 +85,11 @@ def test_missing_parameter_file_fails(tmp_path, capsys):
 
 # Short runs on a ring of the architecture's typical figures
 
-def typical_params(path):
+def typical_params(path, root=ROOT):
     """Band 0 at 1.9 GHz at 0.85 V, bank ratio 3.5, gain 0.8 f per volt, pump of 0.5 uA units."""
-    lines = ["# typical figures for tests/test_logic_bench.py", "corner tt", "fref 1e8", "vdd 1.8", "r1 2.0e4",
-             "c1 2.0e-11", "c2 1.6e-12", "treset 2.5e-10", "tretime 1.5e-10", "rforce 2.0e3", "rforce_c1 2.0e3",
-             "ileak 0.0"]
+    lines = ["# typical figures for tests/test_logic_bench.py", *fit.source_lines(root), "corner tt", "fref 1e8",
+             "vdd 1.8", "r1 2.0e4", "c1 2.0e-11", "c2 1.6e-12", "treset 2.5e-10", "tretime 1.5e-10", "rforce 2.0e3",
+             "rforce_c1 2.0e3", "ileak 0.0"]
     lines += [f"vtap {index} {value}" for index, value in enumerate((0.55, 0.75, 0.85, 0.95, 1.15))]
     volts = np.linspace(0.3, 1.5, 13)
     lines += [f"nv {len(volts)}"] + [f"v {index} {value:.4f}" for index, value in enumerate(volts)]
@@ -139,10 +140,12 @@ def test_unknown_case_crashes(tools, tmp_path):
 def test_band_search_fault_fails_a_case(tools, tmp_path, capsys):
     # Apply the planted fault to a copy
     copy = tmp_path / "copy"
-    for folder in ("rtl", "model", "tests/rtl", "tests/faults"):
+    for folder in ("rtl", "model", "tests/rtl", "tests/faults", "circuits"):
         shutil.copytree(ROOT / folder, copy / folder)
     (copy / "benches").mkdir()
-    for name in ("logic.py", "logic_tb.sv"):
+    (copy / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "ring.tcl", copy / "layout" / "ring.tcl")
+    for name in ("logic.py", "logic_tb.sv", "fit.py", "spice.py"):
         shutil.copy(ROOT / "benches" / name, copy / "benches" / name)
     subprocess.run(["patch", "-p1", "-i", "tests/faults/band_search_reversed.patch"], cwd=copy, check=True,
                    capture_output=True)
@@ -155,3 +158,59 @@ def test_band_search_fault_fails_a_case(tools, tmp_path, capsys):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["failures"] > 0
+
+
+# Source record of the parameter file
+
+def source_copy(tmp_path):
+    """The logic bench with the recorded sources alone, and a parameter file recording them."""
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "circuits", tree / "circuits")
+    (tree / "layout").mkdir(parents=True)
+    shutil.copy(ROOT / "layout" / "ring.tcl", tree / "layout" / "ring.tcl")
+    (tree / "benches").mkdir()
+    for name in ("logic.py", "fit.py", "spice.py"):
+        shutil.copy(ROOT / "benches" / name, tree / "benches" / name)
+    return tree, typical_params(tmp_path / "typical.params", root=tree)
+
+
+def run_copy(tree, params, work):
+    return subprocess.run([sys.executable, str(tree / "benches" / "logic.py"), "--params", str(params), "--work",
+                           str(work), "--case", "cold_start_9_3", "--skip-reset"], capture_output=True, text=True,
+                          timeout=120)
+
+
+def test_changed_source_fails_before_any_case(tmp_path):
+    tree, params = source_copy(tmp_path)
+    ring = tree / "circuits" / "ring.sch"
+    ring.write_text(ring.read_text() + "\n")
+    (tree / "layout" / "ring.tcl").unlink()
+    work = tmp_path / "run"
+    result = run_copy(tree, params, work)
+    print(result.stdout + result.stderr)
+    assert result.returncode != 0
+    assert "fitted from other sources than the checkout" in result.stderr
+    assert "circuits/ring.sch (changed since the fit)" in result.stderr
+    assert "layout/ring.tcl (recorded, missing from the checkout)" in result.stderr
+    assert "circuits/pump.sch" not in result.stderr
+    assert not list(work.glob("*.vvp")) and not list(work.glob("*.log")), "the bench went on past the record"
+    assert "failures =" not in result.stdout
+
+
+def test_parameter_file_without_record_fails(tmp_path):
+    tree, params = source_copy(tmp_path)
+    params.write_text("".join(line for line in params.read_text().splitlines(keepends=True)
+                              if not line.startswith("# source")))
+    result = run_copy(tree, params, tmp_path / "run")
+    assert result.returncode != 0 and "records no source files" in result.stderr
+
+
+def test_matching_record_passes_the_check(tmp_path):
+    tree, params = source_copy(tmp_path)
+    logic.check_sources(params, tree)
+
+    # The copy holds no RTL, so the bench stops at its compile, after the check
+    result = run_copy(tree, params, tmp_path / "run")
+    print(result.stdout + result.stderr)
+    assert "source record matches the checkout" in result.stdout
+    assert result.returncode != 0 and "missing RTL" in result.stderr
