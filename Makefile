@@ -11,7 +11,7 @@ CONFIG := signoff/delmash.toml
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist layout loop model logic cases test rtl signoff plots clean
+.PHONY: all deps netlist layout loop model sweep logic cases test rtl signoff plots clean
 
 all: netlist layout
 
@@ -50,6 +50,16 @@ loop: deps netlist layout
 # Run the loop model over the words at the typical corner
 model: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Run the model bench over words 6.00 to 12.00 in steps of 0.1 at tt, ss and ff, outside CI for its
+# CPU time, and record every word in doc/word_sweep.md. signoff sim passes the environment on to the
+# bench, which takes the results file from DELMASH_MODEL_SWEEP and measures the blocks through
+# SIGNOFF_HEADER and SIGNOFF_NETLIST as in CI. DELMASH_MODEL_WORDS="6.0 9.0" limits the words.
+sweep: deps netlist layout
+	@status=0; for corner in tt ss ff; do \
+	    DELMASH_MODEL_SWEEP=$(CURDIR)/doc/word_sweep.md $(SIGNOFF) sim $(CONFIG) model --corner $$corner \
+	        || status=1; \
+	done; exit $$status
 
 # Run the logic bench around the loop model
 logic: deps netlist

@@ -15,19 +15,21 @@ import spice  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 FREF = 100e6
 # The loop works between the recount levels 0.55 and 1.15 V, so the table runs from range_low's 0.5 V to
-# 1.2 V in steps of 0.1 V, with one point at 1.5 V for excursions above. Levels below 0.5 V cost a fifth
-# of the model bench's time at ff, where the ring is slowest to settle, and no sequence step reaches them.
+# 1.2 V in steps of 0.05 V, with one point at 1.5 V for excursions above. Each band is measured only at the
+# levels that the sequence needs of it (model.ring_needs), and a level that no band needs leaves the table.
 LEVELS = tuple(round(0.5 + 0.1 * index, 2) for index in range(8)) + (1.5,)
 FINE_LEVELS = tuple(round(0.55 + 0.1 * index, 2) for index in range(7))
-OUTPUT_SPAN = (6 * FREF, 12 * FREF)
-OUTPUT_MARGIN = 0.08
+GRID = tuple(sorted(LEVELS + FINE_LEVELS))
+LEVEL_STEP = 0.1
 BANDS = tuple(range(16))
 CODES = tuple(range(64))
 TAPS = (0.55, 0.75, 0.85, 0.95, 1.15)
 TAP_NAMES = ("s055", "s075", "s085", "s095", "s115")
 VHOLD = 0.85
-RETIME_LEVEL = 0.9
+RETIME_SPAN = 0.1
 NOMINAL_CODE = 14
+# route load on p1 and p2
+ROUTE_LOAD = "5f"
 CAP_FREQUENCY = 1e6
 
 # ring sweep timing
@@ -289,6 +291,10 @@ class Blocks:
         lines += [
             "xbias ipump iring iamp vdda 0 bias",
             "xring vctrl iring b0 b1 b2 b3 p1 p2 vdda 0 ring",
+            # The routes from the ring's pins to outbuf and the retimer lie outside the drawn cell, so the
+            # deck loads p1 and p2 with the same estimate as delmash_core until the top level is drawn.
+            f"cwp1 p1 0 {ROUTE_LOAD}",
+            f"cwp2 p2 0 {ROUTE_LOAD}",
             "xoutbuf p1 clk_out vdda 0 outbuf",
             "cload clk_out 0 500f",
             "xretime p2 divout ckbuf fb vdda 0 retime",
@@ -373,82 +379,91 @@ class Blocks:
             start += duration
         return still
 
-    def ring_table(self):
+    def level_guesses(self, levels, table, level, bands):
+        """First guesses of the bands at a level from their nearest measured entries, and the rise over
+        them that the time step allows for. A guess errs low, which lengthens the window."""
+        guesses, rise = {}, 1.0
+        for band in bands:
+            known = [(levels[index], table[band, index]) for index in range(len(levels))
+                     if not np.isnan(table[band, index])]
+            below = [(voltage, value) for voltage, value in known if voltage < level]
+            above = [(voltage, value) for voltage, value in known if voltage > level]
+            if below and above:
+                guess, high = below[-1][1], above[0][1]
+            elif below:
+                voltage, guess = below[-1]
+                high = guess * FASTEST_RISE ** min((level - voltage) / LEVEL_STEP, 1.0)
+            elif above:
+                voltage, high = above[0]
+                guess = high * DESCENT ** min((voltage - level) / LEVEL_STEP, 1.0)
+            else:
+                guess = FIRST_GUESS * GUESS_SPAN ** (band / BANDS[-1])
+                high = guess * FIRST_RISE
+            guesses[band] = guess
+            rise = max(rise, high / guess)
+        return guesses, rise
+
+    def ring_table(self, needs):
         """Levels, f[band][level] and which entries were measured.
 
-        The sequencer counts every band it tries at the search level VHOLD, so every band is measured at
-        the two LEVELS either side of it. A band counts as able to lock if its frequency at VHOLD lies in
-        the output range OUTPUT_SPAN widened by OUTPUT_MARGIN, about a band's step; only those bands are
-        trimmed, locked and stepped, so they are measured at every other level too, and every 0.05 V over
-        FINE_LEVELS, where the ring's gain falls steeply. Band 0 is measured at the levels above and
-        band 15 at those below, for the recounts at the extreme bands. Going up, each level's windows come
-        from the level below; going down, from the level above times DESCENT.
+        needs(levels, table) gives the levels at which each band must be measured, from the entries
+        measured so far (nan elsewhere); the table grows, nearest levels to the search level first, until
+        it needs nothing more. A level that no band needs leaves the table.
 
-        An entry not measured takes the measured band's own frequency at the nearest search level times
-        the shape f(v) / f(search level) of the measured bands at that level, interpolated over the band
-        index. The model reaches such an entry only when vctrl leaves the search level in a band that
-        cannot lock, and the model bench fails if the loop ever locks in such a band.
+        An entry not measured takes its band's frequency at the search level times the shape
+        f(v) / f(search level) of the bands measured at that vctrl, interpolated over the band index.
+        The model reaches such an entry only when vctrl leaves what the sequence uses, and the model
+        bench fails if the loop ever locks on one.
         """
-        search = [level for level in LEVELS if level < VHOLD][-1:] + [level for level in LEVELS if level > VHOLD][:1]
-        if len(search) != 2:
-            raise BenchError(f"the ring levels do not surround the search level {VHOLD} V")
-        table = np.full((len(BANDS), len(LEVELS)), np.nan)
+        levels = list(GRID)
+        table = np.full((len(BANDS), len(levels)), np.nan)
+        for _ in range(len(levels) + 2):
+            missing = {}
+            for band, wanted in needs(levels, table).items():
+                for level in wanted:
+                    if np.isnan(table[band, levels.index(level)]):
+                        missing.setdefault(level, set()).add(band)
+            if not missing:
+                break
+            for level in sorted(missing, key=lambda value: (round(abs(value - VHOLD), 6), value)):
+                bands = sorted(missing[level])
+                guesses, rise = self.level_guesses(levels, table, level, bands)
+                measured = self.ring_level(level, guesses, rise, bands)
+                for band, value in measured.items():
+                    table[band, levels.index(level)] = value
+                print(f"ring at {level:.2f} V: " + ", ".join(f"band {band} {measured[band] / 1e9:.4f} GHz"
+                                                            for band in (bands[0], bands[-1])), flush=True)
+        else:
+            raise BenchError("the ring levels that the sequence needs keep growing")
 
-        def store(level, measured):
-            column = LEVELS.index(level)
-            for band, value in measured.items():
-                table[band, column] = value
-            shown = ", ".join(f"band {band} {measured[band] / 1e9:.4f} GHz" for band in (min(measured), max(measured)))
-            print(f"ring at {level:.2f} V: {shown}", flush=True)
-
-        # every band at the two search levels
-        guesses = {band: FIRST_GUESS * GUESS_SPAN ** (band / BANDS[-1]) for band in BANDS}
-        store(search[0], self.ring_level(search[0], guesses, FIRST_RISE))
-        column = LEVELS.index(search[0])
-        store(search[1], self.ring_level(search[1], dict(enumerate(table[:, column])), FASTEST_RISE))
-
-        at_search = [np.interp(VHOLD, search, table[band, [column, column + 1]]) for band in BANDS]
-        used = [band for band in BANDS if OUTPUT_SPAN[0] * (1 - OUTPUT_MARGIN) <= at_search[band]
-                <= OUTPUT_SPAN[1] * (1 + OUTPUT_MARGIN)]
-        if not used:
-            raise BenchError(f"no band runs within the output range at {VHOLD} V")
-        print(f"ring: bands {used[0]} to {used[-1]} can lock and are measured at every level", flush=True)
-
-        # the bands that can lock, up with band 0 and down with band 15
-        above = [level for level in LEVELS if level > search[1]]
-        below = [level for level in LEVELS if level < search[0]][::-1]
-        for start, levels, extreme, scale, rise in ((search[1], above, BANDS[0], 1.0, FASTEST_RISE),
-                                                    (search[0], below, BANDS[-1], DESCENT, 1 / DESCENT)):
-            bands = sorted(set(used) | {extreme})
-            for previous, level in zip([start] + levels, levels):
-                guesses = {band: scale * value for band, value in enumerate(table[:, LEVELS.index(previous)])}
-                store(level, self.ring_level(level, guesses, rise, bands))
-        measured_mask = ~np.isnan(table)
-        table = fill_table(LEVELS, table, search)
-
-        # the bands that can lock, on the fine levels
-        fine = np.array([np.interp(FINE_LEVELS, LEVELS, row) for row in table])
-        fine_mask = np.zeros(fine.shape, dtype=bool)
-        for column, level in enumerate(FINE_LEVELS):
-            below = max(index for index, value in enumerate(LEVELS) if value < level)
-            ratio = max(table[band, below + 1] / table[band, below] for band in used)
-            measured = self.ring_level(level, {band: table[band, below] for band in BANDS},
-                                       min(max(ratio, 1.0), FASTEST_RISE), used)
-            for band in used:
-                fine[band, column] = measured[band]
-                fine_mask[band, column] = True
-
-        # merge the two grids
-        levels = sorted(LEVELS + FINE_LEVELS)
-        merged = np.column_stack([table[:, LEVELS.index(level)] if level in LEVELS
-                                  else fine[:, FINE_LEVELS.index(level)] for level in levels])
-        mask = np.column_stack([measured_mask[:, LEVELS.index(level)] if level in LEVELS
-                                else fine_mask[:, FINE_LEVELS.index(level)] for level in levels])
-        for band in used:
-            if np.any(np.diff(merged[band]) <= 0):
-                raise BenchError(f"ring band {band} does not rise with vctrl: " + " ".join(
-                    f"{value / 1e9:.4f}" for value in merged[band]) + " GHz")
-        return levels, merged, mask
+        # keep the levels something needs, and fill around the search level
+        mask = ~np.isnan(table)
+        columns = [index for index in range(len(levels)) if mask[:, index].any()]
+        levels = [levels[index] for index in columns]
+        table, mask = table[:, columns], mask[:, columns]
+        full = [level for index, level in enumerate(levels) if mask[:, index].all()]
+        if not full:
+            raise BenchError("no ring level holds every band, so the table has no search level")
+        search = ([level for level in full if level <= VHOLD] or full)[-1], \
+            ([level for level in full if level >= VHOLD] or full)[0]
+        filled = fill_table(levels, table, search)
+        for band in BANDS:
+            shown = [level for level, known in zip(levels, mask[band]) if known]
+            measured = table[band, mask[band]]
+            upper = measured[[level >= search[0] for level in shown]]
+            if np.any(np.diff(upper) <= 0):
+                raise BenchError(f"ring band {band} does not rise with vctrl from {search[0]} V: " + " ".join(
+                    f"{value / 1e9:.4f}" for value in measured) + " GHz")
+            text = f"ring: band {band} measured at {len(shown)} levels from {shown[0]:.2f} to {shown[-1]:.2f} V"
+            falls = np.nonzero(np.diff(measured) <= 0)[0]
+            if len(falls):
+                # Below a fold the ring runs in its small-swing mode, where the sweep finds no settled
+                # frequency at ff, so the band keeps its lowest entry there and no loop can settle on it.
+                text += (f", and runs faster at {shown[falls[-1]]:.2f} V than at {shown[falls[-1] + 1]:.2f} V, "
+                         f"so it is held at {measured[0] / 1e9:.4f} GHz below {shown[0]:.2f} V")
+                filled[band, [level < shown[0] for level in levels]] = measured[0]
+            print(text, flush=True)
+        return levels, filled, mask
 
     def ring_point(self, band, level, divider, name, span=45e-9, measure_from=30e-9, step=6e-12):
         """One band at one vctrl from a run of its own with a fine time step, for checks of the sweep."""
@@ -463,8 +478,9 @@ class Blocks:
 
     # retimer delay with the whole divider at word 12
     def retimer(self, band, frequency, level=VHOLD):
+        # Two fb edges must follow the divider's start at 12 ns, which takes longer than 32 ns below 1.2 GHz.
         name = "blocks_retime"
-        span = 32e-9
+        span = max(32e-9, 12e-9 + 2.2 * 12 / frequency)
         step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * frequency))
         self.run("retime", name, self.ring_lines(name, level, [(band, span - LEVEL_SETTLE)], step, divider=True))
         data = read_table(self.folder / f"{name}.txt", "time")
@@ -818,32 +834,63 @@ def fit_pulses(offsets, charges, widths=PULSE_WIDTHS):
     return fitted
 
 
-def measure(folder, header, netlist, vdd, corner="tt", blocks=None):
-    """Every block figure that the loop model needs, at one corner."""
-    blocks = blocks or Blocks(folder, header, netlist, vdd)
+def search_column(levels, mask):
+    """Table level nearest the search level at which every band was measured."""
+    full = [index for index in range(len(levels)) if all(mask[band][index] for band in BANDS)]
+    if not full:
+        raise BenchError("no ring level holds every band")
+    return min(full, key=lambda index: abs(levels[index] - VHOLD))
+
+
+def retime_entry(levels, table, mask, span=RETIME_SPAN):
+    """Band and level of the measured entry nearest 1.2 GHz within span of the search level."""
+    entries = [(abs(table[band][index] - 12 * FREF), band, index) for band in BANDS for index in range(len(levels))
+               if mask[band][index] and abs(levels[index] - VHOLD) <= span + 1e-9]
+    if not entries:
+        raise BenchError(f"no ring entry measured within {span} V of {VHOLD} V")
+    _, band, index = min(entries)
+    return band, index
+
+
+def measure(folder, header, netlist, vdd, corner, blocks, needs):
+    """Every block figure that the loop model needs, at one corner.
+
+    needs(levels, table, taps) gives the ring levels that the sequence needs of each band (model.ring_needs).
+    """
     result = {"corner": corner, "fref": FREF, "vdd": vdd}
 
+    # vforce taps, which set the ring levels
+    taps, resistance, resistance_c1, leak = blocks.vforce()
+    result["ileak"] = leak
+    result["vtap"] = taps
+    result["rforce_taps"] = resistance
+    result["rforce_c1_taps"] = resistance_c1
+    result["rforce"] = max(resistance)
+    result["rforce_c1"] = max(resistance_c1)
+    print("vforce: taps " + " ".join(f"{tap:.4f}" for tap in taps) + f" V, {result['rforce']:.0f} Ohm onto "
+          f"vctrl, {result['rforce_c1']:.0f} Ohm onto vc1 (largest over taps); pump and vforce off leak "
+          f"{leak * 1e12:.1f} pA into vctrl", flush=True)
+
     # ring
-    levels, table, mask = blocks.ring_table()
+    levels, table, mask = blocks.ring_table(lambda levels, table: needs(levels, table, taps))
     result["v"] = list(levels)
     result["f"] = table.tolist()
     result["f_measured"] = mask.tolist()
-    result["bands_measured"] = [band for band in BANDS if mask[band].all()]
     (Path(folder) / "blocks_ring_table.txt").write_text(
         "# ring frequency in Hz, one band a line, vctrl " + " ".join(f"{level:g}" for level in levels) + " V\n"
         + "# entries marked * were filled from the band's search level and the measured bands' shape\n"
         + "".join(" ".join(f"{value:.6e}" + ("" if known else "*") for value, known in zip(row, known_row)) + "\n"
                   for row, known_row in zip(table, mask)))
 
-    # retimer, whole divider at word 12, in the band nearest 1.2 GHz at a table point near 0.85 V
-    column = levels.index(RETIME_LEVEL)
-    band = int(np.argmin(np.abs(table[:, column] - 12 * FREF)))
-    delay, spread, frequency = blocks.retimer(band, table[band, column], RETIME_LEVEL)
+    # retimer, whole divider at word 12, at the measured entry nearest 1.2 GHz around the search level
+    band, column = retime_entry(levels, table, mask)
+    level = levels[column]
+    delay, spread, frequency = blocks.retimer(band, table[band, column], level)
     result["tretime"] = delay
     result["tretime_spread"] = spread
     result["divider_load_pct"] = 100 * (frequency / table[band, column] - 1)
     result["retime_band"] = band
-    print(f"retimer: {delay * 1e12:.1f} ps from p2 to fb in band {band} at {RETIME_LEVEL} V; the ring with the "
+    print(f"retimer: {delay * 1e12:.1f} ps from p2 to fb in band {band} at {level} V; the ring with the "
           f"whole divider runs {result['divider_load_pct']:+.3f} % from the sweep", flush=True)
 
     # pump
@@ -863,18 +910,6 @@ def measure(folder, header, netlist, vdd, corner="tt", blocks=None):
     result["treset"] = blocks.detector()
     print(f"detector: reset pulse {result['treset'] * 1e12:.1f} ps", flush=True)
 
-    # vforce
-    taps, resistance, resistance_c1, leak = blocks.vforce()
-    result["ileak"] = leak
-    result["vtap"] = taps
-    result["rforce_taps"] = resistance
-    result["rforce_c1_taps"] = resistance_c1
-    result["rforce"] = max(resistance)
-    result["rforce_c1"] = max(resistance_c1)
-    print("vforce: taps " + " ".join(f"{tap:.4f}" for tap in taps) + f" V, {result['rforce']:.0f} Ohm onto "
-          f"vctrl, {result['rforce_c1']:.0f} Ohm onto vc1 (largest over taps); pump and vforce off leak "
-          f"{leak * 1e12:.1f} pA into vctrl", flush=True)
-
     result["cpu"] = dict(blocks.cpu)
     return result
 
@@ -890,6 +925,18 @@ def check_points(blocks, levels, table, points):
     return rows
 
 
+def check_list(levels, mask):
+    """Measured entries to run on their own: the fastest and slowest band at the search level, and three
+    bands measured over a span, each at both ends and the middle of its span."""
+    column = search_column(levels, mask)
+    points = [(BANDS[0], levels[column]), (BANDS[-1], levels[column])]
+    spanned = [band for band in BANDS if sum(mask[band]) > 1]
+    for band in sorted({spanned[0], spanned[len(spanned) // 2], spanned[-1]} if spanned else ()):
+        shown = [level for level, known in zip(levels, mask[band]) if known]
+        points += [(band, shown[0]), (band, shown[len(shown) // 2]), (band, shown[-1])]
+    return sorted(set(points))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the blocks of the loop model at one corner")
     parser.add_argument("--check", action="store_true", help="compare the ring sweep with point runs")
@@ -897,16 +944,15 @@ def main(argv=None):
     try:
         folder, header, netlist, vdd = spice.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        # model imports this module, so it is imported here rather than at the top
+        import model
+        logic = model.logic_parameters()
         blocks = Blocks(folder, header, netlist, vdd)
-        result = measure(folder, header, netlist, vdd, corner, blocks)
+        result = measure(folder, header, netlist, vdd, corner, blocks,
+                         lambda levels, table, taps: model.ring_needs(levels, table, taps, logic))
         worst = 0.0
         if arguments.check:
-            # measured entries only: band 0 above the search level, band 15 below it, every band at it,
-            # and the bands that can lock at the corner over the whole range
-            used = result["bands_measured"]
-            points = [(0, 0.8), (0, 1.5), (15, 0.5), (15, 0.9), (used[0], 0.6), (used[0], 1.2),
-                      (used[len(used) // 2], 1.0), (used[-1], 0.75)]
-            points = [(band, level) for band, level in points if result["f_measured"][band][result["v"].index(level)]]
+            points = check_list(result["v"], result["f_measured"])
             for band, level, swept, alone, whole in check_points(blocks, result["v"], result["f"], points):
                 error = 100 * (swept / alone - 1)
                 load = 100 * (whole / alone - 1)

@@ -29,6 +29,12 @@ xring vctrl iring b0 b1 b2 b3 p1 p2 vdr vssa ring
 xout p1 clkout vdr vssa outbuf
 cload clkout vssa 500f
 
+* route loads of p1 and p2
+* 5 fF each stands for about 50 um of metal 2 from the ring's pins to the output buffer and to
+* the retimer, until the top level is drawn.
+cwp1 p1 vssa 5f
+cwp2 p2 vssa 5f
+
 * divider, retimer, detector input and the modulus register of the logic
 .subckt chain ckring ck dret dout fb vdd vlog vss
 xretime ckring dret ck fb vdd vss retime

@@ -19,7 +19,7 @@ CASE_TIMEOUT = 600
 
 CASES = (
     "cold_start_6_0", "cold_start_9_3", "cold_start_12_0",
-    "word_in_reach", "word_out_of_reach",
+    "word_in_reach", "word_out_of_reach", "reach_low_9_3", "reach_high_9_3",
     "ramp_dr10", "ramp_capped_1pct", "ramp_capped_4pct", "single_step_3pct",
     "word_in_search", "word_in_trim",
     "bad_word",

@@ -347,6 +347,37 @@ module logic_tb;
         return word_value(20'(trim_word[1])) * (trim_count[0] - `SEQ.REACH_BELOW / 4.0 * slope) / 256.0;
     endfunction
 
+    // Reach as the sequencer holds it, in words of 6 fraction bits
+    // The factors are quarter counts and the word is the MASH word's upper
+    // 12 bits, as the sequencer multiplies them. A lower factor under zero
+    // leaves no reach, returned as -1.
+    function automatic int reach_limit(input bit upper);
+        int slope;
+        int factor;
+        int product;
+        slope = trim_count[1] - trim_count[0];
+        if (upper) factor = 4 * trim_count[1] + `SEQ.REACH_ABOVE * slope;
+        else       factor = 4 * trim_count[0] - `SEQ.REACH_BELOW * slope;
+        if (factor < 0) return -1;
+        if (factor > 4095) factor = 4095;
+        product = factor * (trim_word[1] >> 8) / 4096;
+        return product > 1023 ? 1023 : product;
+    endfunction
+
+    // Code for a word taken directly, round(504 x word / (calibrated word x (c2 - c1)))
+    // Both words are taken in steps of 1/64, as the sequencer sees them.
+    function automatic int scaled_code(input logic [19:0] word);
+        longint slope;
+        longint calibrated;
+        int     code;
+        slope = longint'(trim_count[1] - trim_count[0]);
+        calibrated = longint'(trim_word[1] >> 10);
+        code = int'((2 * 504 * longint'(word[19:10]) + calibrated * slope) / (2 * calibrated * slope));
+        if (code < 1) code = 1;
+        if (code > 63) code = 63;
+        return code;
+    endfunction
+
     // Choose a string (a conditional operator pads the shorter literal)
     function automatic string pick(input bit condition, input string yes, input string no);
         if (condition) return yes;
@@ -462,22 +493,34 @@ module logic_tb;
     endtask
 
     // Measure the relock after a direct word change
-    task automatic watch_relock(input real word, input real duration, output real settled, output bit held);
+    // LOCK falls at the write and is qualified again, so the watch gives the
+    // time from the write until LOCK stands again (-1 if it does not stand
+    // at the end or never fell) and until the ring settles.
+    task automatic watch_relock(input real word, input real t_write, input real duration, output real settled,
+                                output real back);
         real t_end;
-        real t_start;
         real error;
-        int  falls;
-        t_start = $realtime;
-        t_end = t_start + duration;
-        falls = lock_falls;
+        t_end = t_write + duration;
         settled = -1.0;
         while ($realtime < t_end) begin
             #(POLL);
             error = frequency_error(64, word);
             if (error > SETTLED || error < -SETTLED) settled = -1.0;
-            else if (settled < 0.0) settled = $realtime - t_start;
+            else if (settled < 0.0) settled = $realtime - t_write;
         end
-        held = lock_falls == falls && lock === 1'b1;
+        back = lock === 1'b1 && t_lock_fall >= t_write && t_lock_rise > t_lock_fall ? t_lock_rise - t_write : -1.0;
+    endtask
+
+    // Check a direct change at once and its code
+    task automatic check_direct(input real word, input real t_write, input int calibrated);
+        repeat (4) @(posedge clk_ref);
+        check(calibrations == calibrated && lock !== 1'b1 && `LOGIC.busy === 1'b1,
+              $sformatf("word %.4f taken directly: no recalibration, LOCK cleared, BUSY set", word));
+        wait_until(t_write + 1.0e-6);
+        check(mash_word() == int'(to_word(word)) && int'(`LOGIC.icp) == scaled_code(to_word(word)),
+              $sformatf("the MASH runs the word, ICP %0d is round(504 x %.4f / (%.4f x %0d)) = %0d", `LOGIC.icp,
+                        word_value(to_word(word)), word_value(20'(trim_word[1])), trim_count[1] - trim_count[0],
+                        scaled_code(to_word(word))));
     endtask
 
     // Cases
@@ -495,12 +538,13 @@ module logic_tb;
 
     task automatic case_word_change(input bit in_reach);
         bit  locked;
-        bit  held;
         int  calibrated;
         real low;
         real high;
         real target;
         real settled;
+        real back;
+        real t_write;
         start_locked(12.0, locked);
         if (!locked) return;
         #(2.0e-6);
@@ -512,13 +556,17 @@ module logic_tb;
         check(in_reach ? target > low * 1.005 : target < low * 0.995,
               $sformatf("word %.4f lies %s the reach", target, pick(in_reach, "inside", "outside")));
         calibrated = calibrations;
+        t_write = $realtime;
         write_word(target);
         if (in_reach) begin
-            watch_relock(target, 6.0e-6, settled, held);
-            check(calibrations == calibrated && held, "direct change: no recalibration, LOCK held");
+            check_direct(target, t_write, calibrated);
+            watch_relock(target, t_write, 8.0e-6, settled, back);
+            check(calibrations == calibrated && back > 0.0,
+                  $sformatf("LOCK qualified again after %.2f us with no recalibration", us(back)));
             check(settled >= 0.0 && settled < 4.0e-6,
                   $sformatf("relocks within 4 us (%.2f us to 0.1 %% over 64 cycles)", us(settled)));
             if (settled >= 0.0) figure("relock_us", us(settled));
+            if (back > 0.0) figure("lock_back_us", us(back));
         end else begin
             repeat (4) @(posedge clk_ref);
             check(calibrations == calibrated + 1 && lock !== 1'b1 && `LOGIC.busy === 1'b1,
@@ -537,7 +585,6 @@ module logic_tb;
     // DR10: a walk of 14 steps of -2.9 %
     task automatic case_ramp();
         bit  locked;
-        bit  held;
         int  calibrated;
         int  recalibrated;
         int  wrong = 0;
@@ -546,6 +593,8 @@ module logic_tb;
         real low;
         real high;
         real settled;
+        real back;
+        real t_write;
         string steps = "";
         start_locked(12.0, locked);
         if (!locked) return;
@@ -561,6 +610,7 @@ module logic_tb;
             in_reach = word >= low && word <= high;
             marginal = (word > low * 0.995 && word < low * 1.005) || (word > high * 0.995 && word < high * 1.005);
             calibrated = calibrations;
+            t_write = $realtime;
             write_word(word);
             repeat (4) @(posedge clk_ref);
             if (calibrations != calibrated) begin
@@ -572,15 +622,16 @@ module logic_tb;
                 #(1.0e-6);
             end else begin
                 if (!in_reach && !marginal) wrong++;
-                watch_relock(word, 4.0e-6, settled, held);
-                if (!held || settled < 0.0) stuck++;
+                watch_relock(word, t_write, 6.0e-6, settled, back);
+                if (back < 0.0 || settled < 0.0 || calibrations != calibrated) stuck++;
             end
             $display("    step %2d: word %.4f, reach %.4f to %.4f, %s", step, word, low, high,
                      pick(calibrations != calibrated, "recalibrated", "direct"));
         end
         check(wrong == 0, $sformatf("steps inside the reach go direct and the others recalibrate (%0d wrong)", wrong));
         check(recalibrated > 0, $sformatf("the walk recalibrates where the reach ends (steps%s)", steps));
-        check(stuck == 0, "every step relocks: LOCK held through direct steps, LOCK within 20 us of recalibrations");
+        check(stuck == 0,
+              "every step relocks: LOCK qualified again within 6 us of direct steps, within 20 us of recalibrations");
         check_settled_status("at the end");
         check_on_frequency("at the end", word);
     endtask
@@ -640,22 +691,84 @@ module logic_tb;
 
     task automatic case_single_step();
         bit  locked;
-        bit  held;
         int  calibrated;
         real word;
         real settled;
+        real back;
+        real t_write;
         start_locked(12.0, locked);
         if (!locked) return;
         #(2.0e-6);
         word = word_value(to_word(12.0 * 0.97));
         check(word > reach_edge(1'b0), $sformatf("word %.4f, 3 %% down, lies inside the reach", word));
         calibrated = calibrations;
+        t_write = $realtime;
         write_word(word);
-        watch_relock(word, 6.0e-6, settled, held);
-        check(calibrations == calibrated && held, "a 3 % step goes direct with LOCK held");
+        check_direct(word, t_write, calibrated);
+        watch_relock(word, t_write, 6.0e-6, settled, back);
+        check(calibrations == calibrated && back > 0.0,
+              $sformatf("a 3 %% step goes direct and LOCK is qualified again after %.2f us", us(back)));
         check(settled >= 0.0 && settled < 4.0e-6, $sformatf("relocks within 4 us (%.2f us)", us(settled)));
         if (settled >= 0.0) figure("relock_us", us(settled));
+        if (back > 0.0) figure("lock_back_us", us(back));
         check_on_frequency("after the step", word);
+    endtask
+
+    // A word at an end of the reach and a 2 % change back inside
+    // The end is the last word of the reach as the sequencer holds it, in
+    // the register's range of 6.0 to 12.0.
+    task automatic case_reach_end(input real word, input bit upper);
+        bit  locked;
+        int  calibrated;
+        int  limit;
+        real target;
+        real settled;
+        real back;
+        real t_write;
+        logic [19:0] edge_word;
+        start_locked(word, locked);
+        if (!locked) return;
+        #(2.0e-6);
+        check(reach_limit(1'b0) >= 0 && `SEQ.limit_low == 10'(reach_limit(1'b0))
+              && `SEQ.limit_high == 10'(reach_limit(1'b1)),
+              $sformatf("reach from the trim counts %0d and %0d: %.4f to %.4f, as the sequencer holds it", trim_count[0],
+                        trim_count[1], reach_limit(1'b0) / 64.0, (reach_limit(1'b1) + 1) / 64.0));
+        if (reach_limit(1'b0) < 0) return;
+        limit = reach_limit(upper);
+        edge_word = upper ? {10'(limit), 10'h3FF} : {10'(limit), 10'h000};
+        if (edge_word > 20'hC_0000) edge_word = 20'hC_0000;
+        if (edge_word < 20'h6_0000) edge_word = 20'h6_0000;
+        target = word_value(edge_word);
+        $display("    %s end of the reach: word %.4f, %+.1f %% from %.4f", pick(upper, "upper", "lower"), target,
+                 100.0 * (target / word - 1.0), word);
+
+        // Change to the end
+        calibrated = calibrations;
+        t_write = $realtime;
+        write_word(target);
+        check_direct(target, t_write, calibrated);
+        watch_relock(target, t_write, 12.0e-6, settled, back);
+        check(calibrations == calibrated && back > 0.0,
+              $sformatf("LOCK qualified again after %.2f us with no recalibration", us(back)));
+        if (settled >= 0.0) figure("relock_us", us(settled));
+        if (back > 0.0) figure("lock_back_us", us(back));
+        check_settled_status("at the reach end");
+        check_on_frequency("at the reach end", target);
+
+        // Change 2 % back inside
+        target = word_value(to_word(target * (upper ? 0.98 : 1.02)));
+        t_write = $realtime;
+        write_word(target);
+        check_direct(target, t_write, calibrated);
+        watch_relock(target, t_write, 6.0e-6, settled, back);
+        check(calibrations == calibrated && back > 0.0,
+              $sformatf("2 %% back inside: LOCK qualified again after %.2f us with no recalibration", us(back)));
+        check(settled >= 0.0 && settled < 4.0e-6,
+              $sformatf("relocks within 4 us (%.2f us to 0.1 %% over 64 cycles)", us(settled)));
+        if (settled >= 0.0) figure("relock_us", us(settled));
+        if (back > 0.0) figure("lock_back_us", us(back));
+        check_settled_status("2 % back inside");
+        check_on_frequency("2 % back inside", target);
     endtask
 
     // R2: a word written during the search or between the trim counts
@@ -1057,6 +1170,8 @@ module logic_tb;
         else if (case_name == "cold_start_12_0") case_cold_start(12.0);
         else if (case_name == "word_in_reach") case_word_change(1'b1);
         else if (case_name == "word_out_of_reach") case_word_change(1'b0);
+        else if (case_name == "reach_low_9_3") case_reach_end(9.3, 1'b0);
+        else if (case_name == "reach_high_9_3") case_reach_end(9.3, 1'b1);
         else if (case_name == "ramp_dr10") case_ramp();
         else if (case_name == "ramp_capped_1pct") case_ramp_capped(0.01);
         else if (case_name == "ramp_capped_4pct") case_ramp_capped(0.04);

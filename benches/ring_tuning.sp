@@ -29,6 +29,12 @@ xring vctrl iring b0 b1 b2 b3 p1 p2 vdda vssa ring
 xout p1 out vdda vssa outbuf
 cload out vssa 500f
 
+* route loads of p1 and p2
+* 5 fF each stands for about 50 um of metal 2 from the ring's pins to the output buffer and to
+* the retimer, until the top level is drawn.
+cwp1 p1 vssa 5f
+cwp2 p2 vssa 5f
+
 * retimer on p2 with d held low through the divider output resistance, divider input and detector input as loads
 vd dsrc vssa dc 0
 rd dsrc dret 1k

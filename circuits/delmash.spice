@@ -39,4 +39,10 @@ Cw9 divout vssa 3f
 Cw10 ipump vssa 3f
 Cw11 iring vssa 3f
 Cw12 iamp vssa 3f
+
+* route loads of the ring's outputs
+* 5 fF each stands for about 50 um of metal 2 from the ring's pins to outbuf (p1) and to the
+* retimer (p2), until the top level is drawn.
+Cw13 p1 vssa 5f
+Cw14 p2 vssa 5f
 .ends delmash_core

@@ -25,18 +25,18 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=nbias}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l7 lab=iring}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vdda}
-T {fixed part 1 to 1, under 30 % at vctrl 0.85 V} 240 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {fixed part 1.5 times the bias current, keeps the ring out of its small-swing mode at low vctrl} 240 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M3 W=3 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l9 lab=pvi}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l10 lab=svi}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l11 lab=vctrl}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l12 lab=vssa}
-T {V-to-I, low Vt keeps current at vctrl 0.5 V} 440 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=R1 L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {V-to-I, low Vt keeps current at vctrl 0.5 V; narrow, so it rises a little faster than linear and offsets the ring's compression at high vctrl} 440 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=R1 L=3.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l13 lab=svi}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l14 lab=vssa}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l15 lab=vssa}
-T {degeneration sets the vctrl gain} 430 350 0 0 0.15 0.15 {}
+T {degeneration sets the vctrl gain near 0.8 f per volt at tt} 430 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l16 lab=vdda}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l17 lab=pvi}
@@ -49,216 +49,216 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l21 lab=nbias}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l22 lab=pvi}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l23 lab=vdda}
 T {vctrl part, 1 to 1 into nbias} 640 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M6 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M6 W=4 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l24 lab=nbias}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l25 lab=vssa}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=nbias}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l27 lab=vssa}
-T {nbias diode, starving mirrors scale it by eight} 840 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nbias diode, twice the width keeps the starving mirrors at eight with half the overdrive} 840 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M7 W=4 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l28 lab=pbias}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l29 lab=vssa}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l30 lab=nbias}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l31 lab=vssa}
-T {1 to 1 copy for the pfet diode} 1040 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M8 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1 to 1 copy for the pfet diode, widened as the nbias diode} 1040 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M8 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l32 lab=vdda}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l33 lab=pbias}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l34 lab=pbias}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 lab=vdda}
-T {pbias diode, twice the nfet width for mobility} 1040 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M9 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pbias diode, twice the nfet width for mobility, widened as the nbias diode} 1040 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M9 W=64 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l36 lab=vdda}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l37 lab=tp1}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l38 lab=pbias}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l39 lab=vdda}
-T {starving, long for flicker and matching} 1440 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {starving, long for flicker and matching; twice the width, lower overdrive, so the ring stays starved up to vctrl 1.05 V at ss} 1440 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M10 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l40 lab=tp1}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l41 lab=p1}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l42 lab=p3}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l43 lab=vdda}
-T {switching pair at minimum length} 1440 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switching pair at minimum length, wide to carry the starving current with little drop at ss} 1440 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M11 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l44 lab=p1}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l45 lab=tn1}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l46 lab=p3}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l47 lab=vssa}
 T {half the pfet width for equal edges} 1440 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M12 W=16 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M12 W=32 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 0 {name=l48 lab=tn1}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l49 lab=vssa}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l50 lab=nbias}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l51 lab=vssa}
-T {eight times the nbias diode} 1440 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=C1 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
+T {eight times the nbias diode; twice the width for lower overdrive, as the starving pfets} 1440 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=C1 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -230 0 0 {name=l52 lab=p1}
 C {devices/lab_pin.sym} 1600 -170 0 0 {name=l53 lab=sw10}
-T {unit, band 0 to 15 about 2.4 to 1 on the extracted ring} 1630 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 -110 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit, band 0 over band 15 about 4 at vctrl 0.85 V} 1630 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -110 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -140 0 0 {name=l54 lab=sw10}
 C {devices/lab_pin.sym} 1600 -80 0 0 {name=l55 lab=vssa}
 C {devices/lab_pin.sym} 1560 -110 0 0 {name=l56 lab=sg0}
 C {devices/lab_pin.sym} 1600 -110 0 0 {name=l57 lab=vssa}
 T {minimum switch keeps the off load low} 1620 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -200 0 0 {name=C2 model=cap_mim_m3_1 W=1.1 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -200 0 0 {name=C2 model=cap_mim_m3_1 W=2.1 L=4.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1850 -230 0 0 {name=l58 lab=p1}
 C {devices/lab_pin.sym} 1850 -170 0 0 {name=l59 lab=sw11}
 T {twice the unit} 1880 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1830 -110 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1830 -110 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1850 -140 0 0 {name=l60 lab=sw11}
 C {devices/lab_pin.sym} 1850 -80 0 0 {name=l61 lab=vssa}
 C {devices/lab_pin.sym} 1810 -110 0 0 {name=l62 lab=sg1}
 C {devices/lab_pin.sym} 1850 -110 0 0 {name=l63 lab=vssa}
 T {minimum width} 1870 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C3 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C3 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l64 lab=p1}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l65 lab=sw12}
 T {four units} 1630 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 290 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 290 0 0 {name=M15 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 260 0 0 {name=l66 lab=sw12}
 C {devices/lab_pin.sym} 1600 320 0 0 {name=l67 lab=vssa}
 C {devices/lab_pin.sym} 1560 290 0 0 {name=l68 lab=sg2}
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l69 lab=vssa}
-T {width scaled with the capacitor} 1620 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 200 0 0 {name=C4 model=cap_mim_m3_1 W=2.2 L=4.4 MF=1 spiceprefix=X}
+T {narrow keeps the off load low, a wider switch lowered the bank ratio} 1620 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 200 0 0 {name=C4 model=cap_mim_m3_1 W=4.2 L=8.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1850 170 0 0 {name=l70 lab=p1}
 C {devices/lab_pin.sym} 1850 230 0 0 {name=l71 lab=sw13}
 T {eight units} 1880 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1830 290 0 0 {name=M16 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1830 290 0 0 {name=M16 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1850 260 0 0 {name=l72 lab=sw13}
 C {devices/lab_pin.sym} 1850 320 0 0 {name=l73 lab=vssa}
 C {devices/lab_pin.sym} 1810 290 0 0 {name=l74 lab=sg3}
 C {devices/lab_pin.sym} 1850 290 0 0 {name=l75 lab=vssa}
-T {width scaled with the capacitor} 1870 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M17 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {narrow keeps the off load low, a wider switch lowered the bank ratio} 1870 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M17 W=64 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -230 0 0 {name=l78 lab=vdda}
 C {devices/lab_pin.sym} 2220 -170 0 0 {name=l79 lab=tp2}
 C {devices/lab_pin.sym} 2180 -200 0 0 {name=l80 lab=pbias}
 C {devices/lab_pin.sym} 2220 -200 0 0 {name=l81 lab=vdda}
 T {as stage 1} 2240 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M18 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M18 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l82 lab=tp2}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l83 lab=p2}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l84 lab=p1}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l85 lab=vdda}
 T {as stage 1} 2240 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M19 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 0 {name=l86 lab=p2}
 C {devices/lab_pin.sym} 2220 230 0 0 {name=l87 lab=tn2}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l88 lab=p1}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l89 lab=vssa}
 T {half the pfet width for equal edges} 2240 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M20 W=16 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M20 W=32 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 370 0 0 {name=l90 lab=tn2}
 C {devices/lab_pin.sym} 2220 430 0 0 {name=l91 lab=vssa}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l92 lab=nbias}
 C {devices/lab_pin.sym} 2220 400 0 0 {name=l93 lab=vssa}
-T {eight times the nbias diode} 2240 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=C5 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
+T {eight times the nbias diode; twice the width for lower overdrive, as the starving pfets} 2240 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=C5 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -230 0 0 {name=l94 lab=p2}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l95 lab=sw20}
-T {unit, band 0 to 15 about 2.4 to 1 on the extracted ring} 2430 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 -110 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit, band 0 over band 15 about 4 at vctrl 0.85 V} 2430 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 -110 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -140 0 0 {name=l96 lab=sw20}
 C {devices/lab_pin.sym} 2400 -80 0 0 {name=l97 lab=vssa}
 C {devices/lab_pin.sym} 2360 -110 0 0 {name=l98 lab=sg0}
 C {devices/lab_pin.sym} 2400 -110 0 0 {name=l99 lab=vssa}
 T {minimum switch keeps the off load low} 2420 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -200 0 0 {name=C6 model=cap_mim_m3_1 W=1.1 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -200 0 0 {name=C6 model=cap_mim_m3_1 W=2.1 L=4.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2650 -230 0 0 {name=l100 lab=p2}
 C {devices/lab_pin.sym} 2650 -170 0 0 {name=l101 lab=sw21}
 T {twice the unit} 2680 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2630 -110 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2630 -110 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2650 -140 0 0 {name=l102 lab=sw21}
 C {devices/lab_pin.sym} 2650 -80 0 0 {name=l103 lab=vssa}
 C {devices/lab_pin.sym} 2610 -110 0 0 {name=l104 lab=sg1}
 C {devices/lab_pin.sym} 2650 -110 0 0 {name=l105 lab=vssa}
 T {minimum width} 2670 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=C7 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=C7 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 170 0 0 {name=l106 lab=p2}
 C {devices/lab_pin.sym} 2400 230 0 0 {name=l107 lab=sw22}
 T {four units} 2430 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 290 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 290 0 0 {name=M23 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 260 0 0 {name=l108 lab=sw22}
 C {devices/lab_pin.sym} 2400 320 0 0 {name=l109 lab=vssa}
 C {devices/lab_pin.sym} 2360 290 0 0 {name=l110 lab=sg2}
 C {devices/lab_pin.sym} 2400 290 0 0 {name=l111 lab=vssa}
-T {width scaled with the capacitor} 2420 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 200 0 0 {name=C8 model=cap_mim_m3_1 W=2.2 L=4.4 MF=1 spiceprefix=X}
+T {narrow keeps the off load low, a wider switch lowered the bank ratio} 2420 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 200 0 0 {name=C8 model=cap_mim_m3_1 W=4.2 L=8.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2650 170 0 0 {name=l112 lab=p2}
 C {devices/lab_pin.sym} 2650 230 0 0 {name=l113 lab=sw23}
 T {eight units} 2680 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2630 290 0 0 {name=M24 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2630 290 0 0 {name=M24 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2650 260 0 0 {name=l114 lab=sw23}
 C {devices/lab_pin.sym} 2650 320 0 0 {name=l115 lab=vssa}
 C {devices/lab_pin.sym} 2610 290 0 0 {name=l116 lab=sg3}
 C {devices/lab_pin.sym} 2650 290 0 0 {name=l117 lab=vssa}
-T {width scaled with the capacitor} 2670 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=M25 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {narrow keeps the off load low, a wider switch lowered the bank ratio} 2670 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=M25 W=64 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -230 0 0 {name=l120 lab=vdda}
 C {devices/lab_pin.sym} 3020 -170 0 0 {name=l121 lab=tp3}
 C {devices/lab_pin.sym} 2980 -200 0 0 {name=l122 lab=pbias}
 C {devices/lab_pin.sym} 3020 -200 0 0 {name=l123 lab=vdda}
 T {as stage 1} 3040 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=M26 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=M26 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l124 lab=tp3}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l125 lab=p3}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l126 lab=p2}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l127 lab=vdda}
 T {as stage 1} 3040 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=M27 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=M27 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 170 0 0 {name=l128 lab=p3}
 C {devices/lab_pin.sym} 3020 230 0 0 {name=l129 lab=tn3}
 C {devices/lab_pin.sym} 2980 200 0 0 {name=l130 lab=p2}
 C {devices/lab_pin.sym} 3020 200 0 0 {name=l131 lab=vssa}
 T {half the pfet width for equal edges} 3040 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=M28 W=16 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=M28 W=32 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 370 0 0 {name=l132 lab=tn3}
 C {devices/lab_pin.sym} 3020 430 0 0 {name=l133 lab=vssa}
 C {devices/lab_pin.sym} 2980 400 0 0 {name=l134 lab=nbias}
 C {devices/lab_pin.sym} 3020 400 0 0 {name=l135 lab=vssa}
-T {eight times the nbias diode} 3040 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=C9 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
+T {eight times the nbias diode; twice the width for lower overdrive, as the starving pfets} 3040 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=C9 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -230 0 0 {name=l136 lab=p3}
 C {devices/lab_pin.sym} 3200 -170 0 0 {name=l137 lab=sw30}
-T {unit, band 0 to 15 about 2.4 to 1 on the extracted ring} 3230 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3180 -110 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit, band 0 over band 15 about 4 at vctrl 0.85 V} 3230 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 -110 0 0 {name=M29 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -140 0 0 {name=l138 lab=sw30}
 C {devices/lab_pin.sym} 3200 -80 0 0 {name=l139 lab=vssa}
 C {devices/lab_pin.sym} 3160 -110 0 0 {name=l140 lab=sg0}
 C {devices/lab_pin.sym} 3200 -110 0 0 {name=l141 lab=vssa}
 T {minimum switch keeps the off load low} 3220 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 -200 0 0 {name=C10 model=cap_mim_m3_1 W=1.1 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 -200 0 0 {name=C10 model=cap_mim_m3_1 W=2.1 L=4.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3450 -230 0 0 {name=l142 lab=p3}
 C {devices/lab_pin.sym} 3450 -170 0 0 {name=l143 lab=sw31}
 T {twice the unit} 3480 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3430 -110 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3430 -110 0 0 {name=M30 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3450 -140 0 0 {name=l144 lab=sw31}
 C {devices/lab_pin.sym} 3450 -80 0 0 {name=l145 lab=vssa}
 C {devices/lab_pin.sym} 3410 -110 0 0 {name=l146 lab=sg1}
 C {devices/lab_pin.sym} 3450 -110 0 0 {name=l147 lab=vssa}
 T {minimum width} 3470 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=C11 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=C11 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 170 0 0 {name=l148 lab=p3}
 C {devices/lab_pin.sym} 3200 230 0 0 {name=l149 lab=sw32}
 T {four units} 3230 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3180 290 0 0 {name=M31 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 290 0 0 {name=M31 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 260 0 0 {name=l150 lab=sw32}
 C {devices/lab_pin.sym} 3200 320 0 0 {name=l151 lab=vssa}
 C {devices/lab_pin.sym} 3160 290 0 0 {name=l152 lab=sg2}
 C {devices/lab_pin.sym} 3200 290 0 0 {name=l153 lab=vssa}
-T {width scaled with the capacitor} 3220 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 200 0 0 {name=C12 model=cap_mim_m3_1 W=2.2 L=4.4 MF=1 spiceprefix=X}
+T {narrow keeps the off load low, a wider switch lowered the bank ratio} 3220 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 200 0 0 {name=C12 model=cap_mim_m3_1 W=4.2 L=8.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3450 170 0 0 {name=l154 lab=p3}
 C {devices/lab_pin.sym} 3450 230 0 0 {name=l155 lab=sw33}
 T {eight units} 3480 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3430 290 0 0 {name=M32 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3430 290 0 0 {name=M32 W=3.36 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3450 260 0 0 {name=l156 lab=sw33}
 C {devices/lab_pin.sym} 3450 320 0 0 {name=l157 lab=vssa}
 C {devices/lab_pin.sym} 3410 290 0 0 {name=l158 lab=sg3}
 C {devices/lab_pin.sym} 3450 290 0 0 {name=l159 lab=vssa}
-T {width scaled with the capacitor} 3470 240 0 0 0.15 0.15 {}
+T {narrow keeps the off load low, a wider switch lowered the bank ratio} 3470 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l162 lab=vdda}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l163 lab=dummy}

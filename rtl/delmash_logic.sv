@@ -5,11 +5,9 @@
 module delmash_logic #(
     parameter logic [19:0] RESET_WORD = 20'hC_0000,
     parameter int          K_TRIM = 504,
-    // The ring's gain falls above the 0.95 V trim point, so the reach stops
-    // a quarter of the trim span short of it and the loop keeps 1 to 3 MHz.
-    parameter int          REACH_BELOW = 1,
-    parameter int          REACH_ABOVE = -1,
-    parameter int          START_CYCLES = 64,
+    parameter int          REACH_BELOW = 2,
+    parameter int          REACH_ABOVE = 2,
+    parameter int          START_CYCLES = 32,
     parameter int          SEARCH_SETTLE = 16,
     parameter int          EXTREME_SETTLE = 32,
     parameter int          TRIM_SETTLE = 32,

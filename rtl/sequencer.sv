@@ -4,11 +4,9 @@
 
 module sequencer #(
     parameter int          K_TRIM = 504,
-    // The ring's gain falls above the 0.95 V trim point, so the reach stops
-    // a quarter of the trim span short of it and the loop keeps 1 to 3 MHz.
-    parameter int          REACH_BELOW = 1,
-    parameter int          REACH_ABOVE = -1,
-    parameter int          START_CYCLES = 64,
+    parameter int          REACH_BELOW = 2,
+    parameter int          REACH_ABOVE = 2,
+    parameter int          START_CYCLES = 32,
     parameter int          SEARCH_SETTLE = 16,
     parameter int          EXTREME_SETTLE = 32,
     parameter int          TRIM_SETTLE = 32,
@@ -71,14 +69,22 @@ module sequencer #(
     localparam int TIMER_MAX = largest(largest(largest(START_CYCLES, CLEAN_CYCLES),
                                                largest(TRIM_WINDOW, TRIM_SETTLE)),
                                        largest(largest(WINDOW, WAIT_LIMIT),
-                                               largest(largest(SEARCH_SETTLE, EXTREME_SETTLE),
-                                                       largest(CLOSE_CYCLES, 16))));
+                                               largest(largest(SEARCH_SETTLE, EXTREME_SETTLE), CLOSE_CYCLES)));
     localparam int TIMER_BITS = $clog2(TIMER_MAX);
     localparam int WINDOW_BITS = $clog2(LOCK_TIMEOUT);
     localparam int GOOD_BITS = $clog2(LOCK_WINDOWS);
     localparam int LIMIT_BITS = $bits(word_upper);
     localparam int MULT_BITS = $bits(active_upper);
-    localparam int ACC_BITS = largest(largest(MULT_BITS, COUNT_BITS + 2), $clog2(2 * K_TRIM + 1));
+    localparam int ACC_BITS = largest(MULT_BITS, COUNT_BITS + 2);
+    localparam int ROUNDS_MAX = largest(MULT_BITS - 1, largest(REACH_BELOW, 4 + REACH_ABOVE + REACH_BELOW));
+    localparam int ROUND_BITS = $clog2(ROUNDS_MAX + 1);
+    localparam int LOWEST_WORD = 6 << (LIMIT_BITS - 4);
+
+    // Centre check limits in quarter counts
+    // The reach must hold the word plus and minus 2 %, so its ends are
+    // TRIM_WINDOW / 1.02 rounded down and TRIM_WINDOW x 1.02 rounded up.
+    localparam int CENTRE_LOW = 4 * (TRIM_WINDOW * 100 / 102);
+    localparam int CENTRE_HIGH = 4 * ((TRIM_WINDOW * 102 + 99) / 100);
 
     typedef enum logic [3:0] {
         IDLE,
@@ -102,14 +108,17 @@ module sequencer #(
         WAIT
     } phase_t;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         SLOPE,
-        HALF,
-        QUOTIENT,
         FACTOR_LOW,
         PRODUCT_LOW,
         FACTOR_HIGH,
-        PRODUCT_HIGH
+        PRODUCT_HIGH,
+        SCALE_PRODUCT,
+        SCALE_QUOTIENT,
+        ROUND,
+        CODE,
+        DONE
     } step_t;
 
     state_t                  state;
@@ -131,12 +140,16 @@ module sequencer #(
     logic                    pending;
     logic                    failed;
     logic                    reach_valid;
+    logic                    moved;
+    logic                    skip_window;
     logic [LIMIT_BITS-1:0]   limit_low;
     logic [LIMIT_BITS-1:0]   limit_high;
+    logic [LIMIT_BITS-1:0]   calibrated_word;
 
     logic [MULT_BITS-1:0]    c1;
     logic [COUNT_BITS-1:0]   slope;
     logic [ACC_BITS-1:0]     acc;
+    logic [ROUND_BITS-1:0]   rounds;
     logic                    clamped;
 
     logic [WINDOW_BITS-1:0]  windows;
@@ -185,66 +198,116 @@ module sequencer #(
         recount_slow = chosen_band == 4'd15 && chosen_fast;
     end
 
-    // Check the reach factors
-    // The serial multiply counts each factor down from zero, so neither may be negative.
+    // Check the arithmetic's ranges
+    // The serial multiply counts each factor down from zero, so neither may
+    // be negative. Words lie in 6.0 to 12.0, so 2 K_TRIM x word / calibrated
+    // word stays under 4 K_TRIM, and the code's dividend, that plus the
+    // slope, must fit in c1.
     if (REACH_BELOW < 0 || 4 + REACH_ABOVE + REACH_BELOW < 0) begin : reach_check
         $error("reach factors %0d and %0d give a negative step count", REACH_BELOW, REACH_ABOVE);
     end
 
+    if (4 * K_TRIM + 2 ** COUNT_BITS > 2 ** MULT_BITS
+        || 2 * K_TRIM * (2 ** LIMIT_BITS - 1) / 2 ** MULT_BITS >= LOWEST_WORD) begin : code_check
+        $error("K_TRIM %0d overflows the code arithmetic", K_TRIM);
+    end
+
     // Share one adder
-    // ICP = round(K_TRIM / slope) is 1 plus the number of times 2 slope
-    // can be taken from 2 K_TRIM - slope. The reach factors, in quarter
-    // counts, are 4 c1 - REACH_BELOW slope and that plus (4 + REACH_ABOVE +
-    // REACH_BELOW) slope. Each is multiplied by the word in c1, which
-    // rotates back to the factor as the product shifts into acc. A lower
-    // factor under zero leaves the reach unknown, so every new word then
-    // recalibrates, and an upper one over 4095 saturates.
+    // The slope is c2 - c1. The reach factors, in quarter counts, are
+    // 4 c1 - REACH_BELOW slope and that plus (4 + REACH_ABOVE + REACH_BELOW)
+    // slope. Each is multiplied by the word in c1, which rotates back to the
+    // factor as the product shifts into acc. A lower factor under zero
+    // leaves the reach unknown, so every new word then recalibrates, and an
+    // upper one over 4095 saturates.
+    //
+    // The code is round(K_TRIM x word / (calibrated word x slope)). With
+    // U = floor(2 K_TRIM x word / calibrated word) it is exactly
+    // floor((U + slope) / (2 slope)), so a calibration, where U is 2 K_TRIM,
+    // divides once. A direct change first multiplies 2 K_TRIM by the new
+    // word into {acc, c1} and divides that by the calibrated word. Each
+    // division shifts {acc, c1} left and takes one quotient bit into c1 a
+    // cycle.
     logic [ACC_BITS-1:0]     operand;
+    logic [ACC_BITS-1:0]     alu_in;
     logic                    multiply_bit;
     logic                    subtract;
+    logic                    divide;
     logic [ACC_BITS:0]       alu;
     logic                    borrow;
     logic                    slope_zero;
+    logic                    rounds_done;
     logic                    arith_done;
     logic [ACC_BITS-1:0]     acc_shifted;
     logic [MULT_BITS-1:0]    c1_rotated;
+    logic [MULT_BITS-1:0]    c1_product;
+    logic [MULT_BITS-1:0]    quotient;
     logic [LIMIT_BITS-1:0]   limit;
     logic [MULT_BITS-1:0]    factor;
     logic [ACC_BITS-1:0]     four_c1;
+    logic [5:0]              code;
 
     always_comb begin
-        subtract = step == SLOPE || step == HALF || step == QUOTIENT || step == FACTOR_LOW;
+        subtract = step == SLOPE || step == FACTOR_LOW || step == SCALE_QUOTIENT || step == CODE;
+        divide   = step == SCALE_QUOTIENT || step == CODE;
         case (step)
             SLOPE:                      operand = ACC_BITS'(c1[COUNT_BITS-1:0]);
-            QUOTIENT:                   operand = ACC_BITS'({slope, 1'b0});
             PRODUCT_LOW, PRODUCT_HIGH:  operand = multiply_bit ? ACC_BITS'(active_upper) : '0;
+            SCALE_PRODUCT:              operand = multiply_bit ? ACC_BITS'(word_upper) : '0;
+            SCALE_QUOTIENT:             operand = ACC_BITS'(calibrated_word);
+            CODE:                       operand = ACC_BITS'({slope, 1'b0});
             default:                    operand = ACC_BITS'(slope);
         endcase
-        alu = {1'b0, acc} + {1'b0, operand ^ {ACC_BITS{subtract}}} + (ACC_BITS + 1)'(subtract);
+        alu_in = divide ? {acc[ACC_BITS-2:0], c1[MULT_BITS-1]} : acc;
+        alu    = {1'b0, alu_in} + {1'b0, operand ^ {ACC_BITS{subtract}}} + (ACC_BITS + 1)'(subtract);
     end
 
     assign multiply_bit = c1[0];
     assign borrow       = alu[ACC_BITS] ^ subtract;
     assign slope_zero   = alu[COUNT_BITS-1:0] == '0;
+    assign rounds_done  = rounds == '0;
     assign acc_shifted  = alu[ACC_BITS:1];
     assign c1_rotated   = {c1[0], c1[MULT_BITS-1:1]};
+    assign c1_product   = {alu[0], c1[MULT_BITS-1:1]};
+    assign quotient     = {c1[MULT_BITS-2:0], ~borrow};
     assign limit        = acc_shifted[ACC_BITS-1:LIMIT_BITS] != '0 ? '1 : acc_shifted[LIMIT_BITS-1:0];
     assign factor       = clamped ? '1 : MULT_BITS'(acc);
     assign four_c1      = ACC_BITS'({c1[COUNT_BITS-1:0], 2'b00});
+    assign code         = quotient == '0 ? 6'd1 : quotient > MULT_BITS'(63) ? 6'd63 : quotient[5:0];
 
     always_comb begin
         case (step)
-            SLOPE:        arith_done = borrow || slope_zero;
-            FACTOR_LOW:   arith_done = timer_done && clamped;
-            PRODUCT_HIGH: arith_done = timer_done;
-            default:      arith_done = 1'b0;
+            SLOPE:   arith_done = borrow || slope_zero;
+            CODE:    arith_done = rounds_done;
+            default: arith_done = 1'b0;
         endcase
     end
 
-    // Judge a new word against the calibration
-    logic in_reach;
+    // Check the centre after the trim
+    // A reach that misses the word's low side moves to the next slower band,
+    // one that misses its high side to the next faster one, and the trim
+    // runs again. Each move costs a whole trim of 5.9 us, so a calibration
+    // moves once and keeps the band after a move whatever its own check says.
+    logic low_short;
+    logic high_short;
+    logic retrim;
 
-    assign in_reach = reach_valid && word_upper >= limit_low && word_upper <= limit_high;
+    assign low_short  = step == FACTOR_LOW && rounds_done && !clamped && acc > ACC_BITS'(CENTRE_LOW);
+    assign high_short = step == FACTOR_HIGH && rounds_done && !clamped && acc < ACC_BITS'(CENTRE_HIGH);
+    assign retrim     = state == ARITH && !moved
+                        && ((low_short && band_reg != 4'd15) || (high_short && band_reg != 4'd0));
+
+    // Judge a new word against the calibration
+    // In Lock a word inside the reach is taken at once, with LOCK set or
+    // not, and LOCK is qualified again as after Close from the first window
+    // that opens after the change, since a change across the reach slips
+    // the loop for a few windows.
+    logic in_reach;
+    logic take_direct;
+    logic direct;
+
+    assign in_reach    = reach_valid && word_upper >= limit_low && word_upper <= limit_high;
+    assign take_direct = word_write && state == LOCK && in_reach;
+    assign direct      = take_direct && state_next == LOCK;
 
     // Qualify lock windows
     // The deviation from WINDOW is clipped to +/-4, which is all that the
@@ -265,7 +328,7 @@ module sequencer #(
         else                                       deviation = 4'(result - COUNT_BITS'(WINDOW));
     end
 
-    assign lock_result  = state == LOCK && (result_ready || (timer_done && want_result));
+    assign lock_result  = state == LOCK && !take_direct && (result_ready || (timer_done && want_result));
     assign slip_total   = deviation + 4'(slip);
     assign window_ok    = deviation >= -1 && deviation <= 1 && slip_total >= -2 && slip_total <= 2;
     assign lock_reached = lock_result && !lock && window_ok && good == GOOD_BITS'(LOCK_WINDOWS - 1);
@@ -337,6 +400,9 @@ module sequencer #(
                 ARITH: if (arith_done) begin
                     state_next = CLOSE;
                     enter      = 1'b1;
+                end else if (retrim) begin
+                    state_next = TRIM_LOW;
+                    enter      = 1'b1;
                 end
                 CLOSE: if (timer_done) begin
                     state_next = LOCK;
@@ -371,11 +437,15 @@ module sequencer #(
             phase       <= SETTLE;
             timer       <= '0;
             want_result <= 1'b0;
+            skip_window <= 1'b0;
         end else begin
             state <= state_next;
 
-            if (count_valid || enter) want_result <= 1'b0;
-            if (boundary && (phase == COUNT || state == LOCK)) want_result <= 1'b1;
+            // Drop the windows open at a direct change
+            if (count_valid || enter || direct) want_result <= 1'b0;
+            if (boundary && (phase == COUNT || state == LOCK) && !skip_window && !direct) want_result <= 1'b1;
+            if (direct && !boundary) skip_window <= 1'b1;
+            else if (boundary || enter) skip_window <= 1'b0;
 
             if (enter) begin
                 phase <= SETTLE;
@@ -398,12 +468,6 @@ module sequencer #(
                 timer <= TIMER_BITS'(WAIT_LIMIT - 1);
             end else if (state == LOCK && timer_done) begin
                 timer <= TIMER_BITS'(WINDOW - 1);
-            end else if (state == ARITH && (step == SLOPE || step == HALF || step == QUOTIENT)) begin
-                timer <= TIMER_BITS'(REACH_BELOW);
-            end else if (state == ARITH && timer_done && (step == FACTOR_LOW || step == FACTOR_HIGH)) begin
-                timer <= TIMER_BITS'(MULT_BITS - 1);
-            end else if (state == ARITH && timer_done && step == PRODUCT_LOW) begin
-                timer <= TIMER_BITS'(4 + REACH_ABOVE + REACH_BELOW);
             end else if (!timer_done) begin
                 timer <= timer - 1'b1;
             end
@@ -416,6 +480,10 @@ module sequencer #(
                       || (state == LOCK && state_next == LOCK && timer_done);
 
     // Calibrate
+    logic arith_step;
+
+    assign arith_step = state == ARITH || (state == LOCK && step != DONE);
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             word_take   <= 1'b0;
@@ -425,8 +493,9 @@ module sequencer #(
             bit_index   <= 2'd3;
             near_upper  <= 1'b0;
             clamped     <= 1'b0;
-            step        <= SLOPE;
+            step        <= DONE;
             reach_valid <= 1'b0;
+            moved       <= 1'b0;
             pending     <= 1'b0;
             failed      <= 1'b0;
             trim_fail   <= 1'b0;
@@ -439,12 +508,13 @@ module sequencer #(
 
             // Hold a word written while busy
             // Start counts nothing, so a word written there is taken at once
-            // and the calibration that follows runs at it.
-            if (word_write && busy && state != START) pending <= 1'b1;
+            // and the calibration that follows runs at it. A word taken
+            // directly replaces any held one.
+            if (word_write && busy && state != START && !take_direct) pending <= 1'b1;
+            if (direct) pending <= 1'b0;
 
             // Pass a word inside the reach straight on
-            word_take <= calibrate || (word_write && state == START)
-                         || (word_write && state == LOCK && lock && in_reach);
+            word_take <= calibrate || (word_write && state == START) || direct;
 
             // Count calibrations that end without lock
             if (lock_proven) failed <= 1'b0;
@@ -459,6 +529,7 @@ module sequencer #(
                 band_reg    <= 4'd8;
                 bit_index   <= 2'd3;
                 reach_valid <= 1'b0;
+                moved       <= 1'b0;
                 clamped     <= 1'b0;
             end
 
@@ -482,44 +553,58 @@ module sequencer #(
             if (((state == RECOUNT_FAST && slow) || (state == RECOUNT_SLOW && fast)) && measure_end)
                 no_band <= 1'b1;
 
+            // Move once to the band whose reach is centred better
+            if (retrim) begin
+                moved    <= 1'b1;
+                band_reg <= low_short ? band_reg + 4'd1 : band_reg - 4'd1;
+            end
+
             // Step the arithmetic
             if (state == TRIM_HIGH && measure_end) step <= SLOPE;
-            if (state == ARITH) begin
+            if (arith_step) begin
                 case (step)
                     SLOPE: begin
-                        step <= HALF;
+                        step <= FACTOR_LOW;
                         if (arith_done) begin
                             icp_reg   <= NOMINAL_ICP;
                             trim_fail <= 1'b1;
+                            step      <= DONE;
                         end
-                    end
-                    HALF: begin
-                        icp_reg <= 6'd1;
-                        step    <= QUOTIENT;
-                        if (borrow) step <= FACTOR_LOW;
-                    end
-                    QUOTIENT: begin
-                        if (!borrow && icp_reg != 6'd63) icp_reg <= icp_reg + 6'd1;
-                        else                              step <= FACTOR_LOW;
                     end
                     FACTOR_LOW, FACTOR_HIGH: begin
-                        if (!timer_done && borrow) clamped <= 1'b1;
-                        if (timer_done) begin
+                        if (!rounds_done && borrow) clamped <= 1'b1;
+                        if (rounds_done) begin
                             clamped <= 1'b0;
-                            step    <= PRODUCT_HIGH;
-                            if (step == FACTOR_LOW) step <= PRODUCT_LOW;
+                            if (step == FACTOR_HIGH) step <= PRODUCT_HIGH;
+                            else if (clamped)        step <= ROUND;
+                            else                     step <= PRODUCT_LOW;
                         end
                     end
-                    default: begin
-                        if (timer_done && step == PRODUCT_LOW) step <= FACTOR_HIGH;
-                        if (timer_done && step == PRODUCT_HIGH) reach_valid <= 1'b1;
+                    PRODUCT_LOW: if (rounds_done) step <= FACTOR_HIGH;
+                    PRODUCT_HIGH: if (rounds_done) begin
+                        step        <= ROUND;
+                        reach_valid <= 1'b1;
                     end
+                    SCALE_PRODUCT: if (rounds_done) step <= SCALE_QUOTIENT;
+                    SCALE_QUOTIENT: if (rounds_done) step <= ROUND;
+                    ROUND: step <= CODE;
+                    CODE: if (rounds_done) begin
+                        icp_reg <= code;
+                        step    <= DONE;
+                    end
+                    default: ;
                 endcase
             end
+
+            // Scale the code for a word taken directly
+            // A word written in Lock that is not taken leaves the code as it is.
+            if (direct) step <= SCALE_PRODUCT;
+            else if (word_write && state == LOCK) step <= DONE;
+            if (calibrate) step <= DONE;
         end
     end
 
-    // Hold the counts, the slope and the reach
+    // Hold the counts, the slope, the word and the reach
     // These registers are written before they are read in every
     // calibration, so they need no reset.
     always_ff @(posedge clk_ref) begin
@@ -530,37 +615,62 @@ module sequencer #(
         if (state == TRIM_LOW && measure_end) c1 <= MULT_BITS'(result);
         if (state == TRIM_HIGH && measure_end) acc <= ACC_BITS'(result);
 
-        // Work out the code and the reach
-        if (state == ARITH) begin
+        // Keep the word of the trim counts
+        if (state == ARITH && step == SLOPE) calibrated_word <= active_upper[MULT_BITS-1 -: LIMIT_BITS];
+
+        // Work out the reach and the code
+        if (direct) begin
+            acc    <= '0;
+            c1     <= MULT_BITS'(2 * K_TRIM);
+            rounds <= ROUND_BITS'(MULT_BITS - 1);
+        end else if (arith_step) begin
+            if (!rounds_done) rounds <= rounds - 1'b1;
             case (step)
                 SLOPE: begin
-                    slope <= alu[COUNT_BITS-1:0];
-                    acc   <= ACC_BITS'(2 * K_TRIM);
-                end
-                HALF: begin
-                    acc <= borrow ? four_c1 : alu[ACC_BITS-1:0];
-                end
-                QUOTIENT: begin
-                    if (!borrow && icp_reg != 6'd63) acc <= alu[ACC_BITS-1:0];
-                    else                              acc <= four_c1;
+                    slope  <= alu[COUNT_BITS-1:0];
+                    acc    <= four_c1;
+                    rounds <= ROUND_BITS'(REACH_BELOW);
                 end
                 FACTOR_LOW, FACTOR_HIGH: begin
-                    if (!timer_done) begin
+                    if (!rounds_done) begin
                         acc <= alu[ACC_BITS-1:0];
+                    end else if (step == FACTOR_LOW && clamped) begin
+                        acc <= ACC_BITS'(2 * K_TRIM);
                     end else begin
-                        acc <= '0;
-                        c1  <= factor;
+                        acc    <= '0;
+                        c1     <= factor;
+                        rounds <= ROUND_BITS'(MULT_BITS - 1);
                     end
                 end
-                default: begin
+                PRODUCT_LOW, PRODUCT_HIGH: begin
                     acc <= acc_shifted;
                     c1  <= c1_rotated;
-                    if (timer_done && step == PRODUCT_LOW) begin
+                    if (rounds_done && step == PRODUCT_LOW) begin
                         limit_low <= limit;
                         acc       <= ACC_BITS'(c1_rotated);
+                        rounds    <= ROUND_BITS'(4 + REACH_ABOVE + REACH_BELOW);
                     end
-                    if (timer_done && step == PRODUCT_HIGH) limit_high <= limit;
+                    if (rounds_done && step == PRODUCT_HIGH) begin
+                        limit_high <= limit;
+                        acc        <= ACC_BITS'(2 * K_TRIM);
+                    end
                 end
+                SCALE_PRODUCT: begin
+                    acc <= acc_shifted;
+                    c1  <= c1_product;
+                    if (rounds_done) rounds <= ROUND_BITS'(MULT_BITS - 1);
+                end
+                SCALE_QUOTIENT, CODE: begin
+                    acc <= borrow ? alu_in : alu[ACC_BITS-1:0];
+                    c1  <= quotient;
+                    if (rounds_done && step == SCALE_QUOTIENT) acc <= ACC_BITS'(quotient);
+                end
+                ROUND: begin
+                    acc    <= '0;
+                    c1     <= alu[MULT_BITS-1:0];
+                    rounds <= ROUND_BITS'(MULT_BITS - 1);
+                end
+                default: ;
             endcase
         end
     end
@@ -572,7 +682,7 @@ module sequencer #(
             windows <= '0;
             good    <= '0;
             slip    <= 3'sd0;
-        end else if (state_next != LOCK || (enter && state_next == LOCK)) begin
+        end else if (state_next != LOCK || (enter && state_next == LOCK) || direct) begin
             lock    <= 1'b0;
             windows <= '0;
             good    <= '0;

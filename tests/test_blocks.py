@@ -199,7 +199,8 @@ def test_levels_and_taps():
     assert min(blocks.TAPS) > blocks.LEVELS[0] and max(blocks.TAPS) < blocks.LEVELS[-2]
     assert not set(blocks.FINE_LEVELS) & set(blocks.LEVELS)
     assert blocks.FINE_LEVELS[0] == 0.55 and blocks.FINE_LEVELS[-1] == 1.15
-    assert blocks.RETIME_LEVEL in blocks.LEVELS
+    assert list(blocks.GRID) == sorted(blocks.LEVELS + blocks.FINE_LEVELS)
+    assert blocks.VHOLD in blocks.GRID
     assert sorted(band for group in blocks.BAND_GROUPS for band in group) == list(blocks.BANDS)
 
 
@@ -334,3 +335,135 @@ def test_fill_table_needs_its_search_level():
     table = np.array([[np.nan, 1.0, np.nan], [0.5, 1.0, 1.5]])
     with pytest.raises(blocks.BenchError, match="cannot be filled"):
         blocks.fill_table([0.5, 0.8, 0.9], table, (0.8, 0.9))
+
+
+def test_ring_decks_carry_the_route_loads():
+    deck = EchoRun("").ring_lines("ring", 0.85, [(8, 5e-9), (3, 5e-9)], 20e-12)
+    assert "cwp1 p1 0 5f" in deck and "cwp2 p2 0 5f" in deck
+    assert deck.index("cwp1 p1 0 5f") > deck.index("xring vctrl iring b0 b1 b2 b3 p1 p2 vdda 0 ring")
+    divider = EchoRun("").ring_lines("retime", 0.85, [(3, 30e-9)], 20e-12, divider=True)
+    assert "cwp1 p1 0 5f" in divider and "cwp2 p2 0 5f" in divider
+
+
+# Synthetic ring: 0.8 f per volt around 0.85 V, bands 8 % apart
+def ring_truth(band, level):
+    return 1.3e9 / 1.08 ** band * (1 + 0.8 * (level - 0.85))
+
+
+class TableRun(EchoRun):
+    """Blocks whose ring levels come from ring_truth, keeping each level's bands and guesses."""
+
+    def __init__(self):
+        super().__init__("")
+        self.levels = []
+
+    def ring_level(self, level, guesses, rise, bands=blocks.BANDS):
+        self.levels.append((level, list(bands), dict(guesses), rise))
+        return {band: ring_truth(band, level) for band in bands}
+
+
+def needs_of(wanted):
+    """A needs function asking for a fixed set of (band, level) entries, the search level first."""
+    def needs(levels, table):
+        need = {band: {0.85} for band in blocks.BANDS}
+        if np.isnan(table[:, levels.index(0.85)]).any():
+            return need
+        for band, level in wanted:
+            need[band].add(level)
+        return need
+    return needs
+
+
+def test_ring_table_measures_what_is_needed():
+    runner = TableRun()
+    wanted = {(5, 0.75), (5, 0.8), (5, 0.9), (6, 0.75), (6, 1.15), (15, 0.55)}
+    levels, table, mask = runner.ring_table(needs_of(wanted))
+    # levels that nothing needs leave the table
+    assert levels == [0.55, 0.75, 0.8, 0.85, 0.9, 1.15]
+    assert mask.sum() == 16 + len(wanted)
+    for band, level in wanted | {(band, 0.85) for band in blocks.BANDS}:
+        assert mask[band, levels.index(level)]
+        assert table[band, levels.index(level)] == pytest.approx(ring_truth(band, level))
+    # one run per level, the search level first, then the nearest levels to it
+    assert [level for level, _, _, _ in runner.levels] == [0.85, 0.8, 0.9, 0.75, 0.55, 1.15]
+    assert not np.isnan(table).any()
+
+
+def test_ring_table_guesses_from_the_nearest_entries():
+    runner = TableRun()
+    runner.ring_table(needs_of({(5, 0.8), (5, 0.9), (5, 0.95)}))
+    by_level = {level: (guesses, rise) for level, _, guesses, rise in runner.levels}
+    guesses, rise = by_level[0.85]
+    assert guesses[0] == pytest.approx(blocks.FIRST_GUESS) and rise == pytest.approx(blocks.FIRST_RISE)
+    # below the search level the guess falls from the level above; above it, it starts from the level below
+    assert by_level[0.8][0][5] == pytest.approx(ring_truth(5, 0.85) * blocks.DESCENT ** 0.5)
+    assert by_level[0.9][0][5] == pytest.approx(ring_truth(5, 0.85))
+    assert by_level[0.95][0][5] == pytest.approx(ring_truth(5, 0.9))
+
+
+def test_ring_table_refuses_a_band_that_falls():
+    class Falling(TableRun):
+        def ring_level(self, level, guesses, rise, bands=blocks.BANDS):
+            values = super().ring_level(level, guesses, rise, bands)
+            return {band: value * (0.5 if level > 0.85 else 1.0) for band, value in values.items()}
+    with pytest.raises(blocks.BenchError, match="band 5 does not rise"):
+        Falling().ring_table(needs_of({(5, 0.9)}))
+
+
+def test_ring_table_keeps_a_fold_below_the_search_level(capsys):
+    class Folding(TableRun):
+        def ring_level(self, level, guesses, rise, bands=blocks.BANDS):
+            values = super().ring_level(level, guesses, rise, bands)
+            return {band: value * (1.3 if level < 0.6 else 1.0) for band, value in values.items()}
+    levels, table, mask = Folding().ring_table(needs_of({(2, 0.55), (2, 0.6), (2, 0.9), (15, 0.5)}))
+    assert table[2, levels.index(0.55)] > table[2, levels.index(0.6)]
+    assert "band 2 measured at 4 levels from 0.55 to 0.90 V, and runs faster at 0.55 V than at 0.60 V" in \
+        capsys.readouterr().out
+    # below the fold the band keeps its lowest entry, so no loop finds a crossing there
+    assert not mask[2, levels.index(0.5)]
+    assert table[2, levels.index(0.5)] == table[2, levels.index(0.55)]
+    assert table[15, levels.index(0.5)] < table[15, levels.index(0.55)]
+
+
+def test_ring_table_that_keeps_growing_fails():
+    def greedy(levels, table):
+        known = {band: [level for level, value in zip(levels, table[band]) if not np.isnan(value)]
+                 for band in blocks.BANDS}
+        return {band: set(known[band]) | {0.85} for band in blocks.BANDS}
+    runner = TableRun()
+    levels, _, mask = runner.ring_table(greedy)
+    assert levels == [0.85] and mask.all()
+
+    # one new entry at a time never settles within the rounds that a sequence needs
+    def endless(levels, table):
+        count = int((~np.isnan(table)).sum())
+        wanted = {band: {levels[index] for index in range(len(levels)) if not np.isnan(table[band, index])}
+                  for band in blocks.BANDS}
+        wanted[count % 16].add(levels[(count // 16) % len(levels)])
+        return wanted
+    with pytest.raises(blocks.BenchError, match="keep growing"):
+        TableRun().ring_table(endless)
+
+
+def test_search_column_and_check_list():
+    levels = [0.75, 0.8, 0.85, 0.9]
+    mask = np.zeros((16, 4), dtype=bool)
+    mask[:, 2] = True
+    mask[4, :] = True
+    mask[9, 1:3] = True
+    assert blocks.search_column(levels, mask) == 2
+    points = blocks.check_list(levels, mask)
+    assert (0, 0.85) in points and (15, 0.85) in points
+    assert {(4, 0.75), (4, 0.9), (9, 0.8), (9, 0.85)} <= set(points)
+    with pytest.raises(blocks.BenchError):
+        blocks.search_column(levels, np.zeros((16, 4), dtype=bool))
+
+
+def test_retime_entry_nearest_word_12():
+    levels = [0.75, 0.85, 0.95, 1.1]
+    table = np.array([[1.16e9, 1.18e9, 1.195e9, 1.23e9], [1.0e9, 1.1e9, 1.15e9, 1.2e9]] + [[0.5e9] * 4] * 14)
+    mask = np.ones(table.shape, dtype=bool)
+    # 1.2 GHz at 1.1 V lies beyond 0.1 V of the search level, so band 0 at 0.95 V is taken
+    assert blocks.retime_entry(levels, table, mask) == (0, 2)
+    mask[0, 2] = False
+    assert blocks.retime_entry(levels, table, mask) == (0, 1)

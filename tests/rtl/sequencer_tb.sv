@@ -84,6 +84,7 @@ module sequencer_tb;
         real counts;
         counts = cycles * ring_hz(band_index, volts) / (word_value(value) * FREF);
         if (counts > 1023.0) return 1023;
+        if (counts < 0.0) return 0;
         return $rtoi(counts + 0.5);
     endfunction
 
@@ -139,13 +140,17 @@ module sequencer_tb;
             restart_bad++;
     end
 
-    // Print the steps
+    // Print the steps and count trims and calibrations
     bit         verbose = 1'b0;
     logic [3:0] last_state = 4'hF;
+    int         trims = 0;
+    int         calibrations = 0;
 
     always @(posedge clk_ref) begin
         if (dut.state !== last_state && verbose)
             $display("      cycle %6d: %-12s band %2d icp %2d", cycle, dut.state.name(), band, icp);
+        if (dut.state !== last_state && dut.state.name() == "TRIM_LOW") trims++;
+        if (dut.calibrate) calibrations++;
         last_state = dut.state;
     end
 
@@ -243,6 +248,52 @@ module sequencer_tb;
         return 20'($rtoi(value * 65536.0));
     endfunction
 
+    // Reach limit in words of 6 fraction bits, from a factor in quarter counts
+    function automatic int limit_of(input int factor, input logic [19:0] active);
+        int product;
+        if (factor > 4095) factor = 4095;
+        product = factor * int'(active[19:8]) / 4096;
+        return product > 1023 ? 1023 : product;
+    endfunction
+
+    // Code for a word taken directly, round(504 x word / (calibrated word x (c2 - c1)))
+    // Both words are seen in steps of 1/64, as the sequencer sees them.
+    function automatic int scaled_code(input int c1, input int c2, input logic [19:0] calibrated,
+                                       input logic [19:0] value, input bit clamp);
+        longint numerator;
+        longint denominator;
+        int     code;
+        numerator = 2 * 504 * longint'(value[19:10]) + longint'(calibrated[19:10]) * (longint'(c2) - longint'(c1));
+        denominator = 2 * longint'(calibrated[19:10]) * (longint'(c2) - longint'(c1));
+        code = int'(numerator / denominator);
+        if (!clamp) return code;
+        if (code < 1) code = 1;
+        if (code > 63) code = 63;
+        return code;
+    endfunction
+
+    // Wait for the code of a direct change
+    task automatic wait_code(output int cycles);
+        cycles = 0;
+        @(posedge clk_ref);
+        while (dut.step.name() != "DONE" && cycles < 200) begin
+            @(posedge clk_ref);
+            cycles++;
+        end
+        @(negedge clk_ref);
+    endtask
+
+    // Wait for LOCK, counting word takes and calibrations
+    task automatic wait_lock_counting(input int limit, output int cycles, output int takes);
+        cycles = 0;
+        takes = 0;
+        while (!(lock && !busy) && cycles < limit) begin
+            @(posedge clk_ref);
+            cycles++;
+            if (word_take) takes++;
+        end
+    endtask
+
     // Reset and calibrate at a word
     task automatic calibrate_at(input logic [19:0] value, output int cycles);
         #1;
@@ -252,6 +303,7 @@ module sequencer_tb;
         #20;
         rst_n = 1'b1;
         wait_settled(20000, cycles);
+        calibrations = 0;
     endtask
 
     initial begin
@@ -345,20 +397,36 @@ module sequencer_tb;
         edge_word = reach_word(expected, calibrated, 1'b1);
         $display("    word 10.0 in band %0d: reach %.4f to %.4f", expected,
                  reach_word(expected, calibrated, 1'b0), edge_word);
+        check(dut.limit_low == 10'(limit_of(4 * ideal_count(expected, 0.75, 256, calibrated)
+                                             - 2 * (ideal_count(expected, 0.95, 256, calibrated)
+                                                    - ideal_count(expected, 0.75, 256, calibrated)), calibrated))
+              && dut.limit_high == 10'(limit_of(4 * ideal_count(expected, 0.95, 256, calibrated)
+                                                + 2 * (ideal_count(expected, 0.95, 256, calibrated)
+                                                       - ideal_count(expected, 0.75, 256, calibrated)), calibrated)),
+              $sformatf("the reach runs from c1 - (c2 - c1) / 2 to c2 + (c2 - c1) / 2 (%0d to %0d sixty-fourths)",
+                        dut.limit_low, dut.limit_high));
+        calibrations = 0;
         takes = 0;
         write_word(to_word(edge_word * 0.99));
         repeat (4) begin
             @(posedge clk_ref);
             if (word_take) takes++;
         end
-        check(takes == 1 && lock && !busy && active_word == to_word(edge_word * 0.99),
-              "a word 1 % under the upper reach goes straight to the MASH with LOCK held");
+        check(takes == 1 && !lock && busy && calibrations == 0 && active_word == to_word(edge_word * 0.99),
+              "a word 1 % under the upper reach goes straight to the MASH and clears LOCK");
         write_word(to_word(reach_word(expected, calibrated, 1'b0) * 1.01));
-        repeat (4) @(posedge clk_ref);
-        check(lock && !busy, "a word 1 % over the lower reach, judged against the calibration, goes straight on");
+        repeat (4) begin
+            @(posedge clk_ref);
+            if (word_take) takes++;
+        end
+        check(takes == 2 && !dut.pending && calibrations == 0,
+              "a second word 1 % over the lower reach, during the relock, is judged against the calibration and taken");
+        wait_lock_counting(2000, cycles, pulses);
+        check(lock && !busy && calibrations == 0 && pulses == 0,
+              $sformatf("LOCK comes back after %0d cycles with no calibration", cycles));
         write_word(to_word(edge_word * 1.01));
         repeat (4) @(posedge clk_ref);
-        check(busy && !lock, "a word 1 % over the upper reach recalibrates");
+        check(busy && !lock && calibrations == 1, "a word 1 % over the upper reach recalibrates");
         wait_settled(20000, cycles);
         check(lock && band == 4'(nearest_band(to_word(edge_word * 1.01))), "and locks in its nearest band");
 
@@ -575,6 +643,192 @@ module sequencer_tb;
         check(pulses == 1 && band == 4'd0 && !busy,
               "with no count returned the search ends at band 0 and sets NO_BAND");
         answer = 1'b1;
+
+        // Check the centre after the trim
+        // With a gain of 0.2 the reach spans 4 % either side of the count at
+        // 0.85 V, so a band 3.5 % off the word misses one side.
+        ring_slope = 0.2;
+        for (int b = 0; b < 16; b++) ring_scale[b] = 1.0;
+        ring_scale[6] = 1.035;
+        calibrated = to_word(1.6e9 / (1.0 + 0.13 * 6) / FREF);
+        trims = 0;
+        calibrate_at(calibrated, cycles);
+        $display("    band 6 3.5 %% fast at word %.4f: band %0d after %0d trims, LOCK after %0d cycles",
+                 word_value(calibrated), band, trims, cycles);
+        check(nearest_band(calibrated) == 6 && lock && band == 4'd7 && trims == 2
+              && icp == 6'(expected_code(7, calibrated)),
+              "a reach that misses the low side moves once to the slower band and trims again");
+        check(ideal_count(7, 0.95, 256, calibrated) + (ideal_count(7, 0.95, 256, calibrated)
+                                                       - ideal_count(7, 0.75, 256, calibrated)) / 2 < 262,
+              "and keeps that band though its own reach misses the high side");
+        check(cycles < 2000, $sformatf("and locks within 2000 reference cycles (%0d)", cycles));
+
+        ring_scale[6] = 0.965;
+        trims = 0;
+        calibrate_at(calibrated, cycles);
+        $display("    band 6 3.5 %% slow at word %.4f: band %0d after %0d trims, LOCK after %0d cycles",
+                 word_value(calibrated), band, trims, cycles);
+        check(nearest_band(calibrated) == 6 && lock && band == 4'd5 && trims == 2
+              && icp == 6'(expected_code(5, calibrated)),
+              "a reach that misses the high side moves once to the faster band and trims again");
+        check(ideal_count(5, 0.75, 256, calibrated) - (ideal_count(5, 0.95, 256, calibrated)
+                                                       - ideal_count(5, 0.75, 256, calibrated)) / 2 > 250,
+              "and keeps that band though its own reach misses the low side");
+        check(cycles < 2000, $sformatf("and locks within 2000 reference cycles (%0d)", cycles));
+
+        ring_scale[6] = 1.0;
+        trims = 0;
+        calibrate_at(calibrated, cycles);
+        check(lock && band == 4'd6 && trims == 1, $sformatf("a centred band trims once (%0d)", trims));
+
+        // Keep band 0 and band 15 whatever their reach
+        for (int b = 0; b < 16; b++) ring_scale[b] = 1.2e9 / 1.6e9 * 0.96;
+        trims = 0;
+        calibrate_at(20'hC_0000, cycles);
+        check(lock && band == 4'd0 && trims == 1 && ideal_count(0, 0.95, 256, 20'hC_0000) < 258,
+              $sformatf("band 0 4 %% slow keeps band 0 with one trim (%0d)", trims));
+        for (int b = 0; b < 16; b++) ring_scale[b] = 0.6e9 * (1.0 + 0.13 * 15) / 1.6e9 * 1.04;
+        trims = 0;
+        calibrate_at(20'h6_0000, cycles);
+        check(lock && band == 4'd15 && trims == 1 && ideal_count(15, 0.75, 256, 20'h6_0000) > 254,
+              $sformatf("band 15 4 %% fast keeps band 15 with one trim (%0d)", trims));
+        for (int b = 0; b < 16; b++) ring_scale[b] = 1.0;
+
+        // Scale the code with the word
+        ring_slope = 0.5;
+        calibrated = to_word(8.75);
+        calibrate_at(calibrated, cycles);
+        expected = int'(band);
+        begin
+            int c1_count;
+            int c2_count;
+            int code;
+            logic [19:0] target;
+            c1_count = ideal_count(expected, 0.75, 256, calibrated);
+            c2_count = ideal_count(expected, 0.95, 256, calibrated);
+            code = int'(icp);
+            check(lock && code == expected_code(expected, calibrated),
+                  $sformatf("word 8.75 locks in band %0d with code %0d (c2 - c1 = %0d)", expected, code,
+                            c2_count - c1_count));
+
+            write_word(calibrated);
+            wait_code(cycles);
+            check(icp == 6'(code) && calibrations == 0 && cycles > 30 && cycles < 50,
+                  $sformatf("the calibrated word again keeps the code %0d, worked out in %0d cycles", icp, cycles));
+            wait_settled(2000, cycles);
+
+            target = to_word(8.75 * 1.1);
+            check(word_value(target) < reach_word(expected, calibrated, 1'b1),
+                  $sformatf("word %.4f, 10 %% up, lies inside the reach", word_value(target)));
+            write_word(target);
+            repeat (10) @(posedge clk_ref);
+            check(icp == 6'(code), "the old code holds while the new one is worked out");
+            wait_code(cycles);
+            check(icp == 6'(scaled_code(c1_count, c2_count, calibrated, target, 1'b1))
+                  && real'(icp) - 1.1 * 504.0 / (c2_count - c1_count) <= 0.5
+                  && real'(icp) - 1.1 * 504.0 / (c2_count - c1_count) >= -0.5,
+                  $sformatf("a word 10 %% up gives code %0d, 1.1 x 504 / (c2 - c1) = %.2f rounded", icp,
+                            1.1 * 504.0 / (c2_count - c1_count)));
+            wait_settled(2000, cycles);
+            target = to_word(8.75 * 0.95);
+            check(word_value(target) > reach_word(expected, calibrated, 1'b0),
+                  $sformatf("word %.4f, 5 %% down, lies inside the reach", word_value(target)));
+            write_word(target);
+            wait_code(cycles);
+            check(icp == 6'(scaled_code(c1_count, c2_count, calibrated, target, 1'b1)) && icp < 6'(code)
+                  && calibrations == 0,
+                  $sformatf("a word 5 %% down, judged against the calibration, gives code %0d", icp));
+            wait_settled(2000, cycles);
+        end
+
+        // Clamp the scaled code at 63
+        // Band 8 on the word with c2 - c1 = 8 trims to code 63 exactly.
+        ring_slope = 8.0 / (0.2 * 256.0);
+        calibrated = to_word(1.6e9 / (1.0 + 0.13 * 8) / FREF) + 20'd1;
+        calibrate_at(calibrated, cycles);
+        begin
+            int c1_count;
+            int c2_count;
+            logic [19:0] target;
+            c1_count = ideal_count(8, 0.75, 256, calibrated);
+            c2_count = ideal_count(8, 0.95, 256, calibrated);
+            target = to_word(word_value(calibrated) * 1.02);
+            check(lock && band == 4'd8 && icp == 6'd63 && c2_count - c1_count == 8
+                  && word_value(target) < reach_word(8, calibrated, 1'b1),
+                  $sformatf("band 8 with c2 - c1 = %0d trims to code %0d", c2_count - c1_count, icp));
+            write_word(target);
+            wait_code(cycles);
+            check(icp == 6'd63 && scaled_code(c1_count, c2_count, calibrated, target, 1'b0) > 63,
+                  $sformatf("a word 2 %% up clamps the code at 63 (%0d before the clamp)",
+                            scaled_code(c1_count, c2_count, calibrated, target, 1'b0)));
+            wait_settled(2000, cycles);
+        end
+
+        // Clamp the scaled code at 1
+        // A ring 2.2 times too fast with a steep gain puts word 12.0 in band 15
+        // with c2 - c1 above 504, so word 6.0 in its reach rounds to code 0.
+        ring_slope = 4.78;
+        for (int b = 0; b < 16; b++) ring_scale[b] = 575.0 / 256.0 * 1.2e9 / (1.6e9 / (1.0 + 0.13 * 15));
+        calibrate_at(20'hC_0000, cycles);
+        begin
+            int c1_count;
+            int c2_count;
+            c1_count = ideal_count(15, 0.75, 256, 20'hC_0000);
+            c2_count = ideal_count(15, 0.95, 256, 20'hC_0000);
+            check(lock && band == 4'd15 && icp == 6'd1 && dut.reach_valid && dut.limit_low <= 10'd384,
+                  $sformatf("a steep fast ring trims band 15 to code %0d with c2 - c1 = %0d and 6.0 in reach", icp,
+                            c2_count - c1_count));
+            write_word(20'h6_0000);
+            wait_code(cycles);
+            check(icp == 6'd1 && calibrations == 0
+                  && scaled_code(c1_count, c2_count, 20'hC_0000, 20'h6_0000, 1'b0) == 0,
+                  $sformatf("word 6.0 clamps the code at 1 (%0d before the clamp)",
+                            scaled_code(c1_count, c2_count, 20'hC_0000, 20'h6_0000, 1'b0)));
+            wait_settled(2000, cycles);
+        end
+        for (int b = 0; b < 16; b++) ring_scale[b] = 1.0;
+        ring_slope = 0.8;
+
+        // Qualify LOCK again after a direct change
+        calibrate_at(20'hA_0000, cycles);
+        repeat (3 * 64) @(posedge clk_ref);
+        lock_offset = 1;
+        repeat (64) @(posedge clk_ref);
+        lock_offset = 0;
+        repeat (64) @(posedge clk_ref);
+        check(lock && dut.slip == 3'sd1, $sformatf("a window 1 over leaves a slip sum of %0d in lock", dut.slip));
+        calibrations = 0;
+        write_word(20'h9_C000);
+        check(!lock && busy && dut.slip == 3'sd0 && dut.good == '0 && dut.windows == '0,
+              "a direct change clears LOCK, the slip sum and the window counts");
+        wait_lock_counting(2000, cycles, takes);
+        check(lock && calibrations == 0 && cycles >= 4 * 64 && cycles < 6 * 64,
+              $sformatf("LOCK after four clean windows from the first whole window, %0d cycles", cycles));
+
+        write_word(20'h9_8000);
+        lock_offset = 3;
+        guard = 0;
+        while (calibrations == 0 && guard < 3000) begin
+            @(posedge clk_ref);
+            guard++;
+        end
+        lock_offset = 0;
+        check(calibrations == 1 && guard >= 16 * 64 && guard < 18 * 64 && !no_lock,
+              $sformatf("a relock without clean windows recalibrates after the time-out, %0d cycles", guard));
+        wait_settled(20000, cycles);
+        check(lock, "and locks again");
+
+        // Hold a word outside the reach written during a relock
+        write_word(20'hA_4000);
+        repeat (4) @(posedge clk_ref);
+        calibrations = 0;
+        write_word(20'h6_4000);
+        repeat (2) @(posedge clk_ref);
+        check(dut.pending && calibrations == 0 && !lock,
+              "a word outside the reach written during a relock waits");
+        wait_settled(20000, cycles);
+        check(lock && calibrations == 1 && active_word == 20'h6_4000 && band == 4'(nearest_band(20'h6_4000)),
+              "and recalibrates once the relock qualifies");
 
         $display("sequencer: %0d passed, %0d failed", passed, failed);
         $display("%0d passed, %0d failed", passed, failed);
