@@ -27,7 +27,7 @@ set size(m52) {1.68 0.15 4}     ;# 6.72/0.15, drawn in 4 fingers
 set size(driver) {0.42 0.15 1}  ;# M35 to M50, 0.42/0.15
 set r1_length 3.0
 # Bank of bits 0 to 3: MIM sides W (x) and L (y), and the switch widths
-set mim {{2.1 2.1} {2.1 4.2} {4.2 4.2} {4.2 8.4}}
+set mim {{1.6 1.6} {1.6 3.2} {3.2 3.2} {3.2 6.4}}
 set switch_width {0.84 0.84 1.68 3.36}
 
 # Paint LAYER over the rectangle X1 Y1 X2 Y2, in um
@@ -270,7 +270,9 @@ lassign $size(inv_p) ipw ipl ipn
 lassign $size(inv_n) inw inl inn
 set bankw [expr {4 * $mimgap}]
 foreach c $mim { set bankw [expr {$bankw + [lindex $c 0]}] }
-set pitch [expr {$bankw + 0.1}]
+# A stage is as wide as its bank, or as its tail with the inverter, the next stage's split tail and
+# the dummy beside it
+set pitch [expr {max($bankw + 0.1, [span $tpl $tpn] + 5.7)}]
 set xs1 [expr {[after ep3] + 0.5}]
 set xs [list $xs1 [expr {$xs1 + $pitch}] [expr {$xs1 + 2 * $pitch}]]
 set xi1 [expr {$xs1 + 1.0 + [span $tpl $tpn] + 0.4}]
@@ -375,11 +377,21 @@ for {set b 0} {$b < 4} {incr b} {
     hw m2 [sgy $b] [expr {$sgx($b) - 0.25}] [expr {$::padx(sw3$b) + 0.16}]
 }
 # Node drops on metal 4 to the top plates, each in a column free of devices: p1 at its bank's right end,
-# p2 over its bank's bit 3 short of the dummy, p3 at its bank's left end beside stage 3's output
-foreach {y xm} [list $ta [expr {[lindex $mimtop 0] - 0.6}] $ta [expr {[lindex $mimtop 1] - 2.1}] \
-        $tc [expr {$o3 + 0.6}]] {
+# p2 over its bank's bit 3 short of the dummy, p3 at its bank's left end beside stage 3's output. A bank
+# narrower than its stage ends short of p1's track, so p1's drop jogs right above the switches.
+set yj [expr {$ymim + 1.0}]
+foreach {y xp xm} [list \
+        $ta [expr {[lindex $mimtop 0] - 0.6}] [expr {max([lindex $mimtop 0] - 0.6, $o1 + 1.3)}] \
+        $ta [expr {[lindex $mimtop 1] - [lindex $mim 3 0] / 2}] [expr {[lindex $mimtop 1] - [lindex $mim 3 0] / 2}] \
+        $tc [expr {$o3 + 0.6}] [expr {$o3 + 0.6}]] {
     m2_to_m4 [expr {$xm - 0.6}] $y
-    vw m4 $xm [expr {$ymim - 0.36}] $y 0.6
+    if {$xm > $xp} {
+        vw m4 $xp [expr {$ymim - 0.36}] [expr {$yj + 0.3}] 0.6
+        hw m4 $yj [expr {$xp - 0.3}] [expr {$xm + 0.3}] 0.6
+        vw m4 $xm [expr {$yj - 0.3}] $y 0.6
+    } else {
+        vw m4 $xm [expr {$ymim - 0.36}] $y 0.6
+    }
 }
 
 # --- Rails and wells ---------------------------------------------------------------------------------
