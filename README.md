@@ -118,14 +118,14 @@ Run the unit tests and the RTL benches:
 make test
 ```
 
-`make model` runs the loop model over the words at tt, `make logic` runs the logic bench around the model, and
-`make cases` rewrites `tests/cases/model_tt.params`, the typical model parameters that the logic bench reads, from a
-model bench run at tt. The file records the sha256 of each circuit and layout source that it was fitted from, and the
-logic bench stops before its first case, naming each file that differs, when the checkout no longer matches, so you
-must run `make cases` after any change to `circuits/` or `layout/ring.tcl`. `make netlist` writes the xschem netlists into `build/netlist/`, `make layout` runs
-`layout/ring.tcl` in Magic and writes `build/layout/ring.gds`, `make plots` redraws the tuning, lock and layout
-plots, and `make signoff` runs the whole sign-off of both configurations. While you work on one block, run its bench at one
-corner with `signoff sim signoff/delmash.toml BENCH --corner tt`.
+`make model` runs the loop model over the words at tt, `make logic` runs the logic bench around the model, and `make
+cases` rewrites `tests/cases/model_tt.params`, the typical model parameters that the logic bench reads, from a model
+bench run at tt. The file records the sha256 of each circuit and layout source that it was fitted from, and the logic
+bench stops before its first case, naming each file that differs, when the checkout no longer matches, so you must
+run `make cases` after any change to `circuits/` or `layout/ring.tcl`. `make netlist` writes the xschem netlists into
+`build/netlist/`, `make layout` runs `layout/ring.tcl` in Magic and writes `build/layout/ring.gds`, `make plots`
+redraws the tuning, lock and layout plots, and `make signoff` runs the whole sign-off of both configurations. While
+you work on one block, run its bench at one corner with `signoff sim signoff/delmash.toml BENCH --corner tt`.
 
 ## Continuous integration
 

@@ -26,5 +26,5 @@ ss, where word 12 would then lock near vctrl 1 V, above its band's reach.
 Not mended. The bench change would fail range_low at ff, a model bench that counts a change that recalibrates with
 its whole time in relock_us would fail relock_time at ss and ff (the CR1 records of the CI run of 272d3ba), and the
 route loads put word 12 at ss above its band's reach. These rows are met today, so the three changes wait for the
-ring with the wider bank (ring-wide-bank.md). The figures above stand
-as the measurement of the present ring's off-capacitance on the extracted netlist.
+ring with the wider bank (ring-wide-bank.md). The figures above stand as the measurement of the present
+ring's off-capacitance on the extracted netlist.
