@@ -312,9 +312,9 @@ fixes wait for the ring with the wider bank.
        bench that counts every change from a calibrated word.
      - Not mended (signoff/pending, relock_in_band). Four wider banks were
        drawn and extracted: ratio 5.3 to 6.0, and band_overlap missed at ss
-       on the pair of bands 0 and 1 (-0.3 to -15 %) while the nearest band
-       held the word plus and minus 2 % at tt and ff and within 0.6 % at ss
-       (ring-wide-bank.md).
+       (-0.3 to -15 % on the pair of bands 0 and 1, -199 % with bands out
+       of order) while the nearest band held the word plus and minus 2 % at
+       tt and ff and within 0.6 % at ss (ring-wide-bank.md).
    * - CR2
      - The routes from the ring's pins to the output buffer and the retimer
        carry no load, and about 5 fF on each node costs band 0 some 16 % at
