@@ -5,7 +5,7 @@ import sys
 
 BANDS = 16
 BITS = 4
-VLOW, VMID, VHIGH = 0.65, 0.85, 1.05
+VLOW, VMID, VHIGH = 0.7, 0.85, 1.0
 VREACH = 1.1
 LINE = re.compile(r"^band\s+(\d+)\s+vctrl\s+([0-9.]+)\s+f_ghz\s+(\S+)(?:\s+duty_pct\s*(\S*))?\s*$")
 DRIFT = re.compile(r"^drift\s+band\s+(\d+)\s+from\s+(\d+)\s+vctrl\s+([0-9.]+)\s+f_ghz\s+(\S+)\s+ref_ghz\s+(\S+)\s*$")

@@ -334,7 +334,7 @@ module logic_tb;
         int code;
         slope = c2 - c1;
         if (slope <= 0) return 14;
-        code = (2 * 504 + slope) / (2 * slope);
+        code = (2 * `SEQ.K_TRIM + slope) / (2 * slope);
         if (code < 1) code = 1;
         if (code > 63) code = 63;
         return code;
@@ -364,7 +364,7 @@ module logic_tb;
         return product > 1023 ? 1023 : product;
     endfunction
 
-    // Code for a word taken directly, round(504 x word / (calibrated word x (c2 - c1)))
+    // Code for a word taken directly, round(K_TRIM x word / (calibrated word x (c2 - c1)))
     // Both words are taken in steps of 1/64, as the sequencer sees them.
     function automatic int scaled_code(input logic [19:0] word);
         longint slope;
@@ -372,7 +372,7 @@ module logic_tb;
         int     code;
         slope = longint'(trim_count[1] - trim_count[0]);
         calibrated = longint'(trim_word[1] >> 10);
-        code = int'((2 * 504 * longint'(word[19:10]) + calibrated * slope) / (2 * calibrated * slope));
+        code = int'((2 * `SEQ.K_TRIM * longint'(word[19:10]) + calibrated * slope) / (2 * calibrated * slope));
         if (code < 1) code = 1;
         if (code > 63) code = 63;
         return code;
@@ -488,7 +488,7 @@ module logic_tb;
                             trim_count[0], trim_count[1], word_value(20'(trim_word[0])),
                             word_value(20'(trim_word[1]))));
         check(calibrated_icp == code_from_counts(trim_count[0], trim_count[1]) && int'(`LOGIC.icp) == calibrated_icp,
-              $sformatf("%s: ICP %0d is round(504 / (c2 - c1)) = %0d", what, calibrated_icp,
+              $sformatf("%s: ICP %0d is round(%0d / (c2 - c1)) = %0d", what, calibrated_icp, `SEQ.K_TRIM,
                         code_from_counts(trim_count[0], trim_count[1])));
     endtask
 
@@ -518,8 +518,8 @@ module logic_tb;
               $sformatf("word %.4f taken directly: no recalibration, LOCK cleared, BUSY set", word));
         wait_until(t_write + 1.0e-6);
         check(mash_word() == int'(to_word(word)) && int'(`LOGIC.icp) == scaled_code(to_word(word)),
-              $sformatf("the MASH runs the word, ICP %0d is round(504 x %.4f / (%.4f x %0d)) = %0d", `LOGIC.icp,
-                        word_value(to_word(word)), word_value(20'(trim_word[1])), trim_count[1] - trim_count[0],
+              $sformatf("the MASH runs the word, ICP %0d is round(%0d x %.4f / (%.4f x %0d)) = %0d", `LOGIC.icp,
+                        `SEQ.K_TRIM, word_value(to_word(word)), word_value(20'(trim_word[1])), trim_count[1] - trim_count[0],
                         scaled_code(to_word(word))));
     endtask
 

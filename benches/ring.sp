@@ -82,15 +82,16 @@ let tb = 0
 
 * band 0 at 1.1 V, then every band at the reach ends and the search level, in code order
 * Each run restarts from the supply ramp. The frequency is taken over three cycles from 25 ns at
-* vctrl 1.1 and 1.05 V, 30 ns at 0.85 V and 40 ns at 0.65 V, when the bias cell has recovered
-* from the ring's power-up to within 0.14, 0.22 and 0.31 % of the frequency at 120 ns (band 0
-* and band 15, worst of tt, ss and ff). Bands get slower in code order and with vctrl, so each
-* run takes its time step, a fiftieth of a period, from the band measured before it, and stops
-* 5.5 of its periods and 0.2 ns after the settling time, or 7 periods for the first band at a
-* level. The first run has no band before it: it steps as for 3 GHz and stops 7 ns after the
-* settling time. A run with fewer than 50 steps a cycle, or too short for three cycles, repeats
-* with the step or the stop time that it needs.
-foreach vc 1.1 1.05 0.85 0.65
+* vctrl 1.1 V, 30 ns at 1.0 and 0.85 V and 40 ns at 0.7 V. At 1.1, 0.85 and 0.65 V the bias cell had
+* recovered from the ring's power-up by then to within 0.14, 0.22 and 0.31 % of the frequency at 120
+* ns (band 0 and band 15, worst of tt, ss and ff, on a ring with a larger bank). 1.0 and 0.7 V take
+* the wait of the level below them; their settling was not measured. Bands get slower in code order
+* and as vctrl falls, so each run takes its time step, a fiftieth of a period, from the band measured
+* before it, and stops 5.5 of its periods and 0.2 ns after the settling time, or 7 periods for the
+* first band at a level. The first run has no band before it: it steps as for 3 GHz and stops 7 ns
+* after the settling time. A run with fewer than 50 steps a cycle, or too short for three cycles,
+* repeats with the step or the stop time that it needs.
+foreach vc 1.1 1.0 0.85 0.7
   alter vctl dc = $vc
   let settle = 40e-9
   if $vc > 0.8

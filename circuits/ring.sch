@@ -36,7 +36,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=R1 L=3.0 model=res_high_
 C {devices/lab_pin.sym} 400 370 0 0 {name=l13 lab=svi}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l14 lab=vssa}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l15 lab=vssa}
-T {degeneration sets the vctrl gain near 0.8 f per volt at tt} 430 350 0 0 0.15 0.15 {}
+T {degeneration, 3 um: gain 0.8 to 1.7 f per volt over the reach at tt, band 0 lowest} 430 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l16 lab=vdda}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l17 lab=pvi}
@@ -91,17 +91,17 @@ C {devices/lab_pin.sym} 1420 430 0 0 {name=l49 lab=vssa}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l50 lab=nbias}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l51 lab=vssa}
 T {eight times the nbias diode; twice the width for lower overdrive, as the starving pfets} 1440 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=C1 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=C1 model=cap_mim_m3_1 W=1.35 L=1.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -230 0 0 {name=l52 lab=p1}
 C {devices/lab_pin.sym} 1600 -170 0 0 {name=l53 lab=sw10}
-T {unit, 1.6 um square: band 0 over band 15 3.6 to 4.0 at vctrl 0.85 V on the extracted ring} 1630 -250 0 0 0.15 0.15 {}
+T {unit, 1.35 um square: band 0 over band 15 2.8 to 3.2 at 0.85 V; with a 1.6 um unit bands 0 and 1 overlapped by 5 % of their step at ss} 1630 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -110 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -140 0 0 {name=l54 lab=sw10}
 C {devices/lab_pin.sym} 1600 -80 0 0 {name=l55 lab=vssa}
 C {devices/lab_pin.sym} 1560 -110 0 0 {name=l56 lab=sg0}
 C {devices/lab_pin.sym} 1600 -110 0 0 {name=l57 lab=vssa}
 T {twice the minimum width: at 0.42 um the on-resistance put bits 0 and 1 out of order} 1620 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -200 0 0 {name=C2 model=cap_mim_m3_1 W=1.6 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 -200 0 0 {name=C2 model=cap_mim_m3_1 W=1.35 L=2.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1850 -230 0 0 {name=l58 lab=p1}
 C {devices/lab_pin.sym} 1850 -170 0 0 {name=l59 lab=sw11}
 T {twice the unit} 1880 -250 0 0 0.15 0.15 {}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1850 -80 0 0 {name=l61 lab=vssa}
 C {devices/lab_pin.sym} 1810 -110 0 0 {name=l62 lab=sg1}
 C {devices/lab_pin.sym} 1850 -110 0 0 {name=l63 lab=vssa}
 T {as bit 0} 1870 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C3 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C3 model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l64 lab=p1}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l65 lab=sw12}
 T {four units} 1630 150 0 0 0.15 0.15 {}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 1600 320 0 0 {name=l67 lab=vssa}
 C {devices/lab_pin.sym} 1560 290 0 0 {name=l68 lab=sg2}
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l69 lab=vssa}
 T {width scaled with its capacitor, as bits 0 and 1} 1620 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 200 0 0 {name=C4 model=cap_mim_m3_1 W=3.2 L=6.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 200 0 0 {name=C4 model=cap_mim_m3_1 W=2.7 L=5.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1850 170 0 0 {name=l70 lab=p1}
 C {devices/lab_pin.sym} 1850 230 0 0 {name=l71 lab=sw13}
 T {eight units} 1880 150 0 0 0.15 0.15 {}
@@ -155,17 +155,17 @@ C {devices/lab_pin.sym} 2220 430 0 0 {name=l91 lab=vssa}
 C {devices/lab_pin.sym} 2180 400 0 0 {name=l92 lab=nbias}
 C {devices/lab_pin.sym} 2220 400 0 0 {name=l93 lab=vssa}
 T {eight times the nbias diode; twice the width for lower overdrive, as the starving pfets} 2240 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=C5 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=C5 model=cap_mim_m3_1 W=1.35 L=1.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -230 0 0 {name=l94 lab=p2}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l95 lab=sw20}
-T {unit, 1.6 um square: band 0 over band 15 3.6 to 4.0 at vctrl 0.85 V on the extracted ring} 2430 -250 0 0 0.15 0.15 {}
+T {unit, 1.35 um square: band 0 over band 15 2.8 to 3.2 at 0.85 V; with a 1.6 um unit bands 0 and 1 overlapped by 5 % of their step at ss} 2430 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -110 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -140 0 0 {name=l96 lab=sw20}
 C {devices/lab_pin.sym} 2400 -80 0 0 {name=l97 lab=vssa}
 C {devices/lab_pin.sym} 2360 -110 0 0 {name=l98 lab=sg0}
 C {devices/lab_pin.sym} 2400 -110 0 0 {name=l99 lab=vssa}
 T {twice the minimum width: at 0.42 um the on-resistance put bits 0 and 1 out of order} 2420 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -200 0 0 {name=C6 model=cap_mim_m3_1 W=1.6 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -200 0 0 {name=C6 model=cap_mim_m3_1 W=1.35 L=2.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2650 -230 0 0 {name=l100 lab=p2}
 C {devices/lab_pin.sym} 2650 -170 0 0 {name=l101 lab=sw21}
 T {twice the unit} 2680 -250 0 0 0.15 0.15 {}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 2650 -80 0 0 {name=l103 lab=vssa}
 C {devices/lab_pin.sym} 2610 -110 0 0 {name=l104 lab=sg1}
 C {devices/lab_pin.sym} 2650 -110 0 0 {name=l105 lab=vssa}
 T {as bit 0} 2670 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=C7 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=C7 model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 170 0 0 {name=l106 lab=p2}
 C {devices/lab_pin.sym} 2400 230 0 0 {name=l107 lab=sw22}
 T {four units} 2430 150 0 0 0.15 0.15 {}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 2400 320 0 0 {name=l109 lab=vssa}
 C {devices/lab_pin.sym} 2360 290 0 0 {name=l110 lab=sg2}
 C {devices/lab_pin.sym} 2400 290 0 0 {name=l111 lab=vssa}
 T {width scaled with its capacitor, as bits 0 and 1} 2420 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 200 0 0 {name=C8 model=cap_mim_m3_1 W=3.2 L=6.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 200 0 0 {name=C8 model=cap_mim_m3_1 W=2.7 L=5.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2650 170 0 0 {name=l112 lab=p2}
 C {devices/lab_pin.sym} 2650 230 0 0 {name=l113 lab=sw23}
 T {eight units} 2680 150 0 0 0.15 0.15 {}
@@ -219,17 +219,17 @@ C {devices/lab_pin.sym} 3020 430 0 0 {name=l133 lab=vssa}
 C {devices/lab_pin.sym} 2980 400 0 0 {name=l134 lab=nbias}
 C {devices/lab_pin.sym} 3020 400 0 0 {name=l135 lab=vssa}
 T {eight times the nbias diode; twice the width for lower overdrive, as the starving pfets} 3040 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=C9 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -200 0 0 {name=C9 model=cap_mim_m3_1 W=1.35 L=1.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -230 0 0 {name=l136 lab=p3}
 C {devices/lab_pin.sym} 3200 -170 0 0 {name=l137 lab=sw30}
-T {unit, 1.6 um square: band 0 over band 15 3.6 to 4.0 at vctrl 0.85 V on the extracted ring} 3230 -250 0 0 0.15 0.15 {}
+T {unit, 1.35 um square: band 0 over band 15 2.8 to 3.2 at 0.85 V; with a 1.6 um unit bands 0 and 1 overlapped by 5 % of their step at ss} 3230 -250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3180 -110 0 0 {name=M29 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -140 0 0 {name=l138 lab=sw30}
 C {devices/lab_pin.sym} 3200 -80 0 0 {name=l139 lab=vssa}
 C {devices/lab_pin.sym} 3160 -110 0 0 {name=l140 lab=sg0}
 C {devices/lab_pin.sym} 3200 -110 0 0 {name=l141 lab=vssa}
 T {twice the minimum width: at 0.42 um the on-resistance put bits 0 and 1 out of order} 3220 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 -200 0 0 {name=C10 model=cap_mim_m3_1 W=1.6 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 -200 0 0 {name=C10 model=cap_mim_m3_1 W=1.35 L=2.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3450 -230 0 0 {name=l142 lab=p3}
 C {devices/lab_pin.sym} 3450 -170 0 0 {name=l143 lab=sw31}
 T {twice the unit} 3480 -250 0 0 0.15 0.15 {}
@@ -239,7 +239,7 @@ C {devices/lab_pin.sym} 3450 -80 0 0 {name=l145 lab=vssa}
 C {devices/lab_pin.sym} 3410 -110 0 0 {name=l146 lab=sg1}
 C {devices/lab_pin.sym} 3450 -110 0 0 {name=l147 lab=vssa}
 T {as bit 0} 3470 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=C11 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=C11 model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 170 0 0 {name=l148 lab=p3}
 C {devices/lab_pin.sym} 3200 230 0 0 {name=l149 lab=sw32}
 T {four units} 3230 150 0 0 0.15 0.15 {}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 3200 320 0 0 {name=l151 lab=vssa}
 C {devices/lab_pin.sym} 3160 290 0 0 {name=l152 lab=sg2}
 C {devices/lab_pin.sym} 3200 290 0 0 {name=l153 lab=vssa}
 T {width scaled with its capacitor, as bits 0 and 1} 3220 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 200 0 0 {name=C12 model=cap_mim_m3_1 W=3.2 L=6.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 200 0 0 {name=C12 model=cap_mim_m3_1 W=2.7 L=5.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3450 170 0 0 {name=l154 lab=p3}
 C {devices/lab_pin.sym} 3450 230 0 0 {name=l155 lab=sw33}
 T {eight units} 3480 150 0 0 0.15 0.15 {}

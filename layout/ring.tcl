@@ -15,7 +15,7 @@ set size(inv_n) {1.5 0.15 2}    ;# M11 M19 M27, 4/0.15
 set size(dummy_p) {2.0 0.15 1}  ;# M33, 2/0.15
 set size(dummy_n) {1.0 0.15 1}  ;# M34, 1/0.15
 set size(m1) {2.0 1.0 1}        ;# 2/1
-set size(m2) {2.0 1.0 1}        ;# 3/1
+set size(m2) {2.0 1.0 1}        ;# 2/1
 set size(m3) {3.0 1.0 1}        ;# 3/1 low Vt
 set size(m4) {4.0 1.0 2}        ;# 8/1 low Vt
 set size(m5) {4.0 1.0 2}        ;# 8/1 low Vt
@@ -27,7 +27,7 @@ set size(m52) {1.68 0.15 4}     ;# 6.72/0.15, drawn in 4 fingers
 set size(driver) {0.42 0.15 1}  ;# M35 to M50, 0.42/0.15
 set r1_length 3.0
 # Bank of bits 0 to 3: MIM sides W (x) and L (y), and the switch widths
-set mim {{1.6 1.6} {1.6 3.2} {3.2 3.2} {3.2 6.4}}
+set mim {{1.35 1.35} {1.35 2.7} {2.7 2.7} {2.7 5.4}}
 set switch_width {0.84 0.84 1.68 3.36}
 
 # Paint LAYER over the rectangle X1 Y1 X2 Y2, in um

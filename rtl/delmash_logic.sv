@@ -4,9 +4,9 @@
 
 module delmash_logic #(
     parameter logic [19:0] RESET_WORD = 20'hC_0000,
-    parameter int          K_TRIM = 504,
-    parameter int          REACH_BELOW = 2,
-    parameter int          REACH_ABOVE = 2,
+    parameter int          K_TRIM = 576,
+    parameter int          REACH_BELOW = 1,
+    parameter int          REACH_ABOVE = 1,
     parameter int          START_CYCLES = 32,
     parameter int          SEARCH_SETTLE = 16,
     parameter int          EXTREME_SETTLE = 32,

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import bands  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "bands.py")
-LEVELS = (0.65, 0.85, 1.05)
+LEVELS = (bands.VLOW, bands.VMID, bands.VHIGH)
 
 # Bank of known capacitors: fixed load of p1, each bit's MIM and its plate's capacitance, fF
 FIXED = 30.0
@@ -22,9 +22,9 @@ def synthetic(low=0.9, mid=1.0, high=1.1):
     table = {}
     for band in range(bands.BANDS):
         centre = 2.0 - 0.1 * band
-        table[(band, 0.65)] = centre * low
+        table[(band, bands.VLOW)] = centre * low
         table[(band, 0.85)] = centre * mid
-        table[(band, 1.05)] = centre * high
+        table[(band, bands.VHIGH)] = centre * high
     table[(0, 1.1)] = 2.0 * 1.12
     return table
 
@@ -34,9 +34,9 @@ def spans(spread):
     table = {}
     for band in range(bands.BANDS):
         centre = 2.0 - 0.1 * band
-        table[(band, 0.65)] = centre * (1 - spread[band])
+        table[(band, bands.VLOW)] = centre * (1 - spread[band])
         table[(band, 0.85)] = centre
-        table[(band, 1.05)] = centre * (1 + spread[band])
+        table[(band, bands.VHIGH)] = centre * (1 + spread[band])
     table[(0, 1.1)] = 2.3
     return table
 
@@ -112,10 +112,10 @@ def test_known_overlap():
 
 
 def test_range_ends_are_band_ends():
-    print("making band 3 the fastest at 1.05 V and band 12 the slowest at 0.65 V")
+    print(f"making band 3 the fastest at {bands.VHIGH} V and band 12 the slowest at {bands.VLOW} V")
     table = synthetic()
-    table[(3, 1.05)] = 5.0
-    table[(12, 0.65)] = 0.1
+    table[(3, bands.VHIGH)] = 5.0
+    table[(12, bands.VLOW)] = 0.1
     result = bands.figures(table)
     assert result["f_high_ghz"] == pytest.approx(2.2)
     assert result["f_low_ghz"] == pytest.approx(0.45)
@@ -135,21 +135,23 @@ def test_levels_are_the_reach():
 
 def test_known_gain():
     print("checking the gain of a uniform table")
-    # (1.1 - 0.9) of the centre over 0.4 V: 0.5 f per volt in every band
+    # (1.1 - 0.9) of the centre over the reach, 0.3 V: 0.667 f per volt in every band
+    gain = 0.2 / (bands.VHIGH - bands.VLOW)
     result = bands.figures(synthetic())
-    assert result["gain_min_per_v"] == pytest.approx(0.5, rel=1e-9)
-    assert result["gain_max_per_v"] == pytest.approx(0.5, rel=1e-9)
-    assert result["gain_band0_per_v"] == pytest.approx(0.5, rel=1e-9)
-    assert result["gain_band15_per_v"] == pytest.approx(0.5, rel=1e-9)
+    assert result["gain_min_per_v"] == pytest.approx(gain, rel=1e-9)
+    assert result["gain_max_per_v"] == pytest.approx(gain, rel=1e-9)
+    assert result["gain_band0_per_v"] == pytest.approx(gain, rel=1e-9)
+    assert result["gain_band15_per_v"] == pytest.approx(gain, rel=1e-9)
 
 
 def test_gain_is_per_search_frequency():
     print("checking that the gain divides by the frequency at 0.85 V")
     table = synthetic(low=0.8, mid=1.0, high=1.2)
     table[(0, 0.85)] = 1.0
-    # Band 0: (2.4 - 1.6) / 0.4 / 1.0 = 2.0
-    assert bands.gains(table)[0] == pytest.approx(2.0, rel=1e-9)
-    assert bands.gains(table)[1] == pytest.approx(1.0, rel=1e-9)
+    # Band 0: (2.4 - 1.6) / 0.3 / 1.0 = 2.667; band 1: (2.28 - 1.52) / 0.3 / 1.9 = 1.333
+    reach = bands.VHIGH - bands.VLOW
+    assert bands.gains(table)[0] == pytest.approx(0.8 / reach, rel=1e-9)
+    assert bands.gains(table)[1] == pytest.approx(0.4 / reach, rel=1e-9)
 
 
 @pytest.mark.parametrize("steep, flat", [(7, 9), (9, 7), (0, 15), (15, 0)])
@@ -159,11 +161,12 @@ def test_gain_extremes_either_order(steep, flat):
     spread[steep] = 0.3
     spread[flat] = 0.05
     result = bands.figures(spans(spread))
-    assert result["gain_max_per_v"] == pytest.approx(1.5, rel=1e-9)
-    assert result["gain_min_per_v"] == pytest.approx(0.25, rel=1e-9)
-    expected = {steep: 1.5, flat: 0.25}
-    assert result["gain_band0_per_v"] == pytest.approx(expected.get(0, 0.5), rel=1e-9)
-    assert result["gain_band15_per_v"] == pytest.approx(expected.get(15, 0.5), rel=1e-9)
+    reach = bands.VHIGH - bands.VLOW
+    assert result["gain_max_per_v"] == pytest.approx(0.6 / reach, rel=1e-9)
+    assert result["gain_min_per_v"] == pytest.approx(0.1 / reach, rel=1e-9)
+    expected = {steep: 0.6 / reach, flat: 0.1 / reach}
+    assert result["gain_band0_per_v"] == pytest.approx(expected.get(0, 0.2 / reach), rel=1e-9)
+    assert result["gain_band15_per_v"] == pytest.approx(expected.get(15, 0.2 / reach), rel=1e-9)
 
 
 @pytest.mark.parametrize("first", [6, 7])
@@ -195,7 +198,7 @@ def test_script_prints_figures(tmp_path):
     assert "f_low_ghz = 0.45\n" in result.stdout
     assert "f_high_ghz = 2.2\n" in result.stdout
     assert "bank_ratio = 4\n" in result.stdout
-    assert "gain_min_per_v = 0.5\n" in result.stdout
+    assert "gain_min_per_v = 0.666667\n" in result.stdout
 
 
 def test_missing_file_fails(tmp_path):
@@ -205,7 +208,8 @@ def test_missing_file_fails(tmp_path):
     assert "no band table" in result.stderr
 
 
-@pytest.mark.parametrize("skip", [(5, 0.65), (5, 0.85), (5, 1.05), (0, 1.1), (15, 0.65), (0, 1.05)])
+@pytest.mark.parametrize("skip", [(5, bands.VLOW), (5, bands.VMID), (5, bands.VHIGH), (0, 1.1), (15, bands.VLOW),
+                                  (0, bands.VHIGH)])
 def test_missing_band_fails(tmp_path, skip):
     print(f"dropping band {skip[0]} at {skip[1]} V")
     write_all(tmp_path)
@@ -226,9 +230,9 @@ def test_reach_point_is_band_zero(tmp_path):
 
 
 def test_garbled_line_fails(tmp_path):
-    print("blanking the frequency of band 3 at 1.05 V")
+    print(f"blanking the frequency of band 3 at {bands.VHIGH} V")
     write_all(tmp_path)
-    write(tmp_path / "bands.txt", synthetic(), garble=(3, 1.05))
+    write(tmp_path / "bands.txt", synthetic(), garble=(3, bands.VHIGH))
     result = run(tmp_path)
     assert result.returncode != 0
     assert "cannot parse" in result.stderr or "not a number" in result.stderr

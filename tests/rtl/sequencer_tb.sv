@@ -226,7 +226,7 @@ module sequencer_tb;
         c1 = ideal_count(band_index, 0.75, 256, value);
         c2 = ideal_count(band_index, 0.95, 256, value);
         if (c2 <= c1) return 14;
-        code = (2 * 504 + (c2 - c1)) / (2 * (c2 - c1));
+        code = (2 * dut.K_TRIM + (c2 - c1)) / (2 * (c2 - c1));
         if (code < 1) code = 1;
         if (code > 63) code = 63;
         return code;
@@ -256,14 +256,14 @@ module sequencer_tb;
         return product > 1023 ? 1023 : product;
     endfunction
 
-    // Code for a word taken directly, round(504 x word / (calibrated word x (c2 - c1)))
+    // Code for a word taken directly, round(K_TRIM x word / (calibrated word x (c2 - c1)))
     // Both words are seen in steps of 1/64, as the sequencer sees them.
     function automatic int scaled_code(input int c1, input int c2, input logic [19:0] calibrated,
                                        input logic [19:0] value, input bit clamp);
         longint numerator;
         longint denominator;
         int     code;
-        numerator = 2 * 504 * longint'(value[19:10]) + longint'(calibrated[19:10]) * (longint'(c2) - longint'(c1));
+        numerator = 2 * dut.K_TRIM * longint'(value[19:10]) + longint'(calibrated[19:10]) * (longint'(c2) - longint'(c1));
         denominator = 2 * longint'(calibrated[19:10]) * (longint'(c2) - longint'(c1));
         code = int'(numerator / denominator);
         if (!clamp) return code;
@@ -326,7 +326,7 @@ module sequencer_tb;
         $display("    word 12.0: LOCK after %0d cycles, band %0d (model %0d), icp %0d (model %0d)", cycles, band,
                  expected, icp, expected_code(expected, 20'hC_0000));
         check(lock && !busy && band == 4'(expected), "word 12.0 locks in the nearest band");
-        check(icp == 6'(expected_code(expected, 20'hC_0000)), "word 12.0 code is round(504 / (c2 - c1))");
+        check(icp == 6'(expected_code(expected, 20'hC_0000)), "word 12.0 code is round(K_TRIM / (c2 - c1))");
         check(cycles < 2000, "word 12.0 locks within 2000 reference cycles");
         check(restart_pulses == 1 && restart_bad == 0,
               "one div_restart pulse with the pump on and the force off, one tap at a time");
@@ -398,12 +398,13 @@ module sequencer_tb;
         $display("    word 10.0 in band %0d: reach %.4f to %.4f", expected,
                  reach_word(expected, calibrated, 1'b0), edge_word);
         check(dut.limit_low == 10'(limit_of(4 * ideal_count(expected, 0.75, 256, calibrated)
-                                             - 2 * (ideal_count(expected, 0.95, 256, calibrated)
+                                             - dut.REACH_BELOW * (ideal_count(expected, 0.95, 256, calibrated)
                                                     - ideal_count(expected, 0.75, 256, calibrated)), calibrated))
               && dut.limit_high == 10'(limit_of(4 * ideal_count(expected, 0.95, 256, calibrated)
-                                                + 2 * (ideal_count(expected, 0.95, 256, calibrated)
+                                                + dut.REACH_ABOVE * (ideal_count(expected, 0.95, 256, calibrated)
                                                        - ideal_count(expected, 0.75, 256, calibrated)), calibrated)),
-              $sformatf("the reach runs from c1 - (c2 - c1) / 2 to c2 + (c2 - c1) / 2 (%0d to %0d sixty-fourths)",
+              $sformatf("the reach runs from c1 - %0d (c2 - c1) / 4 to c2 + %0d (c2 - c1) / 4 (%0d to %0d sixty-fourths)",
+                        dut.REACH_BELOW, dut.REACH_ABOVE,
                         dut.limit_low, dut.limit_high));
         calibrations = 0;
         takes = 0;
@@ -645,7 +646,7 @@ module sequencer_tb;
         answer = 1'b1;
 
         // Check the centre after the trim
-        // With a gain of 0.2 the reach spans 4 % either side of the count at
+        // With a gain of 0.2 the reach spans 3 % either side of the count at
         // 0.85 V, so a band 3.5 % off the word misses one side.
         ring_slope = 0.2;
         for (int b = 0; b < 16; b++) ring_scale[b] = 1.0;
@@ -658,8 +659,8 @@ module sequencer_tb;
         check(nearest_band(calibrated) == 6 && lock && band == 4'd7 && trims == 2
               && icp == 6'(expected_code(7, calibrated)),
               "a reach that misses the low side moves once to the slower band and trims again");
-        check(ideal_count(7, 0.95, 256, calibrated) + (ideal_count(7, 0.95, 256, calibrated)
-                                                       - ideal_count(7, 0.75, 256, calibrated)) / 2 < 262,
+        check(4 * ideal_count(7, 0.95, 256, calibrated) + dut.REACH_ABOVE * (ideal_count(7, 0.95, 256, calibrated)
+                                                       - ideal_count(7, 0.75, 256, calibrated)) < 4 * 262,
               "and keeps that band though its own reach misses the high side");
         check(cycles < 2000, $sformatf("and locks within 2000 reference cycles (%0d)", cycles));
 
@@ -671,8 +672,8 @@ module sequencer_tb;
         check(nearest_band(calibrated) == 6 && lock && band == 4'd5 && trims == 2
               && icp == 6'(expected_code(5, calibrated)),
               "a reach that misses the high side moves once to the faster band and trims again");
-        check(ideal_count(5, 0.75, 256, calibrated) - (ideal_count(5, 0.95, 256, calibrated)
-                                                       - ideal_count(5, 0.75, 256, calibrated)) / 2 > 250,
+        check(4 * ideal_count(5, 0.75, 256, calibrated) - dut.REACH_BELOW * (ideal_count(5, 0.95, 256, calibrated)
+                                                       - ideal_count(5, 0.75, 256, calibrated)) > 4 * 250,
               "and keeps that band though its own reach misses the low side");
         check(cycles < 2000, $sformatf("and locks within 2000 reference cycles (%0d)", cycles));
 
@@ -725,19 +726,19 @@ module sequencer_tb;
             check(icp == 6'(code), "the old code holds while the new one is worked out");
             wait_code(cycles);
             check(icp == 6'(scaled_code(c1_count, c2_count, calibrated, target, 1'b1))
-                  && real'(icp) - 1.1 * 504.0 / (c2_count - c1_count) <= 0.5
-                  && real'(icp) - 1.1 * 504.0 / (c2_count - c1_count) >= -0.5,
-                  $sformatf("a word 10 %% up gives code %0d, 1.1 x 504 / (c2 - c1) = %.2f rounded", icp,
-                            1.1 * 504.0 / (c2_count - c1_count)));
+                  && real'(icp) - 1.1 * dut.K_TRIM / (c2_count - c1_count) <= 0.5
+                  && real'(icp) - 1.1 * dut.K_TRIM / (c2_count - c1_count) >= -0.5,
+                  $sformatf("a word 10 %% up gives code %0d, 1.1 x %0d / (c2 - c1) = %.2f rounded", icp, dut.K_TRIM,
+                            1.1 * dut.K_TRIM / (c2_count - c1_count)));
             wait_settled(2000, cycles);
-            target = to_word(8.75 * 0.95);
+            target = to_word(8.75 * 0.96);
             check(word_value(target) > reach_word(expected, calibrated, 1'b0),
-                  $sformatf("word %.4f, 5 %% down, lies inside the reach", word_value(target)));
+                  $sformatf("word %.4f, 4 %% down, lies inside the reach", word_value(target)));
             write_word(target);
             wait_code(cycles);
             check(icp == 6'(scaled_code(c1_count, c2_count, calibrated, target, 1'b1)) && icp < 6'(code)
                   && calibrations == 0,
-                  $sformatf("a word 5 %% down, judged against the calibration, gives code %0d", icp));
+                  $sformatf("a word 4 %% down, judged against the calibration, gives code %0d", icp));
             wait_settled(2000, cycles);
         end
 
@@ -765,9 +766,11 @@ module sequencer_tb;
         end
 
         // Clamp the scaled code at 1
-        // A ring 2.2 times too fast with a steep gain puts word 12.0 in band 15
-        // with c2 - c1 above 504, so word 6.0 in its reach rounds to code 0.
-        ring_slope = 4.78;
+        // A ring 2.2 times too fast with a steep gain puts word 12.0 in band 15,
+        // 575 counts at 0.85 V, with c1 = 275 and c2 - c1 = 600, above K_TRIM.
+        // The reach's low end, c1 less a quarter of the slope, is 125 counts, so
+        // word 6.0 (128) lies in the reach and rounds to code 0.
+        ring_slope = 600.0 / (0.2 * 575.0);
         for (int b = 0; b < 16; b++) ring_scale[b] = 575.0 / 256.0 * 1.2e9 / (1.6e9 / (1.0 + 0.13 * 15));
         calibrate_at(20'hC_0000, cycles);
         begin
