@@ -82,7 +82,9 @@ let slide = 5e-12
 let reach = 250e-12
 
 * Each setting has a short run for the period, which sets the time step of the long run to
-* a fiftieth of it. The long run starts from the same power-up and counts every divider
+* a fiftieth of it. At vctrl 0.5 V the ring slows for longer after power-up: measured from
+* 40 ns, the period read 15 % or more short of the long run's at tt and ff, and the run failed,
+* so the slow run measures its period from 110 ns. The long run starts from the same power-up and counts every divider
 * period. Periods after the settling time also carry the margins, and they hold the whole
 * sequence once with 40 periods to spare. The run then stops, the retimer's d moves to the
 * sliding source, and the run resumes for the window sweep: one data edge a ring period,
@@ -128,9 +130,9 @@ foreach setting 1 2
   alter vb2 dc = $&bit
   alter vb3 dc = $&bit
   if $setting = 2
-    tran 20p 80n 0 40p
-    meas tran ta when v(cka)=half rise=1 td=40n
-    meas tran tb when v(cka)=half rise=5 td=40n
+    tran 20p 150n 0 40p
+    meas tran ta when v(cka)=half rise=1 td=110n
+    meas tran tb when v(cka)=half rise=5 td=110n
     let period = (tb - ta) / 4
   else
     tran 5p 20n 0 5p

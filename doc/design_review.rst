@@ -6,16 +6,26 @@ specification and the plan. Each finding below was worked through with a
 concrete case, the plan was fixed, and no limit was eased. A second reading of
 the plan added cases R1 to R4, and the review of the first transistor loop
 added FL1 to FL12. The last column names the test or run that covers each
-finding, or says that the part is not built yet. The ring is now drawn and
-extracted (``layout/ring.tcl``). DR1, DR13 and FL12 give figures of the CI run
-of commit 0f1989b (``.ci/run`` on a clean clone), on the extracted ring. Unless
-a row names another run, the other rows give figures of the CI run of commit
-85708a5, on the schematic netlists with estimated wire loads, before the ring
-was drawn. The review of the calibrated loop and the drawn ring added CR1 to
-CR7, and the review of the plan's changes after it added PC1 to PC4. Their
-rows name the runs of ``doc/failures/ring-wide-bank.md`` and
-``doc/failures/ring-reach-levels.md`` (extracted ring), and most of their
-fixes wait for the ring with the wider bank.
+finding, or says that the part is not built yet. Unless a row names another
+run, its figures come from the CI run of commit 85708a5 (``.ci/run`` on a clean
+clone), on the schematic netlists with estimated wire loads, before the ring
+was drawn.
+
+The review of the calibrated loop and the drawn ring added CR1 to CR7, and the
+review of the plan's changes after it added PC1 to PC4. The ring is now drawn
+and extracted (``layout/ring.tcl``) with the bank of attempt 7 of
+``doc/failures/ring-wide-bank.md`` (MIM units of 1.35 um) and 5 fF of route
+load on p1 and p2. The sequencer's reach runs from vctrl 0.70 to 1.00 V and
+K_TRIM is 576. CR1, CR2, CR5, CR7, PC1, PC2 and PC4 are built, and CR3, CR4,
+CR6 and PC3 are not. The rows that cite the present design give figures of
+runs on commit 098809a with the divider bench's slow-period fix, on the
+extracted ring: the ring bench (``signoff sim signoff/delmash.toml ring
+--corner C``), the model bench fitted to block runs on that ring (``signoff
+sim signoff/delmash.toml model --corner C``) and the word sweep (``make
+sweep``, which writes ``doc/word_sweep.md``). Still open are the trim's aim
+of 1.3 MHz (CR7) and the crossings. At ff 125 C 1.71 V the ring misses
+range_low (CR1) and the model's bandwidth exceeds 3 MHz (FL6), and at ss
+-40 C 1.71 V the model bench stops on a vforce tap (DR7).
 
 .. list-table::
    :header-rows: 1
@@ -31,15 +41,18 @@ fixes wait for the ring with the wider bank.
        at ss, and an extracted ring runs at 0.45 to 0.8 of its schematic, so
        the top of the range is lost at ss.
      - Blocks rows
-     - Size at the worst corner with wire loads: band 0 at 1.2 V at least
-       1.6 GHz at ss, band 15 at 0.5 V at most 0.45 GHz at ff, switching pair
-       at minimum length, bank ratio about 3.5.
-     - Ring bench at tt, ss and ff (band0_1v2_ghz, band15_0v5_ghz). The
-       extracted ring runs band 0 at 1.2 V at 1.81, 1.40 and 2.39 GHz and
-       band 15 at 0.5 V at 0.29, 0.29 and 0.33 GHz at tt, ss and ff, about
-       0.53 of its schematic's speed, once the fixed MIM unit was given back
-       (doc/failures/ring-extracted-speed.md). Its wiring lowers the bank
-       ratio to about 2.4 at 0.85 V, and band overlap is 401 to 772 %.
+     - Size at the worst corner with wire and route loads, judged at the ends
+       of the sequencer's reach: band 0 at 1.00 V at least 1.2 GHz
+       (range_high) and band 15 at 0.70 V at most 0.6 GHz (range_low) at
+       every corner, switching pair at minimum length, bank ratio 2.8 to 3.2
+       at 0.85 V (CR1).
+     - Ring bench at tt, ss and ff on the extracted ring with route loads.
+       Band 0 at 1.00 V (range_high) runs 1.988, 1.606 and 2.496 GHz, band
+       15 at 0.70 V (range_low) 0.422, 0.366 and 0.537 GHz, and band 0 at
+       1.1 V (band0_reach) 2.092, 1.658 and 2.664 GHz at tt, ss and ff. The
+       bank ratio at 0.85 V is 3.03, 3.20 and 2.82, and band_overlap is
+       119.5, 31.3 and 132.5 %. At the crossings the ring meets every row at
+       ss -40 C and misses range_low at ff 125 C 1.71 V (CR1).
    * - DR2
      - In lock at word 12 clk_div is edge-aligned with clk_ref, so a
        synchronised copy of the reference reads constant and REF_LOST fires.
@@ -79,10 +92,14 @@ fixes wait for the ring with the wider bank.
      - Count with the MASH at the requested word, add a nearest-band step, trim
        at 0.75 and 0.95 V, keep the vctrl part of the ring current at 70 % or
        more at 0.85 V.
-     - Model bench at tt, ss and ff: words 6.00 to 12.00 lock with
-       bandwidth 1.21 to 2.49 MHz and margin at least 59.4 degrees at the
-       code and band that the sequencer chose. The ring's vctrl share is set
-       in its schematic.
+     - Model bench at tt, ss and ff: every calibrated word, 2 % change and
+       reach end locks with bandwidth 1.255 to 1.921, 1.116 to 1.915 and
+       1.336 to 2.053 MHz and margin at least 62.46, 61.9 and 60.44 degrees
+       at the band and code that the sequencer chose. The word sweep
+       (``make sweep``) puts fc at 1.54 to 1.82, 1.48 to 1.81 and 1.63 to
+       2.06 MHz over words 6.00 to 12.00 in steps of 0.1. The ring's vctrl
+       share was not measured on the present ring; an earlier ring with the
+       same fixed part read 57 to 63 % (doc/failures/ring-vctrl-share.md).
    * - DR6
      - A beta-multiplier pump unit gives Icp R1 from 0.73 to 1.49 of nominal
        over corners, and a fallback code gives 0.85 or 3.1 MHz.
@@ -90,11 +107,13 @@ fixes wait for the ring with the wider bank.
      - Pump unit from a V/R reference on res_high_po matched to R1, a 6-bit DAC
        of 0.5 uA units, code clamped to 1..63.
      - Bias bench prints unit_r1_mv, 9.96, 9.46 and 10.45 mV at tt, ss
-       and ff against 10 mV within 10 %. The pump's DAC of 0.5 uA units is
-       in its schematic. rtl/sequencer.sv clamps the code to 1..63; the model
-       bench runs the trimmed code at every word and corner (codes 6 to 9 at
-       tt, 11 to 15 at ss, 4 to 7 at ff) and the fault pump_mirror_half
-       (DAC unit mirror at half ratio) fails spec:bandwidth.
+       and ff against 10 mV within 10 % (CI run of commit 85708a5). The
+       pump's DAC of 0.5 uA units is in its schematic. rtl/sequencer.sv
+       clamps the code to 1..63, also when it scales the code with the word
+       (PC2). The word sweep (``make sweep``) locks with codes 6 to 9 at tt,
+       9 to 16 at ss and 4 to 7 at ff. The planted fault pump_mirror_half
+       (DAC unit mirror at half ratio) is listed in signoff/delmash.toml to
+       fail spec:bandwidth.
    * - DR7
      - No block makes the forcing voltages, and an NMOS switch cannot pass
        1.0 V at ss.
@@ -103,8 +122,12 @@ fixes wait for the ring with the wider bank.
        vctrl and C1, off in lock.
      - vforce bench and the rows vforce_settle and vforce_error of
        signoff/delmash.toml. vctrl settles within 1 mV in 172, 226 and
-       128 ns at tt, ss and ff. The model carries vforce as the measured
-       ladder resistance and tap levels (benches/blocks.py, vforce).
+       128 ns at tt, ss and ff (CI run of commit 85708a5). The model carries
+       vforce as the measured ladder resistance and tap levels
+       (benches/blocks.py, vforce). At the crossing ss -40 C 1.71 V the model
+       bench (``--at temp=-40``) stops, because the transmission gate onto
+       vctrl at the 0.95 V tap (0.90 V at 1.71 V) measures 138 kOhm, over the
+       bench's bound of 100 kOhm (signoff/pending, crossings).
    * - DR8
      - MASH quantisation jitter was budgeted five times too small.
      - Degrades jitter margin
@@ -116,11 +139,13 @@ fixes wait for the ring with the wider bank.
        80 to 100 ps near word 6 at ss, so relock to 100 ps is never seen.
      - Blocks relock_time at ss
      - The model subtracts the modulator phase filtered by the fitted loop.
-     - Model bench: relock_us for 2 % changes within a band, both
-       directions, judged on the residual after the modulator phase filtered
-       by the fitted loop (benches/model.py); 6.01 to 6.1302 at ss relocks in
-       1.53 us. At ff, words 6.0 to 6.5 lock in band 15 below its reach and
-       recalibrate instead (signoff/pending, model_ff_low_words).
+     - Model bench: relock_us counts every 2 % change from each calibrated
+       word (6.01 among them), both directions, with its whole time. It is
+       judged on the residual after the modulator phase filtered by the loop
+       held at the end of the change (benches/model.py,
+       doc/failures/model-recalibrated-relock.md). relock_us reads 1.19 to
+       1.23, 1.50 to 1.64 and 0.90 to 1.00 us at tt, ss and ff, and no
+       change recalibrates.
    * - DR10
      - Small word steps add up and walk vctrl out of the band while LOCK holds.
      - Wrong LOCK pin
@@ -128,7 +153,8 @@ fixes wait for the ring with the wider bank.
        sum recalibrates at +/- 3; a 16-window time-out sets NO_LOCK.
      - Logic bench cases word_in_reach, word_out_of_reach, ramp_dr10 (a walk
        of 14 steps of -2.9 %), ramp_capped_1pct, ramp_capped_4pct and
-       single_step_3pct; the model bench runs each word's reach edges (FL6).
+       single_step_3pct; the model bench judges both reach ends of every
+       calibrated word (FL6).
    * - DR11
      - The band search never counts band 0, and NO_BAND can fire at legal
        words.
@@ -157,7 +183,9 @@ fixes wait for the ring with the wider bank.
      - benches/bands.py takes overlap_pct signed and in code order.
        tests/test_bands.py covers a swapped pair in both orders, a missing
        band and a garbled line. The planted fault bank_switch_off ties off
-       bit 3's switch in stage 1 and fails band_overlap at -489 to -1122 %.
+       bit 3's switch in stage 1. Regenerated for the present ring, it fails
+       band_overlap at tt at -304.5 %, since band 8 runs 1.117 GHz and band 7
+       0.927 GHz at 0.85 V (extracted ring).
    * - DR14
      - The CI time table was mis-added.
      - Degrades margin
@@ -207,9 +235,10 @@ fixes wait for the ring with the wider bank.
      - C2 is 0.93 pF (one 21.4 um plate) and the amplifier's inputs are NMOS
        W24/L2 nf6 and PMOS W48/L2 nf12; the model carries the vctrl
        capacitance measured by an AC run.
-     - Model bench: cvctrl_pf 0.23 to 0.34 pF and c2_total_pf 1.19, 1.31
-       and 1.08 pF at tt, ss and ff; pm_3mhz_deg (the loop forced to fc
-       3 MHz) 59.5, 55.7 and 61.9 degrees (doc/failures/filter-c2-amplifier-load.md).
+     - Model bench on the schematic ring (CI run of commit 85708a5):
+       cvctrl_pf 0.23 to 0.34 pF and c2_total_pf 1.19, 1.31 and 1.08 pF at
+       tt, ss and ff, and pm_3mhz_deg (the loop forced to fc 3 MHz) 59.5,
+       55.7 and 61.9 degrees (doc/failures/filter-c2-amplifier-load.md).
    * - FL2
      - The pump bench and the loop disagree on static phase.
      - Decides static_phase
@@ -245,13 +274,16 @@ fixes wait for the ring with the wider bank.
      - The ring benches use an ideal 10 uA bias, and a word inside a band's
        reach may meet the gain's fall above 0.85 V at ss.
      - Could block bandwidth at ss
-     - Ring, tuning and divider benches are fed from the bias cell; a band's
-       reach ends at c2 - d/4 above and c1 - d/4 below.
-     - Model bench: bandwidth at both reach edges of word 9.0 at every
-       corner (reach_fc_low_mhz 1.14, 1.07, 1.17; reach_fc_high_mhz 2.87,
-       2.51, 2.81; reach_pm_deg at least 58.7) (doc/failures/model-reach.md).
-       The ring at the crossings is run at ss -40 C and ff 125 C only
-       (signoff/pending, crossings).
+     - Ring, tuning and divider benches are fed from the bias cell. A band's
+       reach runs from c1 - d/4 to c2 + d/4 (d = c2 - c1), vctrl 0.70 to
+       1.00 V, clear of the fold and the compression that held no loop over
+       0.65 to 1.05 V (doc/failures/model-reach-fold.md).
+     - Model bench: fc and margin at both reach ends of every calibrated
+       word at tt, ss and ff, lowest fc 1.21, 1.12 and 1.34 MHz. At the
+       crossing ff 125 C 1.71 V (``--at temp=125 --at vdd=1.71``) the model
+       bench gives bandwidth 1.185 to 3.215 MHz, three figures above 3 MHz,
+       and margin at least 59.98 degrees. At ss -40 C it stops on the vforce
+       tap (DR7). Both crossings stay open (signoff/pending, crossings).
    * - FL7
      - Each loop corner ran 32 CPU minutes and CI 200 CPU minutes.
      - Blocks landing on a smaller machine
@@ -296,34 +328,53 @@ fixes wait for the ring with the wider bank.
      - Blocks CI and lock at ss
      - Band 0 at 1.1 V at least 1.21 GHz at ss, a row of the project's own;
        the fault patches the layout script and the schematic together.
-     - Row band0_reach on the extracted ring: 1.757, 1.367 and 2.317 GHz
-       at tt, ss and ff (ring bench). The fault bank_switch_off patches
-       layout/ring.tcl and circuits/ring.sch together; LVS still matches and
-       band_overlap fails at every corner. bank_via_missing, a via left out
-       of the layout script, fails lvs in signoff/delmash_ring.toml.
+     - Row band0_reach on the extracted ring with route loads: 2.092, 1.658
+       and 2.664 GHz at tt, ss and ff (ring bench). The fault bank_switch_off
+       patches layout/ring.tcl and circuits/ring.sch together and fails
+       band_overlap at tt (DR13). bank_via_missing, a via left out of the
+       layout script, fails lvs in ``signoff run signoff/delmash_ring.toml``,
+       which passes DRC (Magic and KLayout) and LVS on the present ring.
    * - CR1
      - Relock within a band holds only at the words the model bench keeps:
        word 9.0 at ss lies outside band 4's reach, words 6.0 to about 7.3
        at ff lie below band 15's, and the bench leaves a change that
        recalibrates out of relock_us.
      - Blocks relock_time at ss and ff
-     - A wider bank (band 0 over band 15 about 3.6 or more at 0.85 V), a
-       gain near 0.8 f per volt over a reach of 0.65 to 1.05 V, and a model
-       bench that counts every change from a calibrated word.
-     - Not mended (signoff/pending, relock_in_band). Four wider banks were
-       drawn and extracted: ratio 5.3 to 6.0, and band_overlap missed at ss
-       (-0.3 to -15 % on the pair of bands 0 and 1, -199 % with bands out
-       of order) while the nearest band held the word plus and minus 2 % at
-       tt and ff and within 0.6 % at ss (ring-wide-bank.md).
+     - The ring of attempt 7 of ring-wide-bank.md (MIM units of 1.35 um),
+       a reach of vctrl 0.70 to 1.00 V, and a model bench that counts every
+       2 % change from a calibrated word with its whole time
+       (model-recalibrated-relock.md). The bank ratio at 0.85 V is 2.8 to
+       3.2 rather than about 3.6. At this reach the gain of band 0 at ss is
+       0.54 f per volt, so its reach spans little more than the step to
+       band 1. With the larger steps of a ratio of 3.6 to 4.0, attempt 5
+       missed band_overlap at ss (5 % against at least 25 %) and attempt 6
+       held it with 0.4 % to spare. Smaller units bring every step to about
+       three quarters of attempt 5's (band_overlap 31.3 % at ss), and the
+       ring still reaches word 12 plus 2 % and word 6 less 2 % at the reach
+       ends. The gain inside the reach is 0.54 to 1.96 f per volt over bands
+       and corners, not 0.8.
+     - Model bench at tt, ss and ff: no 2 % change recalibrates, and
+       relock_us reads 1.19 to 1.23, 1.50 to 1.64 and 0.90 to 1.00 us. The
+       word sweep (``make sweep``) finds no change that recalibrates at any
+       word, worst relock 1.24, 1.69 and 1.00 us. At the crossing ff 125 C
+       1.71 V the ring bench (``--at temp=125 --at vdd=1.71``) reads
+       range_low 0.695 GHz against at most 0.6 GHz, and in the model bench
+       with the same settings the 2 % changes from words 6.00 to 6.13
+       recalibrate (relock up to 13.64 us), because band 15 locks at vctrl
+       0.616 V, below its reach. This stays open (signoff/pending,
+       crossings).
    * - CR2
      - The routes from the ring's pins to the output buffer and the retimer
        carry no load, and about 5 fF on each node costs band 0 some 16 % at
        ss.
      - Blocks band search at word 12 at ss once the top is drawn
-     - 5 fF on p1 and p2 in delmash_core and every bench that holds the ring.
-     - Not built (signoff/pending, route_loads). A ring bench variant with
-       the loads gave band 0 at 1.1 V 1.234 GHz at ss and 1.581 GHz at tt
-       against 1.367 and 1.757 GHz without (ring-reach-levels.md).
+     - 5 fF on p1 and p2 (Cw13 and Cw14) in delmash_core, and the same
+       loads in every ring deck (benches/ring.sp, ring_alone.sp,
+       ring_tuning.sp and divider.sp) and in the model's block runs.
+     - tests/test_blocks.py checks that the ring and divider decks of the
+       block runs carry the loads. Ring bench with the loads: band 0 at
+       1.00 V runs 1.606 GHz at ss, against the 1.224 GHz that word 12 plus
+       2 % needs (DR1).
    * - CR3
      - The pump's pulse charges are measured at the code of word 12 alone,
        and the mismatch samples run at code 14, which no word uses.
@@ -352,9 +403,10 @@ fixes wait for the ring with the wider bank.
        files, when the checkout differs.
      - tests/test_fit.py and tests/test_logic_bench.py (a changed circuit
        file, a missing layout script and a file with no record each fail
-       before any case). tests/cases/model_tt.params regenerated by
-       ``make cases`` on the extracted ring (lock 14.04 to 14.19 us at tt);
-       the logic bench passes its 41 cases on it.
+       before any case). tests/cases/model_tt.params is regenerated by
+       ``make cases`` on the extracted ring of the present design. The logic
+       bench passes its 43 cases on it (``signoff sim signoff/delmash.toml
+       logic``).
    * - CR6
      - The 300 pF of vdda decoupling behind the spur figure, about
        37,000 um2 as MOS capacitance, has no area.
@@ -366,24 +418,40 @@ fixes wait for the ring with the wider bank.
      - The trim sets fc at 1.27 to 2.40 MHz, 1.87 MHz at word 6 at tt, where
        the modulator's quantisation alone gives about 26 ps rms.
      - Puts the jitter row at risk near word 6
-     - Trim for fc near 1.3 MHz at every word and corner, at least 1.05 MHz
-       at every reach end.
-     - Not mended (signoff/pending, trim_bandwidth); it waits for the ring
-       with the flatter gain of CR1.
+     - K_TRIM 576, with the code scaled with the word inside the reach
+       (PC2). The K_TRIM search (``python3 benches/model.py --reach`` on the
+       three corners' fitted parameter files) finds that fc near 1.3 MHz at
+       the calibrations and at least 1.05 MHz at every reach end cannot both
+       hold, since the gain across a reach spans up to 2 to 1. K_TRIM 576
+       holds every reach end at 1.122 MHz or more.
+     - Model bench: fc at the calibrated words 1.53 to 1.81, 1.47 to 1.76
+       and 1.63 to 1.85 MHz at tt, ss and ff, and from 1.21, 1.12 and
+       1.34 MHz at the reach ends. The aim of 1.3 MHz is not met
+       (signoff/pending, trim_bandwidth), and the jitter near word 6 waits
+       for the noise bench (DR8).
    * - PC1
      - A 2 % change outward from a reach edge always recalibrates.
      - Would fail relock_time whatever the ring does
      - Changes start from calibrated words only; a reach edge is judged for
        bandwidth, margin and a change back inside.
-     - Not built (signoff/pending, relock_in_band). The model bench judges the
-       reach edges of word 9.0 alone.
+     - Model bench at tt, ss and ff. From each calibrated word both reach
+       ends are judged for fc, margin and a 2 % change back inside, which
+       counts in relock_us, and no change recalibrates (DR9). The change
+       from one reach end to the other is printed (end_to_end_recal,
+       end_to_end_us) and kept out of relock_us, and a word just outside the
+       reach must recalibrate (reach_probe_misses). The word sweep (``make
+       sweep``) runs the same checks at every word.
    * - PC2
      - With the code of the calibrated word, fc falls as 1/N across a reach
        and under 1 MHz at the top of a fast band's reach.
      - Blocks bandwidth at reach tops
-     - Scale the pump code with the word for every word taken inside the
-       reach.
-     - Not built (signoff/pending, relock_in_band).
+     - rtl/sequencer.sv scales the pump code with every word taken inside
+       the reach, code = round(K_TRIM x word / (calibrated word x
+       (c2 - c1))), clamped to 1..63.
+     - Model bench: fc at the reach ends from 1.21, 1.12 and 1.34 MHz at tt,
+       ss and ff, and the change from one reach end to the other. The word
+       sweep (``make sweep``) gives 1.21 to 1.93, 1.11 to 1.88 and 1.38 to
+       2.03 MHz at the reach ends.
    * - PC3
      - The pump bench cannot know the lock codes, which come from the model
        bench and move.
@@ -398,4 +466,9 @@ fixes wait for the ring with the wider bank.
      - Calibrate in CI at the words either side of each band change; sweep
        words 6.00 to 12.00 in steps of 0.1 as a make target with recorded
        results.
-     - Not built (signoff/pending, word_sweep).
+     - The model bench calibrates at the words 0.5 % either side of each
+       band change and at 6.00, 12.00, 6.01, 9.0, 9.55 and 11.99. It prints
+       cpu_s 356.4, 363.5 and 322.6 s at tt, ss and ff (block runs and
+       model), above the budget of 5 CPU minutes a corner
+       (signoff/pending, bench_cpu). ``make sweep`` runs 61 words a corner
+       and writes doc/word_sweep.md.

@@ -1,6 +1,6 @@
 # Bank off-capacitance of the extracted ring at 18 to 22 % of band 0's load
 
-The ring bench measures the off-capacitance of the bank on the extracted ring with its 5 fF route loads. It holds p1 at mid-rail with 1 V of AC at 1 GHz and vctrl at 0.85 V, and reads the capacitance of p1 with every switch off (band 0's load, C0) and with each bit on alone. The ratio k of each bit's plate (sw10 to sw13) to p1 with the switch off splits the change into the MIM and its plate, and the off bit adds dC (1 - k) / k. The bank adds 20.2, 22.0 and 18.1 % of C0 at tt, ss and ff, against the 10 % aimed for.
+The ring bench measures the off-capacitance of the bank on the extracted ring with its 5 fF route loads. The figures below are from the earlier ring, whose bank units were 1.1 um MIMs. It holds p1 at mid-rail with 1 V of AC at 1 GHz and vctrl at 0.85 V, and reads the capacitance of p1 with every switch off (band 0's load, C0) and with each bit on alone. The ratio k of each bit's plate (sw10 to sw13) to p1 with the switch off splits the change into the MIM and its plate, and the off bit adds dC (1 - k) / k. The bank adds 20.2, 22.0 and 18.1 % of C0 at tt, ss and ff, against the 10 % aimed for.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -21,4 +21,7 @@ With p1 alone held, the operating point at ss left all three stages in their hig
 
 ## Fix
 
-Not mended, and the pending item ring_switch_offcap stands. The ring's new bank must bring the plates' wiring down as it raises the bank ratio, for example with shorter plate runs kept clear of the select lines.
+Not mended, and the pending item ring_switch_offcap stands. On the ring in the tree, with 1.35 um units and the
+switches of bits 0 and 1 doubled to keep the bands in order (ring-wide-bank.md), the same run in the ring bench
+(`signoff sim signoff/delmash.toml ring --corner C`, offcap_pct) reads 22.6, 26.4 and 21.3 % of C0 (44.5, 42.9 and
+44.5 fF) at tt, ss and ff. Shorter plate runs kept clear of the select lines remain the next step.

@@ -23,8 +23,7 @@ ss, where word 12 would then lock near vctrl 1 V, above its band's reach.
 
 ## Fix
 
-Not mended. The bench change would fail range_low at ff, a model bench that counts a change that recalibrates with
-its whole time in relock_us would fail relock_time at ss and ff (the CR1 records of the CI run of 272d3ba), and the
-route loads put word 12 at ss above its band's reach. These rows are met today, so the three changes wait for the
-ring with the wider bank (ring-wide-bank.md). The figures above stand as the measurement of the present
-ring's off-capacitance on the extracted netlist.
+The ring was redrawn with a larger bank of 1.35 um units (ring-wide-bank.md, attempt 7), and the sequencer's reach
+was set to 0.70 to 1.00 V (model-reach-fold.md). The ring bench now judges its rows at 0.70, 0.85 and 1.00 V with
+5 fF of route load on p1 and p2 in every deck, and band 15 runs 0.537 GHz at 0.70 V at ff. The figures above stand
+as the measurement of the earlier ring.
