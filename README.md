@@ -29,9 +29,11 @@ the logic are not joined in one top netlist yet (`signoff/pending`, top_with_log
 The ring oscillator with its bank is drawn (`layout/ring.tcl`), and every bench that holds the ring (ring, divider,
 model and loop) simulates its extracted netlist, capacitance only, with the other blocks as schematics. The pump,
 bias, refbuf and vforce benches simulate schematics, and the logic bench simulates RTL; the Netlist column says which.
-signoff reports every row as "met on the schematic" while any block of its bench has no layout. The figures are from
-the CI run of commit 0f1989b (`.ci/run` on a clean clone, which runs `signoff run` on `signoff/delmash.toml` and on
-`signoff/delmash_ring.toml`). Where a row has several values at a corner (16 mismatch samples, or one value a word),
+signoff reports every row as "met on the schematic" while any block of its bench has no layout. The loop, model,
+ring, divider and logic figures are from `signoff sim signoff/delmash.toml BENCH --corner C` runs on the design of
+commit 098809a (the divider bench as fixed in d97a6f1); the pump, pump_amp, bias, refbuf and vforce figures, whose
+blocks did not change, are from the CI run of commit 0f1989b (`.ci/run` on a clean clone, which runs `signoff run` on
+`signoff/delmash.toml` and on `signoff/delmash_ring.toml`). Where a row has several values at a corner (16 mismatch samples, or one value a word),
 the worst is given, and a row with two limits gives its range. Rows that are not met or not built stand in
 `signoff/pending`.
 
@@ -39,49 +41,51 @@ the worst is given, and a row with two limits gives its range. Rows that are not
 |---|---|---|---|---|---|---|---|---|
 | lock_tt | at least 1 |  | 1 |  |  | loop | extracted ring | met |
 | lock_all | at least 1 |  | 1 | 1 | 1 | loop | extracted ring | met |
-| static_phase | at most 120 | ps | 9.85 | 9.89 | 17.5 | loop | extracted ring | met |
-| ref_spur | at most -30 | dBc | -43.0 | -42.0 | -43.2 | loop | extracted ring | met |
-| power | at most 18 | mW | 3.47 |  |  | loop | extracted ring | met |
-| duty (stretch) | 45 to 55 | % | 48.4 | 53.0 | 45.04 | loop | extracted ring | met |
-| agree_phase_step | at most 20 | % | 6.72 | 2.29 | 2.92 | loop | extracted ring | met |
-| agree_freq_step | at most 20 | % | 4.53 | 4.47 | 5.85 | loop | extracted ring | met |
+| static_phase | at most 120 | ps | 16.0 | 24.1 | 13.2 | loop | extracted ring | met |
+| ref_spur | at most -30 | dBc | -42.5 | -41.7 | -42.7 | loop | extracted ring | met |
+| power | at most 18 | mW | 3.63 |  |  | loop | extracted ring | met |
+| duty (stretch) | 45 to 55 | % | 48.5 | 53.0 | 45.1 | loop | extracted ring | met |
+| agree_phase_step | at most 20 | % | 6.73 | 3.83 | 3.70 | loop | extracted ring | met |
+| agree_freq_step | at most 20 | % | 5.57 | 5.27 | 6.34 | loop | extracted ring | met |
 | route_violations | at most 0 |  |  |  |  | flow |  | not built (flow), pending |
 | setup_slack | at least 0 | ns |  |  |  | flow |  | not built (flow), pending |
 | hold_slack | at least 0 | ns |  |  |  | flow |  | not built (flow), pending |
 | logic_failures | at most 0 |  | 0 |  |  | logic | RTL | met |
-| logic_cases | at least 9 |  | 41 |  |  | logic | RTL | met |
+| logic_cases | at least 9 |  | 43 |  |  | logic | RTL | met |
 | reset_unknowns | at most 0 |  | 0 |  |  | logic | RTL | met |
 | static_phase_mismatch | at most 120 | ps | 59.4 | 66.9 | 58.4 | pump | schematic | met |
-| lock_time | at most 20 | us | 14.19 | 14.15 | 16.67 | model | extracted ring | met |
-| relock_time | at most 3 | us | 1.21 | 1.58 | 0.93 | model | extracted ring | met |
-| bandwidth | 1 to 3 | MHz | 1.30 to 2.40 | 1.31 to 2.31 | 1.27 to 2.39 | model | extracted ring | met |
-| phase_margin | at least 50 | deg | 61.9 | 59.8 | 59.8 | model | extracted ring | met |
-| frac_spur (stretch) | at most -40 | dBc | -34.8 | -36.7 | -33.1 | model | extracted ring | printed, missed at every corner (dither off) |
+| lock_time | at most 20 | us | 13.81 | 13.82 | 15.82 | model | extracted ring | met |
+| relock_time | at most 3 | us | 1.23 | 1.64 | 1.00 | model | extracted ring | met |
+| bandwidth | 1 to 3 | MHz | 1.26 to 1.92 | 1.12 to 1.92 | 1.34 to 2.05 | model | extracted ring | met |
+| phase_margin | at least 50 | deg | 62.5 | 61.9 | 60.4 | model | extracted ring | met |
+| frac_spur (stretch) | at most -40 | dBc | -33.0 | -33.9 | -33.5 | model | extracted ring | printed, missed at every corner (dither off) |
 | jitter | at most 35 | ps |  |  |  | noise |  | not built (noise), pending |
-| range_low | at most 0.6 | GHz | 0.293 | 0.289 | 0.327 | ring | extracted ring | met |
-| range_high | at least 1.2 | GHz | 1.81 | 1.40 | 2.39 | ring | extracted ring | met |
-| band_overlap | at least 25 | % | 749 | 401 | 772 | ring | extracted ring | met |
+| range_low | at most 0.6 | GHz | 0.422 | 0.366 | 0.537 | ring | extracted ring | met |
+| range_high | at least 1.2 | GHz | 1.99 | 1.61 | 2.50 | ring | extracted ring | met |
+| band_overlap | at least 25 | % | 120 | 31.3 | 132 | ring | extracted ring | met |
 | divider_moduli | at most 0 |  | 0 | 0 | 0 | divider | extracted ring | met |
 | bias_startup | at least 1 |  | 1 | 1 | 1 | bias | schematic | met |
 | ref_chatter | at most 10 | MHz | 0.0379 | 0.0370 | 0.0413 | refbuf | schematic | met |
 | vforce_settle (own row) | at most 320 | ns | 171.5 | 226.4 | 127.6 | vforce | schematic | met |
 | vforce_error (own row) | at most 1 | mV | 0.006 | 0.082 | 0.0002 | vforce | schematic | met |
-| retime_setup (own row) | at least 0 | ps | 331 | 436 | 235 | divider | extracted ring | met |
-| retime_hold (own row) | at least 0 | ps | 29.9 | 34.1 | 27.5 | divider | extracted ring | met |
+| retime_setup (own row) | at least 0 | ps | 238 | 315 | 184 | divider | extracted ring | met |
+| retime_hold (own row) | at least 0 | ps | 29.7 | 24.2 | 26.2 | divider | extracted ring | met |
 | retime_slips (own row) | at most 0 |  | 0 | 0 | 0 | divider | extracted ring | met |
-| band0_reach (own row) | at least 1.21 | GHz | 1.76 | 1.37 | 2.32 | ring | extracted ring | met |
+| band0_reach (own row) | at least 1.21 | GHz | 2.09 | 1.66 | 2.66 | ring | extracted ring | met |
 | dump_offset (own row) | at most 5 | mV | 3.98 | 3.63 | 4.00 | pump | schematic | met |
 | amp_overshoot (own row) | at most 20 | % | 1.67 | 0.002 | 8.12 | pump_amp | schematic | met |
-| switch_drift (own row) | -0.1 to 0.1 | % | 0.0007 | -0.0016 | -0.0010 | ring | extracted ring | met |
-| range_high, ring alone (signoff/delmash_ring.toml) | at least 1.2 | GHz | 1.79 | 1.38 | 2.38 | ring (ring_alone.sp) | extracted ring | met |
+| switch_drift (own row) | -0.1 to 0.1 | % | -0.0006 | 0 | 0 | ring | extracted ring | met |
+| range_high, ring alone (signoff/delmash_ring.toml) | at least 1.2 | GHz | not printed | 1.68 | 2.77 | ring (ring_alone.sp) | extracted ring | met |
 
 The ring's own configuration passes DRC (Magic's full rules and the kit's KLayout deck), LVS (65 devices and 10
-ports) and extraction (238 fF of wiring, 1,954 um2), and its SIGNOFF PASS closes that configuration. Its planted
+ports) and extraction (291 fF of wiring, 2,564 um2), and its SIGNOFF PASS closes that configuration (`signoff run
+signoff/delmash_ring.toml` on commit 098809a, which prints range_high of the ring alone at ss, 1.68 GHz, and its
+spread to 2.77 GHz at ff). Its planted
 fault, a via left out under a bank switch's plate tab, fails lvs. In `signoff/delmash.toml` the planted bank fault
-(bit 3's switch tied off in layout and schematic together) fails band_overlap at every corner (-489 to -1122 %).
+(bit 3's switch tied off in layout and schematic together) fails band_overlap (-304.5 % at tt, the one corner run for this ring).
 
 The loop bench is the transistor loop at integer word 12, with the band and pump code that the fitted model's own
-calibration picks (band 3, 0 and 9 and code 9, 15 and 7 at tt, ss and ff). vctrl starts at its lock value with the
+calibration picks (band 4, 2 and 8 and code 9, 16 and 7 at tt, ss and ff). vctrl starts at its lock value with the
 reference 1 ns late, the reference steps up 0.5 % with continuous phase at 0.6 us, and the run ends at 2.4 us.
 vdda comes through a package resistance and inductance with decoupling, and fb drives the logic's clk_div load.
 Locked means that over the last 20 reference cycles the ref-to-fb offset spreads less than 20 ps and the mean ring
@@ -118,7 +122,8 @@ Run the unit tests and the RTL benches:
 make test
 ```
 
-`make model` runs the loop model over the words at tt, `make logic` runs the logic bench around the model, and `make
+`make model` runs the loop model over the words at tt, `make sweep` runs it over words 6.00 to 12.00 in steps of
+0.1 at tt, ss and ff (outside CI, for its CPU time) and records every word in `doc/word_sweep.md`, `make logic` runs the logic bench around the model, and `make
 cases` rewrites `tests/cases/model_tt.params`, the typical model parameters that the logic bench reads, from a model
 bench run at tt. The file records the sha256 of each circuit and layout source that it was fitted from, and the logic
 bench stops before its first case, naming each file that differs, when the checkout no longer matches, so you must
@@ -165,6 +170,9 @@ same deck, and one ss sample alone on an idle core takes 25.8 CPU seconds (6.9 m
 machine (`time signoff sim signoff/delmash.toml BENCH --corner C`), the model bench takes 6.3 CPU minutes at ss,
 over its budget, the ring bench 3.2 minutes at ff, over its budget of 3 (both in signoff/pending, bench_cpu),
 and the divider bench 3.5 minutes at tt, within its 4.
+
+On the design of commit 098809a (`signoff sim` runs with up to ten runs sharing the cores) the loop bench printed
+18.6, 20.4 and 21.4 CPU minutes and the model bench 5.9, 6.1 and 5.4 at tt, ss and ff, and the logic bench 1.1.
 
 ## Documents
 

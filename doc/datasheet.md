@@ -67,9 +67,9 @@ sequencer and the MASH 1-1. clk_ref is the buffered reference and clk_div the re
 | 0xC | STATUS | [0] LOCK, [1] BUSY, [2] REF_LOST, [3] NO_BAND, [4] TRIM_FAIL, [5] BAD_WORD, [6] NO_LOCK, [11:8] BAND, [17:12] ICP | 0 | Bits 2 to 6 are sticky and cleared by writing 1 |
 
 A word written while BUSY waits and restarts calibration with it when the running one ends. A word written in
-the Start step is taken at once. A word inside the band's reach (from the trim counts, ending a quarter of the trim
-span short of the 0.95 V trim point above and reaching a quarter span below the 0.75 V point) is taken without a
-new calibration; one outside it, or a walk of changes whose lock windows add up to 3 counts of slip, recalibrates.
+the Start step is taken at once. A word inside the band's reach (from the trim counts, a quarter of the trim span below
+the 0.75 V count to a quarter above the 0.95 V count, so vctrl 0.70 to 1.00 V) is taken without a new calibration,
+with the pump code scaled with the word and LOCK qualified again over four clean windows; one outside it, or a walk of changes whose lock windows add up to 3 counts of slip, recalibrates.
 
 ## Calibration sequence
 
@@ -77,12 +77,12 @@ Cycles of clk_ref at 100 MHz, from the sequencer's parameters (`rtl/sequencer.sv
 
 | Step | Cycles | What it does |
 |---|---|---|
-| Start | 64 | The forcing ladder holds vctrl and C1 at 0.85 V, the detector is off; band 8 |
+| Start | 32 | The forcing ladder holds vctrl and C1 at 0.85 V, the detector is off; band 8 |
 | Search | 4 x 86 | Binary search over the 16 bands, MSB first, counting clk_div in 64-cycle windows at the requested word |
 | Nearest | 86 | Counts the neighbouring band and keeps the nearer one |
 | Recount | 102 | At band 0 or 15 only, counts it at 1.15 or 0.55 V; NO_BAND if the word is still out of reach |
 | Trim | 2 x 294 | Counts the chosen band at 0.75 and 0.95 V in 256-cycle windows |
-| Arithmetic | 41 + code | Pump code round(K_TRIM / (c2 - c1)) with K_TRIM 504, clamped to 1..63, and the band's reach; if c2 - c1 is not positive, TRIM_FAIL and the nominal code 14 |
+| Arithmetic | 1 to 47 | Pump code round(K_TRIM / (c2 - c1)) with K_TRIM 576, clamped to 1..63, and the band's reach; if c2 - c1 is not positive, TRIM_FAIL and the nominal code 14. A reach that misses the word plus or minus 2 % moves once to the next band and trims again |
 | Close | 16 | vctrl still forced; at its end the ladder lets go, the detector turns on and div_restart pulses |
 | Lock | at least 261 | LOCK after 4 clean 64-cycle windows |
 
@@ -91,98 +91,108 @@ again; a second one in a row stops with NO_LOCK. With MANUAL set, Start goes str
 band and code. A lost reference (no change of the clk_ref Gray count seen in clk_div for 32 cycles) clears LOCK at
 once, sets REF_LOST and the error pin, and holds until the reference returns; then calibration starts again.
 
-Calibration takes 14.0 to 16.7 us from reset release to LOCK over the words and corners (model bench, below).
+Calibration takes 13.7 to 15.8 us from reset release to LOCK over the words and corners (model bench and word sweep,
+below). A word taken inside the reach scales the code as round(K_TRIM x word / (calibrated word x (c2 - c1))).
 
 ## Results
 
 The README's results table gives every row of the specification with its limit, unit, corner and bench. The
-characteristics below come from the same CI run (`.ci/run` on a clean clone of commit 0f1989b). The ring, divider,
-model and loop benches simulate the extracted ring with the other blocks as schematics; the pump, bias and vforce
-benches simulate schematics.
+characteristics below come from `signoff sim signoff/delmash.toml BENCH --corner C` runs of the ring, divider,
+model and loop benches on the design of commit 098809a (the divider bench with its slow-period fix of d97a6f1),
+which simulate the extracted ring with the other blocks as schematics. The pump, bias and vforce rows, whose
+schematics did not change, are from the CI run of commit 0f1989b (`.ci/run` on a clean clone).
 
 | Characteristic | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band and pump code chosen at word 12 | 3, 9 | 0, 15 | 9, 7 | model |
-| vctrl in lock at word 12 (V) | 0.821 | 0.787 | 0.879 | model |
-| Ring gain at lock, word 12 (GHz/V) | 1.44 | 0.85 | 1.70 | model |
-| Loop bandwidth and phase margin at word 12 (MHz, deg) | 1.62, 63.4 | 1.49, 63.4 | 1.62, 62.1 | model |
-| Bandwidth over words 6.00 to 12.00 and reach edges (MHz) | 1.30 to 2.40 | 1.31 to 2.31 | 1.27 to 2.39 | model |
-| Phase margin with the pump forced to fc 3 MHz (deg) | 59.5 | 55.7 | 61.9 | model |
-| Lock time from reset release, worst word (us) | 14.19 | 14.15 | 16.67 | model |
-| Relock after a 2 % change within a band, worst (us) | 1.21 | 1.58 | 0.93 | model |
+| Band and pump code chosen at word 12 | 4, 9 | 2, 16 | 8, 7 | model |
+| vctrl in lock at word 12 (V) | 0.861 | 0.876 | 0.880 | model |
+| Ring gain at lock, word 12 (GHz/V) | 1.47 | 0.84 | 1.81 | model |
+| Loop bandwidth and phase margin at word 12 (MHz, deg) | 1.65, 63.4 | 1.57, 63.2 | 1.72, 62.5 | model |
+| Bandwidth over calibrations, 2 % changes and reach ends (MHz) | 1.26 to 1.92 | 1.12 to 1.92 | 1.34 to 2.05 | model |
+| Phase margin with the pump forced to fc 3 MHz (deg) | 59.5 | 55.8 | 61.9 | model |
+| Lock time from reset release, worst word (us) | 13.81 | 13.82 | 15.82 | model |
+| Relock after a 2 % change, worst, every change counted (us) | 1.23 | 1.64 | 1.00 | model |
 | Capacitance that pump and vforce add to vctrl (pF) | 0.23 to 0.34 | 0.23 to 0.33 | 0.23 to 0.34 | model |
 | C2 with its loads (pF) | 1.19 | 1.31 | 1.08 | model |
 | Detector reset pulse, as the model measures it (ps) | 134 | 172 | 98 | model |
 | Detector reset pulse, pump bench sample 1 (ps) | 194 | 247 | 144 | pump |
-| Pump charge at zero error, code of word 12 (fC a comparison, ps) | +0.047, -10.4 | -0.069, +11.3 | +0.109, -25.4 | model |
-| Static phase of the transistor loop, fb late positive (ps) | -9.8 | +9.9 | -17.5 | loop |
-| Phase drift over the loop's last 500 ns (ps) | -7.4 | -25.0 | +3.1 | loop |
-| Reference spur (dBc) | -43.0 | -42.0 | -43.2 | loop |
-| Supply power at 1.2 GHz (mW) | 3.47 | 2.79 | 4.19 | loop |
-| Output duty cycle (%) | 48.4 | 53.0 | 45.04 | loop |
-| Band 0 at 1.1 and 1.2 V (GHz) | 1.76, 1.81 | 1.37, 1.40 | 2.32, 2.39 | ring |
-| Slowest band at 0.5 V (GHz) | 0.293 | 0.289 | 0.327 | ring |
-| Retimer setup and hold margin, worst modulus (ps) | 331, 29.9 | 436, 34.1 | 235, 27.5 | divider |
+| Pump charge at zero error, code of word 12 (fC a comparison, ps) | +0.059, -13.3 | -0.167, +25.6 | +0.105, -24.6 | model |
+| Static phase of the transistor loop, fb late positive (ps) | -16.0 | +24.1 | -13.2 | loop |
+| Phase drift over the loop's last 500 ns (ps) | -5.0 | -23.8 | +11.9 | loop |
+| Reference spur (dBc) | -42.5 | -41.7 | -42.7 | loop |
+| Supply power at 1.2 GHz (mW) | 3.63 | 2.97 | 4.32 | loop |
+| Output duty cycle (%) | 48.5 | 53.0 | 45.1 | loop |
+| Band 0 at 1.0 and 1.1 V (GHz) | 1.988, 2.092 | 1.606, 1.658 | 2.496, 2.664 | ring |
+| Band 15 at 0.70 V (GHz) | 0.422 | 0.366 | 0.537 | ring |
+| Band 0 over band 15 at 0.85 V | 3.03 | 3.20 | 2.82 | ring |
+| Gain over the reach, 0.70 to 1.00 V, bands 0 to 15 (f per volt) | 0.81 to 1.73 | 0.54 to 1.28 | 0.70 to 1.96 | ring |
+| Retimer setup and hold margin, worst modulus (ps) | 238, 29.7 | 315, 24.2 | 184, 26.2 | divider |
 | Pump unit current times R1 (mV, nominal 10) | 9.96 | 9.46 | 10.45 | bias |
 | vforce settling to 1 mV (ns) | 172 | 226 | 128 | vforce |
 
-At ss the loop still moves 25 ps over its last 500 ns after the 0.5 % reference step, so its static phase there
-is not a settled figure (doc/failures/loop-static-phase-fl2.md). At ff, words 6.0 to 6.5 lock in band 15 below its
-reach, so a 2 % change there recalibrates (about 14 us) instead of relocking (signoff/pending, model_ff_low_words).
-The fractional spur near an integer word with dither off is -34.8, -36.7 and -33.1 dBc, a stretch row missed at
-every corner; the pump's up and down pulse charges differ near zero error, which folds the modulator's phase into
-tones (doc/failures/loop-model-agreement.md).
+Over words 6.00 to 12.00 in steps of 0.1 (`make sweep`, `doc/word_sweep.md`), no 2 % change recalibrates at any
+corner, the worst relock is 1.24, 1.69 and 1.00 us at tt, ss and ff, and fc at the calibrated words is 1.48 to
+2.06 MHz, above the 1.3 MHz aimed for (signoff/pending, trim_bandwidth). At ss the loop still moves 24 ps over its last
+500 ns after the 0.5 % reference step, so its static phase there is not a settled figure
+(doc/failures/loop-static-phase-fl2.md). The fractional spur near an integer word with dither off is -33.0, -33.9
+and -33.5 dBc, a stretch row missed at every corner; the pump's up and down pulse charges differ near zero error,
+which folds the modulator's phase into tones (doc/failures/loop-model-agreement.md).
+
+At the crossings the ring bench holds every row at ss, -40 C and 1.71 V (band 15 at 0.70 V 0.230 GHz, band 0 at
+1.00 V 1.452 GHz, overlap 238 %), and at ff, 125 C and 1.71 V misses range_low with band 15 at 0.695 GHz. The model
+bench there relocks in up to 13.6 us, since words 6.00 to 6.13 lock below band 15's reach, and at ss, -40 C it stops
+on the vforce tap at 0.95 V (signoff/pending, ring_range_ff_hot and vforce_tap_ss_cold).
 
 ## Ring layout
 
 The ring oscillator with its bank, its bank drivers and its bias mirror is the one drawn block (`layout/ring.tcl`,
 Magic, `doc/ring_layout.png`). The three stages stand in a row with their banks below them, one switch under each
 capacitor's bottom plate tab and the select lines between, and the drivers and the bias mirror stand at the left
-end. It passes Magic's full rules and the kit's KLayout deck with no error, and netgen matches it to
-`circuits/ring.sch`. Every bench of `signoff/delmash.toml` simulates its extracted netlist (capacitance only).
+end. `signoff run signoff/delmash_ring.toml` passes it (Magic's full rules and the kit's KLayout deck with no error,
+netgen matching it to `circuits/ring.sch`, and its planted fault caught), and every bench of
+`signoff/delmash.toml` simulates its extracted netlist (capacitance only).
 
 | Figure | Value |
 |---|---|
-| Size and area | 75.2 x 26.0 um, 1,954 um2 |
-| Wiring capacitance, whole cell | 238 fF |
-| Wiring capacitance on p1, p2, p3 | 10.9, 10.9, 14.4 fF |
-| Wiring capacitance on the bank switch nodes, bits 0 to 3 | 1.5, 1.8, 2.3, 3.2 fF |
+| Size and area | 92.2 x 27.8 um, 2,564 um2 |
+| Wiring capacitance, whole cell | 291 fF |
+| Wiring capacitance on p1, p2, p3 | 11.6, 11.4, 14.4 fF |
+| Wiring capacitance on the bank switch nodes of p1, bits 0 to 3 | 1.0, 1.4, 2.1, 3.6 fF |
+| Bank off-capacitance, share of band 0's load at tt, ss, ff (AC run of the ring bench) | 22.6, 26.4, 21.3 % |
 
-The area and the whole cell's wiring are signoff's figures (ring.area_um2, ring.wiring_fF) from the CI run named
-under Results, in `signoff/delmash_ring.toml`. The node figures add up every capacitor on the net in the extracted netlist of `signoff extract
-signoff/delmash_ring.toml ring`, couplings to other nets included.
+The area and the whole cell's wiring are signoff's figures (ring.area_um2, ring.wiring_fF) from `signoff run
+signoff/delmash_ring.toml` on commit 098809a. The node figures add up every capacitor on the net in the extracted
+netlist of `signoff extract signoff/delmash_ring.toml ring`, couplings to other nets included.
 
-Extraction slows the ring to about half its schematic speed. Band 0 of the schematic (no wire loads, no fixed
-unit) and of the extracted ring, from `signoff sim signoff/delmash.toml ring --corner X`, with `--schematic` for the
+Extraction slows the ring to about two thirds of its schematic speed. Band 0 of the schematic (no wire loads) and
+of the extracted ring, from `signoff sim signoff/delmash.toml ring --corner X`, with `--schematic` for the
 schematic:
 
 | Band 0 (GHz) | tt | ss | ff |
 |---|---|---|---|
-| Schematic, vctrl 1.1 and 1.2 V | 3.378, 3.425 | 2.616, 2.644 | 4.478, 4.535 |
-| Extracted, vctrl 1.1 and 1.2 V | 1.757, 1.805 | 1.367, 1.395 | 2.317, 2.389 |
+| Schematic, vctrl 1.0 and 1.1 V | 3.056, 3.159 | 2.464, 2.516 | 3.885, 4.057 |
+| Extracted, vctrl 1.0 and 1.1 V | 1.988, 2.092 | 1.606, 1.658 | 2.496, 2.664 |
 
 ## Area
 
-The ring's layout is 1,954 um2. No other block is drawn. The MIM capacitors of the other schematics add up to about
-11,770 um2 (sizes read from the netlists), of which the loop filter's C1 is 9,900 um2. The logic maps to 1,490 cells
-of sky130_fd_sc_hd and 15,348 um2 of cell area before placement (Yosys `stat -liberty` at tt, `make -C tests/rtl
+The ring's layout is 2,564 um2. No other block is drawn. The MIM capacitors of the other schematics add up to about
+11,770 um2 (sizes read from the netlists), of which the loop filter's C1 is 9,900 um2. The logic maps to 1,747 cells
+of sky130_fd_sc_hd and 17,141 um2 of cell area before placement (Yosys `stat -liberty` at tt, `make -C tests/rtl
 synth_logic`), above the plan's 10,000 um2 (doc/failures/logic-area.md, listed in `signoff/pending`).
 
 ## What was run and what was not
 
-Run in the CI run of commit 0f1989b: the ring, divider, model and loop benches on the extracted ring and the bias,
-refbuf, vforce, pump (16 mismatch samples) and pump_amp benches on the schematic, at tt, ss and ff; the logic bench
-once (41 cases around the model with the typical parameters, and the Icarus reset test of the whole logic); DRC,
-LVS and extraction of the ring and its range_high on the extracted ring alone (`signoff/delmash_ring.toml`); the
-four planted faults, all caught (band_search_reversed fails logic_failures with 49 failed checks, pump_mirror_half
-fails bandwidth with 0.713 MHz at ss, bank_switch_off fails band_overlap at every corner, bank_via_missing fails
-lvs); the unit tests of the scripts and the model, the RTL benches of every logic block in Icarus and Verilator, and
-the Yosys mapping of the logic to sky130_fd_sc_hd with no latch. The ring bench on the extracted ring was also run
-at the crossings ss and -40 C and ff and 125 C (`signoff sim signoff/delmash.toml ring --corner C --at temp=T`),
-where every ring row holds (range_low 0.556 GHz at ff and 125 C), and the bias, vforce and refbuf benches at the
-same crossings in earlier runs on the schematic.
+Run on the design of commit 098809a, at tt, ss and ff: the ring, divider, model and loop benches on the extracted
+ring (`signoff sim signoff/delmash.toml BENCH --corner C`, the divider bench as fixed in d97a6f1), the word sweep
+(`make sweep`), the logic bench once (43 cases, no failure), `signoff run signoff/delmash_ring.toml` (DRC, LVS,
+extraction, range_high of the ring alone and its planted fault), the planted fault bank_switch_off at tt (band_overlap
+-304.5 %), the unit tests and RTL benches (`make test`) and the Yosys mapping of the logic. The ring and model benches
+were also run at the crossings ss, -40 C, 1.71 V and ff, 125 C, 1.71 V (`--at temp=T --at vdd=1.71`), with the
+results given under Results. The bias, refbuf, vforce, pump and pump_amp benches were last run in the CI run of
+commit 0f1989b, and the bias, vforce and refbuf benches at the crossings in earlier runs on the schematic. The CI run
+of the commit that carries this datasheet runs every bench and fault again.
 
 Not run: a layout of any block but the ring; the analog core and the logic in one netlist; the transistor loop at
 fractional words or with the logic (the model covers both); the noise budget and jitter; the stock flow (routing,
-setup and hold); the crossings of the divider, pump, model and loop; the tuning bench in CI, which no row uses (it
-draws doc/ring_tuning.png, from `signoff sim signoff/delmash.toml tuning --corner tt` on the extracted ring).
+setup and hold); the crossings of the divider, pump and loop; the tuning bench in CI, which no row uses (it draws
+doc/ring_tuning.png, from `signoff sim signoff/delmash.toml tuning --corner tt` on the extracted ring).
