@@ -1548,15 +1548,19 @@ def sweep_row(figures):
             f"{recalibrated} of {len(counted)} | {ends_text} | {crossing_text} |")
 
 
-def source_state():
-    """Commit of the checkout and whether it has changes, for the record of a run."""
+def source_state(record=None):
+    """Commit of the checkout and whether it has changes, for the record of a run. The record itself, which
+    an earlier corner of the same sweep may have written, is no change."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise BenchError(f"cannot name the checkout of the run: {error}")
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    if record is not None:
+        changed = [path for path in changed if path != str(record)]
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
@@ -1566,7 +1570,7 @@ SWEEP_HEADER = ("| Word | Band | Code | Reach (words) | fc (MHz) | Margin (deg) 
 CORNER_ORDER = ("tt", "ss", "ff")
 
 
-def sweep_text(existing, corner, results, run):
+def sweep_text(existing, corner, results, run, record=None):
     """The sweep file with one corner's section replaced, the others kept."""
     sections = {}
     current = None
@@ -1577,7 +1581,7 @@ def sweep_text(existing, corner, results, run):
         if current is not None:
             sections[current].append(line)
     lines = [f"## Corner {corner}", "",
-             f"Run: `{run}`, {source_state()}.", "",
+             f"Run: `{run}`, {source_state(record)}.", "",
              SWEEP_HEADER, "|" + "---|" * SWEEP_HEADER.count(" | ") + "---|"]
     lines += [sweep_row(figures) for figures in results]
     sections[corner] = lines + [""]
@@ -1599,7 +1603,8 @@ def write_sweep(path, corner, results):
     if os.environ.get(WORDS_VARIABLE):
         run = f"{WORDS_VARIABLE}='{os.environ[WORDS_VARIABLE]}' " + run
     existing = path.read_text() if path.exists() else ""
-    path.write_text(sweep_text(existing, corner, results, run))
+    record = path.relative_to(ROOT) if path.is_relative_to(ROOT) else None
+    path.write_text(sweep_text(existing, corner, results, run, record))
     print(f"word sweep at {corner} written to {path}", flush=True)
 
 

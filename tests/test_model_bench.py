@@ -755,7 +755,7 @@ def sweep_figures(word, relock, recalibrated):
 
 
 def test_sweep_text_replaces_one_corner(monkeypatch):
-    monkeypatch.setattr(model, "source_state", lambda: "commit abc1234")
+    monkeypatch.setattr(model, "source_state", lambda record=None: "commit abc1234")
     text = model.sweep_text("", "ff", [sweep_figures(9.0, 1.2, False)], "run ff")
     text = model.sweep_text(text, "tt", [sweep_figures(9.0, 14.3, True)], "run tt")
     text = model.sweep_text(text, "ff", [sweep_figures(9.1, 1.3, False)], "run ff again")
@@ -904,3 +904,17 @@ def test_recommender_command(tmp_path, capsys):
     path.write_text(path.read_text().replace("nv ", "nv x"))
     assert model.main(["--reach", str(path)]) == 1
     assert "model:" in capsys.readouterr().err
+
+
+def test_source_state_leaves_out_the_record(monkeypatch):
+    print("a checkout whose one change is the sweep record reads as clean")
+    outputs = iter(["abc1234\n", " M doc/word_sweep.md\n"])
+
+    class Done:
+        def __init__(self):
+            self.stdout = next(outputs)
+
+    monkeypatch.setattr(model.subprocess, "run", lambda *args, **kwargs: Done())
+    assert model.source_state("doc/word_sweep.md") == "commit abc1234"
+    outputs = iter(["abc1234\n", " M doc/word_sweep.md\n M benches/model.py\n"])
+    assert model.source_state("doc/word_sweep.md") == "commit abc1234 with uncommitted changes"
