@@ -6,7 +6,7 @@ Each row is one word written from reset and the model bench's checks on it: the 
 
 ## Corner tt
 
-Run: `DELMASH_MODEL_SWEEP=doc/word_sweep.md signoff sim signoff/delmash.toml model --corner tt`, commit d97a6f1 with uncommitted changes.
+Run: `DELMASH_MODEL_SWEEP=doc/word_sweep.md signoff sim signoff/delmash.toml model --corner tt`, commit 19ab972.
 
 | Word | Band | Code | Reach (words) | fc (MHz) | Margin (deg) | Lock (us) | Worst relock (us) | Recalibrated changes | fc at reach ends (MHz) | End to end |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Run: `DELMASH_MODEL_SWEEP=doc/word_sweep.md signoff sim signoff/delmash.toml mod
 
 ## Corner ss
 
-Run: `DELMASH_MODEL_SWEEP=doc/word_sweep.md signoff sim signoff/delmash.toml model --corner ss`, commit d97a6f1 with uncommitted changes.
+Run: `DELMASH_MODEL_SWEEP=doc/word_sweep.md signoff sim signoff/delmash.toml model --corner ss`, commit 19ab972.
 
 | Word | Band | Code | Reach (words) | fc (MHz) | Margin (deg) | Lock (us) | Worst relock (us) | Recalibrated changes | fc at reach ends (MHz) | End to end |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -142,7 +142,7 @@ Run: `DELMASH_MODEL_SWEEP=doc/word_sweep.md signoff sim signoff/delmash.toml mod
 
 ## Corner ff
 
-Run: `DELMASH_MODEL_SWEEP=doc/word_sweep.md signoff sim signoff/delmash.toml model --corner ff`, commit d97a6f1 with uncommitted changes.
+Run: `DELMASH_MODEL_SWEEP=doc/word_sweep.md signoff sim signoff/delmash.toml model --corner ff`, commit 19ab972.
 
 | Word | Band | Code | Reach (words) | fc (MHz) | Margin (deg) | Lock (us) | Worst relock (us) | Recalibrated changes | fc at reach ends (MHz) | End to end |
 |---|---|---|---|---|---|---|---|---|---|---|
