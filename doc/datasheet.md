@@ -73,7 +73,9 @@ with the pump code scaled with the word and LOCK qualified again over four clean
 
 ## Calibration sequence
 
-Cycles of clk_ref at 100 MHz, from the sequencer's parameters (`rtl/sequencer.sv`).
+Cycles of clk_ref at 100 MHz, from the sequencer's parameters (`rtl/sequencer.sv`). The Arithmetic step's length
+varies with the counts and the word; its range is what `tests/rtl/sequencer_tb.sv` showed over its 44 visits of the
+step, read with a state monitor that is not in the tree.
 
 | Step | Cycles | What it does |
 |---|---|---|
@@ -82,7 +84,7 @@ Cycles of clk_ref at 100 MHz, from the sequencer's parameters (`rtl/sequencer.sv
 | Nearest | 86 | Counts the neighbouring band and keeps the nearer one |
 | Recount | 102 | At band 0 or 15 only, counts it at 1.15 or 0.55 V; NO_BAND if the word is still out of reach |
 | Trim | 2 x 294 | Counts the chosen band at 0.75 and 0.95 V in 256-cycle windows |
-| Arithmetic | 1 to 47 | Pump code round(K_TRIM / (c2 - c1)) with K_TRIM 576, clamped to 1..63, and the band's reach; if c2 - c1 is not positive, TRIM_FAIL and the nominal code 14. A reach that misses the word plus or minus 2 % moves once to the next band and trims again |
+| Arithmetic | 1 to 47 (sequencer unit bench) | Pump code round(K_TRIM / (c2 - c1)) with K_TRIM 576, clamped to 1..63, and the band's reach; if c2 - c1 is not positive, TRIM_FAIL and the nominal code 14. A reach that misses the word plus or minus 2 % moves once to the next band and trims again |
 | Close | 16 | vctrl still forced; at its end the ladder lets go, the detector turns on and div_restart pulses |
 | Lock | at least 261 | LOCK after 4 clean 64-cycle windows |
 
