@@ -11,7 +11,7 @@ CONFIG := signoff/delmash.toml
 SCHEMATICS := $(wildcard circuits/*.sch)
 NETLISTS := $(patsubst circuits/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all deps netlist layout loop model sweep logic cases test rtl signoff plots clean cosim flow top
+.PHONY: all deps netlist layout loop model sweep logic cases test rtl signoff plots clean cosim flow top crossings
 
 all: netlist layout
 
@@ -85,7 +85,12 @@ build/cosim/delmash_cosim.vvp: benches/delmash_cosim.sv $(wildcard rtl/*.sv)
 
 # Run the top level with its logic on transistors at tt, about 75 CPU minutes
 top: deps netlist layout cosim
-	$(SIGNOFF) sim $(CONFIG) top --corner tt
+	$(SIGNOFF) sim signoff/delmash_top.toml top --corner tt
+
+# Run each block's shortest bench, the model and the noise bench at the crossings, and the passives against
+# the transistors, outside CI for their CPU time (about 40 CPU minutes a crossing); writes doc/crossings.md
+crossings: deps netlist layout cosim
+	$(PYTHON) benches/crossings.py
 
 # Unit tests and the RTL benches
 test: deps netlist
@@ -108,8 +113,9 @@ plots: deps netlist layout
 	    --run "signoff sim signoff/delmash.toml noise --corner tt, extracted ring, other blocks schematics"
 
 # The whole sign-off
-signoff: deps netlist layout
+signoff: deps netlist layout cosim
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/delmash_top.toml
 	$(SIGNOFF) run signoff/delmash_ring.toml
 
 clean:

@@ -91,4 +91,6 @@ echo "amp_settle_ns = $worstsettle"
 echo "vctrl_load_min_ff = $loadmin"
 echo "vctrl_load_max_ff = $loadmax"
 echo "c2_ff = $c2"
+* report the run's CPU time, read from /proc since ngspice has no vector for it
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1); pid = os.getppid(); pid = pid if stat(pid)[0].endswith('(ngspice') else int(stat(pid)[1].split()[1]); fields = stat(pid)[1].split(); print('cpu_s = %.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')), flush=True)"
 .endc

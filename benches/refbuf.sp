@@ -64,5 +64,7 @@ let stopped_level_v = level3
 let stopped_level2_v = level4
 let stopped_offrail_mv = 1e3 * (rail3 + rail4 + abs(rail3 - rail4)) / 2
 print stopped_level_v stopped_level2_v stopped_offrail_mv
+* report the run's CPU time, read from /proc since ngspice has no vector for it
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1); pid = os.getppid(); pid = pid if stat(pid)[0].endswith('(ngspice') else int(stat(pid)[1].split()[1]); fields = stat(pid)[1].split(); print('cpu_s = %.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')), flush=True)"
 .endc
 .end

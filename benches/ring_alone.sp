@@ -71,6 +71,8 @@ while band < 16
   destroy all
 end
 echo "f_high_ghz = $&fhigh"
+* report the run's CPU time, read from /proc since ngspice has no vector for it
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1); pid = os.getppid(); pid = pid if stat(pid)[0].endswith('(ngspice') else int(stat(pid)[1].split()[1]); fields = stat(pid)[1].split(); print('cpu_s = %.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')), flush=True)"
 quit 0
 .endc
 .end
