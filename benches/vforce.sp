@@ -43,6 +43,29 @@ x7 hi hi1 zero zero hi3 zero zero zero vdda 0 vforce
 vzero zero 0 dc 0
 vhi3 hi3 0 dc {vdd}
 
+* Tap resistance: a copy on its own supply with one tap selected, vctrl and vc1 held at that tap's
+* level, one then the other moved by 10 mV
+vddh vddh 0 dc {vdd}
+vench ench 0 dc {vdd}
+vk055 k055 0 dc 0
+vk075 k075 0 dc 0
+vk085 k085 0 dc 0
+vk095 k095 0 dc 0
+vk115 k115 0 dc 0
+b055 s055h 0 v = v(k055) * v(vddh)
+b075 s075h 0 v = v(k075) * v(vddh)
+b085 s085h 0 v = v(k085) * v(vddh)
+b095 s095h 0 v = v(k095) * v(vddh)
+b115 s115h 0 v = v(k115) * v(vddh)
+blevel level 0 v = (0.55*v(k055) + 0.75*v(k075) + 0.85*v(k085) + 0.95*v(k095) + 1.15*v(k115)) * v(vddh) / 1.8
+vstep step 0 dc 0
+vstep1 step1 0 dc 0
+eheld held level step 0 1
+vheld held vctrlh dc 0
+eheld1 held1 level step1 0 1
+vheld1 held1 vc1h dc 0
+xhold vctrlh vc1h ench s055h s075h s085h s095h s115h vddh 0 vforce
+
 .control
 op
 let leak_lo = abs(i(vlo))
@@ -53,6 +76,82 @@ let leak1_hi = abs(i(vhi1))
 let leak_vc1_na = 1e9 * (leak1_lo + leak1_hi + abs(leak1_lo - leak1_hi)) / 2
 let ladder_ua = 1e6 * abs(i(vdd)) / 5
 print leak_vctrl_na leak_vc1_na ladder_ua
+
+* Resistances in kOhm, kept as variables across the sweeps' plots; a current that does not rise reads 1e9
+alter vk055 dc = 1
+dc vstep 0 0.01 0.01
+let g = i(vheld)[1] - i(vheld)[0]
+let r055 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set r055 = "$&r055"
+dc vstep1 0 0.01 0.01
+let g = i(vheld1)[1] - i(vheld1)[0]
+let rc055 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set rc055 = "$&rc055"
+alter vk055 dc = 0
+alter vk075 dc = 1
+dc vstep 0 0.01 0.01
+let g = i(vheld)[1] - i(vheld)[0]
+let r075 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set r075 = "$&r075"
+dc vstep1 0 0.01 0.01
+let g = i(vheld1)[1] - i(vheld1)[0]
+let rc075 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set rc075 = "$&rc075"
+alter vk075 dc = 0
+alter vk085 dc = 1
+dc vstep 0 0.01 0.01
+let g = i(vheld)[1] - i(vheld)[0]
+let r085 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set r085 = "$&r085"
+dc vstep1 0 0.01 0.01
+let g = i(vheld1)[1] - i(vheld1)[0]
+let rc085 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set rc085 = "$&rc085"
+alter vk085 dc = 0
+alter vk095 dc = 1
+dc vstep 0 0.01 0.01
+let g = i(vheld)[1] - i(vheld)[0]
+let r095 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set r095 = "$&r095"
+dc vstep1 0 0.01 0.01
+let g = i(vheld1)[1] - i(vheld1)[0]
+let rc095 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set rc095 = "$&rc095"
+alter vk095 dc = 0
+alter vk115 dc = 1
+dc vstep 0 0.01 0.01
+let g = i(vheld)[1] - i(vheld)[0]
+let r115 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set r115 = "$&r115"
+dc vstep1 0 0.01 0.01
+let g = i(vheld1)[1] - i(vheld1)[0]
+let rc115 = 1e-5 / ((g + 1e-14 + abs(g - 1e-14)) / 2)
+set rc115 = "$&rc115"
+alter vk115 dc = 0
+let tap_kohm = 0
+let tap_c1_kohm = 0
+let r055 = $r055
+let rc055 = $rc055
+let tap_kohm = (r055 + tap_kohm + abs(r055 - tap_kohm)) / 2
+let tap_c1_kohm = (rc055 + tap_c1_kohm + abs(rc055 - tap_c1_kohm)) / 2
+let r075 = $r075
+let rc075 = $rc075
+let tap_kohm = (r075 + tap_kohm + abs(r075 - tap_kohm)) / 2
+let tap_c1_kohm = (rc075 + tap_c1_kohm + abs(rc075 - tap_c1_kohm)) / 2
+let r085 = $r085
+let rc085 = $rc085
+let tap_kohm = (r085 + tap_kohm + abs(r085 - tap_kohm)) / 2
+let tap_c1_kohm = (rc085 + tap_c1_kohm + abs(rc085 - tap_c1_kohm)) / 2
+let r095 = $r095
+let rc095 = $rc095
+let tap_kohm = (r095 + tap_kohm + abs(r095 - tap_kohm)) / 2
+let tap_c1_kohm = (rc095 + tap_c1_kohm + abs(rc095 - tap_c1_kohm)) / 2
+let r115 = $r115
+let rc115 = $rc115
+let tap_kohm = (r115 + tap_kohm + abs(r115 - tap_kohm)) / 2
+let tap_c1_kohm = (rc115 + tap_c1_kohm + abs(rc115 - tap_c1_kohm)) / 2
+print r055 r075 r085 r095 r115 tap_kohm
+print rc055 rc075 rc085 rc095 rc115 tap_c1_kohm
 
 tran 0.2n 1.4u 0 0.5n
 let settle_ns = 0
