@@ -1,11 +1,11 @@
 vforce settling into the loop filter
 
-.param tsw=200n edge=100p
+.param tsw=200n edge=100p trel=1.45u
 vdd vdda 0 dc {vdd}
 
-* One copy: vforce into the filter, tap a before tsw and tap b after
+* One copy: vforce into the filter, tap a before tsw and tap b after, released at trel
 .subckt step vctrl vc1 vdda a055=0 a075=0 a085=0 a095=0 a115=0 b055=0 b075=0 b085=0 b095=0 b115=0
-ven ensrc 0 dc {vdd}
+ven ensrc 0 pwl 0 {vdd} {trel} {vdd} {trel+edge} 0
 v055 d055 0 pwl 0 {a055*vdd} {tsw} {a055*vdd} {tsw+edge} {b055*vdd}
 v075 d075 0 pwl 0 {a075*vdd} {tsw} {a075*vdd} {tsw+edge} {b075*vdd}
 v085 d085 0 pwl 0 {a085*vdd} {tsw} {a085*vdd} {tsw+edge} {b085*vdd}
@@ -23,7 +23,8 @@ xfilter vctrl vc1 0 filter
 cload vctrl 0 100f
 .ends
 
-* Each target from its furthest tap, settle_ns and error_mv taken 320 ns after the step
+* Each target from its furthest tap, settle_ns and error_mv taken 320 ns after the step; release_mv is the
+* largest shift of vctrl over 500 ns after the gates let go
 x1 vctrl1 vc1_1 vdda step a115=1 b055=1
 x2 vctrl2 vc1_2 vdda step a115=1 b075=1
 x3 vctrl3 vc1_3 vdda step a055=1 b085=1
@@ -153,20 +154,24 @@ let tap_c1_kohm = (rc115 + tap_c1_kohm + abs(rc115 - tap_c1_kohm)) / 2
 print r055 r075 r085 r095 r115 tap_kohm
 print rc055 rc075 rc085 rc095 rc115 tap_c1_kohm
 
-tran 0.2n 1.4u 0 0.5n
+tran 0.2n 1.95u 0 0.5n
 let settle_ns = 0
 let error_mv = 0
+let release_mv = 0
 foreach k 1 2 3 4 5
-  unlet tap_v t_last error_late
+  unlet tap_v t_last error_late released
   meas tran tap_v find v(vctrl$k) at=1.4u
   let err$k = abs(v(vctrl$k) - tap_v)
-  meas tran t_last when err$k=1e-3 cross=last
+  meas tran t_last when err$k=1e-3 cross=last to=1.4u
   meas tran error_late find err$k at=520n
+  meas tran released find v(vctrl$k) at=1.95u
   let settle$k = (t_last - 200n) * 1e9
+  let release$k = (released - tap_v) * 1e3
   let settle_ns = (settle$k + settle_ns + abs(settle$k - settle_ns)) / 2
   let error_mv = (error_late * 1e3 + error_mv + abs(error_late * 1e3 - error_mv)) / 2
-  print settle$k
+  let release_mv = (abs(release$k) + release_mv + abs(abs(release$k) - release_mv)) / 2
+  print settle$k release$k
 end
-print settle_ns error_mv
+print settle_ns error_mv release_mv
 .endc
 .end

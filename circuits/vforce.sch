@@ -17,13 +17,13 @@ C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vssa}
 T {Ladder of 36 units of two parallel 125 ohm stripes (62.5 ohm, 0.05 V each), about 770 uA, taps at units 11 15 17 19 23 from vssa} -400 -260 0 0 0.2 0.2 {}
 T {Thevenin at most 0.56 kOhm, half the first ladder, so that C1 of 40 pF settles within 32 reference cycles at ss and -40 C} -400 -230 0 0 0.2 0.2 {}
 T {Off, the ladder floats to vssa and every pair middle is pulled to vdda, so each nfet on vctrl or vc1 is off with a negative vgs} -400 -200 0 0 0.2 0.2 {}
-T {Only the 1.15 V tap has pfets: an off pfet has 0.35 V of gate drive at vdd - 0.35 V, so they are lvt at L=1 to leak little hot} -400 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mpen W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Only the 1.15 V tap has pfets: an off pfet has 0.35 V of gate drive at vdd - 0.35 V, so they are lvt at L=0.6 to leak little hot} -400 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mpen W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=enb}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
-T {enable complement} 40 -70 0 0 0.2 0.2 {}
+T {enable complement, weak pull-up so that the ladder lets go 30 to 55 ns after the gates} 40 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=Mnen W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l6 lab=en}
@@ -581,13 +581,13 @@ C {devices/lab_pin.sym} 1020 4470 0 1 {name=l425 lab=vctrl}
 C {devices/lab_pin.sym} 980 4500 0 0 {name=l426 lab=g115}
 C {devices/lab_pin.sym} 1020 4530 0 1 {name=l427 lab=m115}
 C {devices/lab_pin.sym} 1020 4500 0 1 {name=l428 lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 4500 0 0 {name=Mcp115 W=160 L=1.0 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 4500 0 0 {name=Mcp115 W=96 L=0.6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1270 4470 0 1 {name=l429 lab=tap115}
 C {devices/lab_pin.sym} 1230 4500 0 0 {name=l430 lab=gb115}
 C {devices/lab_pin.sym} 1270 4530 0 1 {name=l431 lab=vc1}
 C {devices/lab_pin.sym} 1270 4500 0 1 {name=l432 lab=vdda}
-T {C1 pfet, 0.25 kOhm at ss and -40 C} 1290 4430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4500 0 0 {name=Mvp115 W=18 L=1.0 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {C1 pfet, 0.25 kOhm at ss and -40 C, small enough to release about 3 mV onto C1} 1290 4430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4500 0 0 {name=Mvp115 W=10 L=0.6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 4470 0 1 {name=l433 lab=tap115}
 C {devices/lab_pin.sym} 1480 4500 0 0 {name=l434 lab=gb115}
 C {devices/lab_pin.sym} 1520 4530 0 1 {name=l435 lab=vctrl}
