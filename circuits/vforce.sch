@@ -586,7 +586,7 @@ C {devices/lab_pin.sym} 1270 4470 0 1 {name=l429 lab=tap115}
 C {devices/lab_pin.sym} 1230 4500 0 0 {name=l430 lab=gb115}
 C {devices/lab_pin.sym} 1270 4530 0 1 {name=l431 lab=vc1}
 C {devices/lab_pin.sym} 1270 4500 0 1 {name=l432 lab=vdda}
-T {C1 pfet, 0.25 kOhm at ss and -40 C, small enough to release about 3 mV onto C1} 1290 4430 0 0 0.2 0.2 {}
+T {C1 pfet, 0.25 kOhm at ss and -40 C, no larger for the charge it releases onto C1} 1290 4430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 4500 0 0 {name=Mvp115 W=10 L=0.6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 4470 0 1 {name=l433 lab=tap115}
 C {devices/lab_pin.sym} 1480 4500 0 0 {name=l434 lab=gb115}
