@@ -22,19 +22,21 @@ The gates were rebuilt when their resistance was halved for C1 doubled (vforce-s
   tap is off. The vctrl gate is one lvt nfet from that middle to vctrl (W=4, two fingers). Off, its source is vctrl
   and its gate is at vssa, so vgs is -0.35 V at the lower point and -1.36 V at the upper one.
 - The pfets of the 0.55, 0.75, 0.85 and 0.95 V taps are gone, and the lvt pairs are wider instead.
-- Only the 1.15 V tap keeps pfets, because no nfet conducts there at ss and -40 C. They are pfet_01v8_lvt at L=1 um,
-  which leaks 1.3 pA/um at the upper point against 325 pA/um at L=0.35 um, for 3.6 times the resistance per um
-  at the 1.15 V tap at ss and -40 C. The standard pfet leaks 3000 times less at L=0.25 um than at 0.15 um, but then
-  has 18 times the resistance of the lvt pfet at L=1 um at that tap.
+- Only the 1.15 V tap keeps pfets, because no nfet conducts there at ss and -40 C. They are pfet_01v8_lvt at
+  L=0.6 um, which leaks 7.3 pA/um at the upper point against 325 pA/um at L=0.35 um, for 2.1 times the resistance
+  per um at the 1.15 V tap at ss and -40 C. At L=1 um the leakage falls to 1.3 pA/um, but the larger gate released
+  too much charge onto C1 (vforce-release.md). The standard pfet leaks 3000 times less at L=0.25 um than at
+  0.15 um, but then has 18 times the resistance of the lvt pfet at L=1 um at that tap.
 
-With the vforce bench on commit 1c36202 (schematic), ff, 125 C, 1.71 V:
+With the vforce bench on commit 37bb7a0 (schematic), ff, 125 C, 1.71 V:
 
-| Leakage with the ladder off (nA) | Before | After |
+| Leakage with the ladder off (nA) | Commit 4759a58 | Commit 37bb7a0 |
 |---|---|---|
-| Onto vctrl (leak_vctrl_na) | 2.36 | 0.090 |
-| Onto vc1 (leak_vc1_na) | 27.0 | 1.24 |
+| Onto vctrl (leak_vctrl_na) | 2.36 | 0.124 |
+| Onto vc1 (leak_vc1_na) | 27.0 | 1.45 |
 
-At ss and 125 C it reads 0.081 nA onto vctrl and 1.16 nA onto vc1. What remains on vc1 is mostly junction leakage of
-the lvt pair drains that face vc1 (352 um of nfet in all); their channels leak under 1 pA there, and the 1.15 V tap's
-C1 pfet adds 0.08 nA. Holding vc1 under 1 nA as well would take narrower pairs, which the settling at ss and -40 C
-does not leave room for.
+At ss and 125 C it reads 0.082 nA onto vctrl and 1.17 nA onto vc1. What remains on vc1 is mostly junction leakage of
+the lvt pair drains that face vc1 (352 um of nfet in all), whose channels leak under 1 pA there, and the 1.15 V tap's
+C1 pfet (about 0.4 nA). Holding vc1 under 1 nA as well would take narrower pairs, which the settling at ss and -40 C
+does not leave room for. The leakage onto vc1 counts as much as that onto vctrl in lock, since the pump must carry
+it through R1.

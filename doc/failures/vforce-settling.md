@@ -21,20 +21,21 @@ The forcing path now has half the resistance:
   sky130 resistor's mult does not parallel the model, so the stripes are separate instances. The ladder switch
   doubles to W=160 to stay near 1 % of the ladder.
 - The C1 pairs double to W=64 at the 0.55, 0.75 and 0.85 V taps and to W=128 at the 0.95 V tap, whose pfet is gone
-  (vforce-leakage-hot.md). The 1.15 V tap keeps a W=32 pair for the start of a step and a pfet_01v8_lvt of W=160,
-  L=1 um, 0.25 kOhm at ss and -40 C.
-- The vctrl gate is an lvt nfet of W=4 from each pair's middle, and a pfet_01v8_lvt of W=18, L=1 um at 1.15 V.
+  (vforce-leakage-hot.md). The 1.15 V tap keeps a W=32 pair for the start of a step and a pfet_01v8_lvt of W=96,
+  L=0.6 um, 0.25 kOhm at ss and -40 C.
+- The vctrl gate is an lvt nfet of W=4 from each pair's middle, and a pfet_01v8_lvt of W=10, L=0.6 um at 1.15 V.
 
-The vforce bench on commit 1c36202 (schematic):
+The vforce bench on commit 37bb7a0 (schematic):
 
 | Point | settle_ns | error_mv | tap_kohm | tap_c1_kohm |
 |---|---|---|---|---|
-| tt, 27 C, 1.80 V | 191.3 | 0.015 | 1.47 | 0.54 |
-| ss, 125 C, 1.71 V | 256.7 | 0.213 | 2.79 | 0.68 |
-| ff, -40 C, 1.89 V | 139.1 | 0.0035 | 1.00 | 0.41 |
-| ss, -40 C, 1.71 V | 268.2 | 0.283 | 7.85 | 0.91 |
-| ff, 125 C, 1.71 V | 152.4 | 0.0022 | 1.29 | 0.49 |
+| tt, 27 C, 1.80 V | 187.3 | 0.012 | 1.61 | 0.55 |
+| ss, 125 C, 1.71 V | 252.5 | 0.188 | 2.79 | 0.69 |
+| ff, -40 C, 1.89 V | 135.9 | 0.0001 | 1.11 | 0.42 |
+| ss, -40 C, 1.71 V | 261.4 | 0.232 | 7.85 | 0.91 |
+| ff, 125 C, 1.71 V | 149.2 | 0.0013 | 1.41 | 0.50 |
 
 The step to 1.15 V is now the slowest at every point, since its ladder Thevenin resistance is close to the largest
 and its pfet carries the end of the step alone. The ladder runs only while the sequencer forces vctrl, so its doubled
-current does not reach the power in lock.
+current does not reach the power in lock. The wider gates release about twice the charge onto C1 when the forcing
+ends (vforce-release.md).
