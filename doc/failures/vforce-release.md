@@ -8,7 +8,7 @@ alone on vctrl, and prints the shift of vctrl 500 ns later (release1 to release5
 
 The first sizing of the halved forcing path (a pfet_01v8_lvt of W=160, L=1 um onto C1 at the 1.15 V tap, ladder and
 gates released together) moved vctrl by -43 mV at tt and -66 mV at ff, 125 C, 1.71 V when the 1.15 V tap let go, in a
-short deck of the five taps released into the filter (schematic). The ladder collapsed to vssa within about 2 ns,
+short deck of the five taps released into the filter (schematic). The ladder fell towards vssa within a few ns,
 while the pfet's gate, 160 um2 pulled up by a W=1 nand device, took longer to rise, so C1 discharged into the falling
 tap.
 

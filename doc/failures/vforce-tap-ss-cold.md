@@ -48,5 +48,5 @@ crossing. The sequencer's mirror there locks words 6.00 to 12.00 with codes 4 to
 
 The calibrated words cross over at 0.83 to 0.98 MHz. This tree has R1 halved but still the 0.5 uA pump unit, so fc
 sits at about half its aim at every corner until the unit doubles. The 0 MHz and -180 deg entries are 13 direct changes
-that hold no steady loop within their windows, and the 3.50 us relock is the change from 7.0220 to the reach end at
-6.0000. None of these involves the forcing source, which the model takes as a Thevenin source.
+that hold no steady loop within their windows, and the 3.50 us relocks are three changes back inside a reach (from
+6.0000 and near 6.77 in bands 1 and 2) that do not settle within their 3.5 us windows. None of these involves the forcing source, which the model takes as a Thevenin source.
