@@ -173,5 +173,7 @@ foreach k 1 2 3 4 5
   print settle$k release$k
 end
 print settle_ns error_mv release_mv
+* report the run's CPU time, read from /proc since ngspice has no vector for it
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1); pid = os.getppid(); pid = pid if stat(pid)[0].endswith('(ngspice') else int(stat(pid)[1].split()[1]); fields = stat(pid)[1].split(); print('cpu_s = %.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')), flush=True)"
 .endc
 .end
