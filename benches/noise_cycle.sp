@@ -38,7 +38,7 @@ while k < length(hold1)
   alter vh1 dc = hold1[k]
   alter vh2 dc = hold2[k]
   alter vh3 dc = hold3[k]
-  noise v(sense) vctl dec 2 1k 1g 1
+  noise v(sense) vctl dec 10 10k 100meg 1
   setplot noise1
   write noise_cycle.raw
   destroy all
@@ -49,19 +49,19 @@ end
 alter vh1 dc = hold1[0]
 alter vh2 dc = hold2[0]
 alter vh3 dc = hold3[0]
-noise v(line) vctl dec 2 1k 1g 1
+noise v(line) vctl dec 10 10k 100meg 1
 setplot noise1
 write noise_line.raw
 destroy all
-noise v(xring.voff) vctl dec 2 1k 1g 1
+noise v(xring.voff) vctl dec 10 10k 100meg 1
 setplot noise1
 write noise_voff.raw
 destroy all
-noise v(xring.nbias) vctl dec 2 1k 1g 1
+noise v(xring.nbias) vctl dec 10 10k 100meg 1
 setplot noise1
 write noise_nbias.raw
 destroy all
-noise v(xring.pbias) vctl dec 2 1k 1g 1
+noise v(xring.pbias) vctl dec 10 10k 100meg 1
 setplot noise1
 write noise_pbias.raw
 .endc

@@ -40,7 +40,7 @@ let iup = i(vholdu)
 let idn = -i(vholdd)
 let inet = i(vholdb)
 echo "pump 0 $&iup $&idn $&inet"
-noise v(sense) vholdb dec 5 1k 100meg
+noise v(sense) vholdb dec 10 10k 100meg
 setplot noise1
 wrdata noise_pump.txt onoise_spectrum
 .endc

@@ -43,19 +43,19 @@ while k < length(hold_ckring)
   let ifb = i(vhfb)
   echo "retime $&k $&ickn $&ickbuf $&irqb $&ifb"
   destroy all
-  noise v(sckn) vhck dec 2 1k 1g 1
+  noise v(sckn) vhck dec 10 10k 100meg 1
   setplot noise1
   write noise_retime.raw
   destroy all
-  noise v(sckbuf) vhck dec 2 1k 1g 1
+  noise v(sckbuf) vhck dec 10 10k 100meg 1
   setplot noise1
   write noise_retime.raw
   destroy all
-  noise v(srqb) vhck dec 2 1k 1g 1
+  noise v(srqb) vhck dec 10 10k 100meg 1
   setplot noise1
   write noise_retime.raw
   destroy all
-  noise v(sfb) vhck dec 2 1k 1g 1
+  noise v(sfb) vhck dec 10 10k 100meg 1
   setplot noise1
   write noise_retime.raw
   destroy all
