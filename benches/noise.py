@@ -13,6 +13,7 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import chatter  # noqa: E402
+import fit  # noqa: E402
 import model  # noqa: E402
 import spice  # noqa: E402
 
@@ -26,6 +27,17 @@ WORDS = (6 + 1 / 64, 6.5, 11.5, 12 - 1 / 64)
 BAND_LOW, BAND_HIGH = 10e3, 50e6
 GRID_POINTS = 4000
 SPECTRA_FILE = "noise_spectra.txt"
+
+# worst-case search
+# Bands that calibrate a word up to LOW_WORD_TOP have their reaches searched; the calibrations run a
+# little beyond it so that each such band's highest calibration word is found.
+LOW_WORD_TOP = 7.0
+SCAN_TOP = 7.6
+SCAN_STEP = 0.005
+REACH_LEVELS = (0.60, 0.65, 0.70, 0.80, 0.90, 1.00, 1.05, 1.10)
+# Ring runs are shared by the cases of one band whose vctrl rounds to the same level.
+RUN_LEVEL_STEP = 0.05
+FRACTION_BITS = 6
 
 # kick transient, in ring periods
 STEPS_PER_CYCLE = 200
@@ -61,7 +73,10 @@ RETIME_VECTORS = {"ckring": "v(p2)", "d": "v(f1)", "ckn": "v(xretime.ckn)", "ckb
 
 # modulator
 MASH_BITS = 16
-MASH_RECORD = 1 << 16
+MASH_RECORD = 1 << 17
+FOLD_RECORD = 1 << 15
+LFSR_SEED = 0x1FFFF
+MASH_SKIP = 1 << 12
 
 SOURCES = ("ring", "chain", "bias", "voff", "pump", "filter", "refbuf", "retime", "mash", "folding")
 SOURCE_NAMES = {"ring": "ring stage devices through the impulse sensitivity",
@@ -155,30 +170,54 @@ def mash_time_psd(freq, word, fref=FREF):
     return 2 / fref * period ** 2 / 12 * (2 * np.sin(math.pi * freq / fref)) ** 2
 
 
-def mash_sequence(word, count=MASH_RECORD, bits=MASH_BITS):
-    """Modulus offsets y of a MASH 1-1 with two bits-wide accumulators, y = c1 + c2 - c2(z^-1)."""
-    _, fraction = word_fraction(word, bits)
-    size = 1 << bits
-    first = second = 0
-    previous = 0
-    out = np.zeros(count)
+def lfsr_bits(count, seed=LFSR_SEED):
+    """Dither bit of rtl/mash11.sv before each clk_div edge: lfsr[0] of x^17 + x^14 + 1 from its reset."""
+    state = seed
+    bits = np.zeros(count, dtype=np.int64)
     for index in range(count):
-        first += fraction
-        carry1 = first >> bits
-        first &= size - 1
-        second += first
-        carry2 = second >> bits
-        second &= size - 1
-        out[index] = carry1 + carry2 - previous
-        previous = carry2
-    return out
+        bits[index] = state & 1
+        state = ((state & 0xFFFF) << 1) | (((state >> 16) ^ (state >> 13)) & 1)
+    return bits
 
 
-def quantisation_time(word, fref=FREF, count=MASH_RECORD):
+def mash_sequence(word, count=MASH_RECORD, bits=MASH_BITS, dither=False, skip=0, dither_phase=0):
+    """Modulus offsets y of rtl/mash11.sv from reset, one per clk_div edge, with its register pipeline,
+    after the first skip edges. The dither sequence has stepped dither_phase times when the fraction starts.
+
+    The first stage adds the fraction and the dither bit; the second adds the first stage's registered
+    value, so the first carry is delayed one edge, and y = c1(z^-2) + c2(z^-1) - c2(z^-2). A zero
+    fraction bypasses both stages."""
+    _, fraction = word_fraction(word, bits)
+    if fraction == 0:
+        return np.zeros(count)
+    size = 1 << bits
+    total = count + skip
+    inputs = np.full(total, fraction, dtype=np.int64)
+    if dither:
+        inputs = inputs + lfsr_bits(total + dither_phase)[dither_phase:]
+
+    # carries of both stages at each edge, from the running sums
+    first = np.cumsum(inputs)
+    carry1 = np.diff(np.concatenate(([0], first // size)))
+    held = np.concatenate(([0], (first % size)[:-1]))
+    second = np.cumsum(held)
+    carry2 = np.diff(np.concatenate(([0], second // size)))
+
+    # combine the registered carries
+    late1 = np.concatenate(([0, 0], carry1))[:total]
+    late2 = np.concatenate(([0, 0], carry2))[:total]
+    last2 = np.concatenate(([0], carry2))[:total]
+    return (late1 + last2 - late2)[skip:].astype(float)
+
+
+def quantisation_time(word, fref=FREF, count=MASH_RECORD, dither=False):
     """fb lateness from the modulator at each reference edge, in s, mean removed."""
-    _, fraction = word_fraction(word)
-    offsets = mash_sequence(word, count) - fraction / (1 << MASH_BITS)
-    lateness = np.cumsum(offsets) / (word * fref)
+    # The first edges after reset carry the pipeline's start, a phase step that the loop tracks, so they
+    # are left out and an undithered record holds whole periods of the modulator.
+    offsets = mash_sequence(word, count, dither=dither, skip=MASH_SKIP)
+    if not np.any(offsets):
+        return np.zeros(count)
+    lateness = np.cumsum(offsets - np.mean(offsets)) / (word * fref)
     return lateness - np.mean(lateness)
 
 
@@ -192,15 +231,74 @@ def record_power(record, fref, response, low=BAND_LOW, high=BAND_HIGH):
     return float(np.sum(power[inside] * np.abs(response(freq[inside])) ** 2))
 
 
-def folding_record(quantisation, loop, mismatch, reset, fref=FREF):
-    """Equivalent detector timing error of a pump whose up and down currents differ by mismatch (A),
-    with the detector error that the linear loop leaves of the modulator's phase.
+def windowed_psd(record, fref=FREF):
+    """Single-sided density of a record sampled at fref, Hann window, in units^2/Hz on its bins."""
+    count = len(record)
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(count) / count)
+    spectrum = np.fft.rfft((record - np.mean(record)) * window)
+    freq = np.arange(len(spectrum)) * fref / count
+    psd = 2 * np.abs(spectrum) ** 2 / (fref * np.sum(window ** 2))
+    psd[0] /= 2
+    return freq, psd
 
-    The net charge of a comparison is mismatch x reset + Icp e + mismatch |e| / 2, so the loop settles
-    at a static offset where the mean charge is zero, and the |e| term is the folded error."""
+
+def spectrum_power(freq, psd, response, low=BAND_LOW, high=BAND_HIGH):
+    """Variance of a density on evenly spaced bins after a response(freq) filter, within the band."""
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 2:
+        raise NoiseError(f"fewer than 2 bins between {low:g} and {high:g} Hz")
+    step = freq[1] - freq[0]
+    return float(np.sum(psd[inside] * np.abs(response(freq[inside])) ** 2) * step)
+
+
+def onto_grid(grid_freq, freq, psd):
+    """Mean of a density's bins within each cell of a log grid, interpolated where a cell holds none."""
+    if len(grid_freq) < 2:
+        return np.interp(grid_freq, freq, psd)
+    edges = np.sqrt(grid_freq[1:] * grid_freq[:-1])
+    edges = np.concatenate(([grid_freq[0] ** 2 / edges[0]], edges, [grid_freq[-1] ** 2 / edges[-1]]))
+    cells = np.searchsorted(edges, freq) - 1
+    inside = (cells >= 0) & (cells < len(grid_freq))
+    sums = np.bincount(cells[inside], psd[inside], len(grid_freq))
+    counts = np.bincount(cells[inside], minlength=len(grid_freq))
+    result = np.interp(grid_freq, freq, psd)
+    filled = counts > 0
+    result[filled] = sums[filled] / counts[filled]
+    return result
+
+
+def pulse_charge(table, widths, error):
+    """Charge into vctrl (C) of comparisons with fb late by error (s), from a pulse table: the zero-error
+    charge plus the up or dn charge of the pulse width, linear between widths and beyond the last."""
+    error = np.asarray(error, dtype=float)
+    edges = np.concatenate(([0.0], widths))
+    width = np.abs(error)
+    result = np.full(error.shape, float(table["qzero"]))
+    for name, sign, chosen in (("qup", 1.0, error > 0), ("qdn", -1.0, error < 0)):
+        charges = np.concatenate(([0.0], table[name]))
+        slope = (charges[-1] - charges[-2]) / (edges[-1] - edges[-2])
+        value = np.interp(width, edges, charges) + np.maximum(width - edges[-1], 0.0) * slope
+        result = np.where(chosen, result + sign * value, result)
+    return result
+
+
+def dc_table(icp, mismatch, reset, widths):
+    """Pulse table of a pump whose up and down currents differ by mismatch and whose pulses are exact."""
+    widths = np.asarray(widths, dtype=float)
+    return {"qzero": mismatch * reset, "qup": list((icp + mismatch / 2) * widths),
+            "qdn": list((icp - mismatch / 2) * widths)}
+
+
+def folding_record(quantisation, loop, table, widths, fref=FREF):
+    """Equivalent detector timing error (s) that a pump with a pulse table adds to the modulator's phase,
+    the static offset at which its mean charge is zero, and its gain against the DC pump current.
+
+    The detector error that the linear loop leaves of the modulator's phase is passed through the table.
+    What the table gives beyond the DC current's charge, less the part that is a mere gain error on that
+    error, is the folded error."""
     count = len(quantisation)
-    if mismatch == 0 or not np.any(quantisation):
-        return np.zeros(count), 0.0
+    if not np.any(quantisation):
+        return np.zeros(count), 0.0, 0.0
     freq = np.arange(count // 2 + 1) * fref / count
     _, _, error = loop_responses(loop, np.maximum(freq, freq[1]))
     error[0] = 0
@@ -208,12 +306,15 @@ def folding_record(quantisation, loop, mismatch, reset, fref=FREF):
     icp = loop["icp"]
 
     def charge(offset):
-        return mismatch * reset + icp * offset + mismatch * np.mean(np.abs(linear + offset)) / 2
+        return float(np.mean(pulse_charge(table, widths, linear + offset)))
 
     span = 20 / fref
-    offset = brentq(charge, -span, span, xtol=1e-16)
-    folded = mismatch / (2 * icp) * np.abs(linear + offset)
-    return folded - np.mean(folded), offset
+    offset = brentq(charge, -span, span, xtol=1e-15)
+    residual = pulse_charge(table, widths, linear + offset) / icp - (linear + offset)
+    residual = residual - np.mean(residual)
+    centred = linear - np.mean(linear)
+    gain = float(np.dot(residual, centred) / np.dot(centred, centred))
+    return residual - gain * centred, offset, gain
 
 
 # ngspice outputs
@@ -449,28 +550,31 @@ class NoiseBench:
             print(f"ring at {levels[column]:.4f} V: " + ", ".join(f"band {band} {measured[band] / 1e9:.4f} GHz"
                                                               for band in bands), flush=True)
 
-    def calibrations(self, words, logic):
-        """The calibration's band, code and lock point for each word, from ring runs at the forcing taps.
+    def calibrations(self, words, logic, shown=()):
+        """The calibration's band, code and lock point for each word, from ring runs at the forcing taps and
+        the levels between them. Returns the choices and the table's params for the model's functions.
 
-        The entries are gathered for every word before each round of runs, so each tap takes one run for
+        The entries are gathered for every word before each round of runs, so each level takes one run for
         each group of bands."""
         taps, _, _, _ = self.blocks.vforce()
-        levels = list(taps)
-        print("vforce taps: " + " ".join(f"{level:.4f}" for level in levels) + " V", flush=True)
+        print("vforce taps: " + " ".join(f"{level:.4f}" for level in taps) + " V", flush=True)
+        levels = sorted(set(taps) | set(REACH_LEVELS))
+        column = [levels.index(tap) for tap in taps]
         table = np.full((len(blocks.BANDS), len(levels)), np.nan)
-        params = {"v": levels, "f": table, "vtap": levels, "fref": FREF}
+        params = {"v": levels, "f": table, "vtap": list(taps), "fref": FREF}
+        self.levels, self.table, self.params = levels, table, params
         below, above = logic["REACH_BELOW"], logic["REACH_ABOVE"]
         last = len(blocks.BANDS) - 1
 
         # search level, then the recounts at the extreme bands
-        self.ring_entries(table, levels, [(band, 2) for band in blocks.BANDS])
+        self.ring_entries(table, levels, [(band, column[2]) for band in blocks.BANDS])
         wanted = []
         for word in words:
-            band = model.search_band(list(table[:, 2]), word, FREF)
-            if band == 0 and table[0, 2] < word * FREF:
-                wanted.append((0, 4))
-            if band == last and table[last, 2] > word * FREF:
-                wanted.append((last, 0))
+            band = model.search_band(list(table[:, column[2]]), word, FREF)
+            if band == 0 and table[0, column[2]] < word * FREF:
+                wanted.append((0, column[4]))
+            if band == last and table[last, column[2]] > word * FREF:
+                wanted.append((last, column[0]))
         self.ring_entries(table, levels, wanted)
 
         # trim levels of the searched bands, then of the bands that the centre check moves to
@@ -479,12 +583,12 @@ class NoiseBench:
             searched[word] = model.searched_band(params, word)
             if searched[word] is None:
                 raise NoiseError(f"word {word}: the calibration finds no band")
-        self.ring_entries(table, levels, [(band, tap) for band in searched.values() for tap in (1, 3)])
+        self.ring_entries(table, levels, [(band, column[tap]) for band in set(searched.values()) for tap in (1, 3)])
         moved = {}
         for word, band in searched.items():
             counts = tuple(math.floor(value) for value in model.trim_counts(params, band, word))
             moved[word] = model.centre_move(counts, band, below, above, len(blocks.BANDS))
-        self.ring_entries(table, levels, [(band, tap) for band in moved.values() for tap in (1, 3)])
+        self.ring_entries(table, levels, [(band, column[tap]) for band in set(moved.values()) for tap in (1, 3)])
 
         # lock points, with the tap beyond the trim levels where a word lies outside them
         result = {}
@@ -492,27 +596,50 @@ class NoiseBench:
             calibration = model.calibrate(params, word, logic)
             if calibration is None or calibration["band"] != moved[word]:
                 raise NoiseError(f"word {word}: the calibration's band differs from the one measured")
-            result[word] = {"band": calibration["band"], "code": calibration["code"]}
-        wanted = []
+            result[word] = {"band": calibration["band"], "code": calibration["code"], "calibration": calibration}
+        wanted = set()
         for word, choice in result.items():
             band = choice["band"]
-            if model.table_vctrl(params, band, word * FREF) != model.table_vctrl(params, band, word * FREF):
-                wanted.append((band, 0 if table[band, 1] > word * FREF else 4))
-        self.ring_entries(table, levels, wanted)
+            if math.isnan(self.lock_vctrl(band, word * FREF)):
+                wanted.add((band, column[0] if table[band, column[1]] > word * FREF else column[4]))
+        self.ring_entries(table, levels, sorted(wanted))
         for word, choice in result.items():
-            band, target = choice["band"], word * FREF
-            vctrl = model.table_vctrl(params, band, target)
-            if math.isnan(vctrl):
-                raise NoiseError(f"word {word}: band {band} does not reach {target / 1e9:.4f} GHz between "
-                                 f"{levels[0]:.3f} and {levels[-1]:.3f} V")
-            choice["vctrl"] = vctrl
-            choice["table_gain"] = model.table_slope(levels, table[band], vctrl)
-            if not math.isfinite(choice["table_gain"]):
-                raise NoiseError(f"word {word}: band {band} has no measured gain at vctrl {vctrl:.4f} V, "
-                                 f"since the ring table lacks a level within {model.SLOPE_SPAN} V of it")
-            print(f"word {word:.6f}: band {band}, code {choice['code']}, lock vctrl {vctrl:.4f} V, "
-                  f"table gain {choice['table_gain'] / 1e9:.3f} GHz/V", flush=True)
+            choice["vctrl"], choice["table_gain"] = self.lock_point(choice["band"], word)
+            if word in shown:
+                print(f"word {word:.6f}: band {choice['band']}, code {choice['code']}, lock vctrl "
+                      f"{choice['vctrl']:.4f} V, table gain {choice['table_gain'] / 1e9:.3f} GHz/V", flush=True)
         return result
+
+    def reach_entries(self, bands):
+        """Measure the given bands at the reach levels and the three inner taps."""
+        wanted = set(REACH_LEVELS) | set(self.params["vtap"][1:4])
+        self.ring_entries(self.table, self.levels, [(band, column) for band in sorted(bands)
+                                                    for column, level in enumerate(self.levels) if level in wanted])
+
+    def band_curve(self, band):
+        """Measured levels and frequencies of one band."""
+        known = ~np.isnan(self.table[band])
+        return np.asarray(self.levels)[known], self.table[band][known]
+
+    def lock_vctrl(self, band, frequency):
+        voltages, frequencies = self.band_curve(band)
+        if len(voltages) < 2:
+            return math.nan
+        return model.table_vctrl({"v": voltages, "f": [frequencies]}, 0, frequency)
+
+    def lock_point(self, band, word):
+        """vctrl at which a band runs at a word, and the table's gain there, from measured entries only."""
+        target = word * FREF
+        vctrl = self.lock_vctrl(band, target)
+        voltages, frequencies = self.band_curve(band)
+        if math.isnan(vctrl):
+            raise NoiseError(f"word {word:.6f}: band {band} does not reach {target / 1e9:.4f} GHz between "
+                             f"{voltages[0]:.3f} and {voltages[-1]:.3f} V")
+        near = voltages[np.abs(voltages - vctrl) <= model.SLOPE_SPAN + 1e-9]
+        if len(near) == 0:
+            raise NoiseError(f"word {word:.6f}: band {band} has no measured gain at vctrl {vctrl:.4f} V, "
+                             f"since the ring table lacks a level within {model.SLOPE_SPAN} V of it")
+        return vctrl, model.table_slope(voltages, frequencies, vctrl)
 
     # kick transient
     def kicks(self, tag, band, vctrl, frequency):
@@ -681,6 +808,51 @@ class NoiseBench:
         return variance, freq, flicker, stages
 
 
+    def ring_point(self, tag, band, level, in_ring):
+        """Frequency noise of the ring's stages, its bias chain, the bias cell and voff, and the retimer's
+        jitter, from one kick transient and its noise runs at a band and vctrl level."""
+        voltages, frequencies = self.band_curve(band)
+        target = float(np.interp(level, voltages, frequencies))
+        print(f"ring runs {tag}: kick transient at band {band}, vctrl {level:.4f} V", flush=True)
+        ring = self.kicks(tag, band, level, target)
+
+        # ring stages, its bias chain, the bias cell and voff
+        psi_points = periodic_interp(np.arange(CYCLE_POINTS) / CYCLE_POINTS, ring["phases"], ring["psi"])
+        freq, densities, single = self.cycle_noise(tag, band, level, ring["holds"])
+        white, flicker = ring_phase_noise(psi_points, densities, in_ring, freq)
+        of_bias = lambda device: instance_of(device).startswith("xbias.")  # noqa: E731
+        bias_frequency = line_frequency_noise(single["line"], of_bias, ring["iring_gain"])
+        chain_frequency = (
+            line_frequency_noise(single["nbias"], lambda device: in_ring(device) == "nbias", ring["nbias_gain"])
+            + line_frequency_noise(single["pbias"], lambda device: in_ring(device) == "pbias", ring["pbias_gain"]))
+        voff_frequency = line_frequency_noise(single["voff"], lambda device: True, ring["voff_gain"])
+        bias_through_nbias = line_frequency_noise(single["nbias"], of_bias, ring["nbias_gain"])
+        variance, retime_freq, retime_flicker, stages = self.retime_noise(tag, ring["retime"])
+
+        # report
+        print(f"ring runs {tag}: ring {ring['frequency'] / 1e9:.5f} GHz (table {target / 1e9:.5f}), "
+              f"{ring['iring_gain'] * 1e-12:.3f} MHz/uA of bias current, {ring['voff_gain'] / 1e9:.3f} GHz/V of voff "
+              f"at {ring['voff_level']:.4f} V, {ring['nbias_gain'] / 1e9:.3f} GHz/V of nbias at "
+              f"{ring['nbias_level']:.4f} V, {ring['pbias_gain'] / 1e9:.3f} GHz/V of pbias at "
+              f"{ring['pbias_level']:.4f} V", flush=True)
+        print(f"ring runs {tag}: the two halves of each step's window differ by "
+              + ", ".join(f"{100 * value:.1f}" for value in ring["unsettled"])
+              + " % of the step (" + ", ".join(step for step, _, _ in STEPS) + ")", flush=True)
+        print(f"ring runs {tag}: impulse sensitivity {np.sqrt(np.mean(psi_points ** 2)) * 1e-15:.4f} rad/fC rms, "
+              f"{np.mean(psi_points) * 1e-15:+.4f} rad/fC mean; free-running L(1 MHz) of the stage devices "
+              f"{level_at(1e6, freq, white + flicker):.1f} dBc/Hz, of the bias chain "
+              f"{level_at(1e6, freq, chain_frequency / freq ** 2):.1f} dBc/Hz, of the bias cell "
+              f"{level_at(1e6, freq, bias_frequency / freq ** 2):.1f} dBc/Hz through the current sensitivity and "
+              f"{level_at(1e6, freq, bias_through_nbias / freq ** 2):.1f} dBc/Hz through nbias", flush=True)
+        print(f"ring runs {tag}: retimer stages " + ", ".join(
+            f"{node} {edge * 1e15:.1f} fs ({current * 1e6:.0f} uA over {window * 1e12:.0f} ps)"
+            for node, edge, current, window in stages), flush=True)
+        return {"tag": tag, "noise_freq": freq, "ring_white": white, "ring_flicker": flicker,
+                "bias_frequency": bias_frequency, "chain_frequency": chain_frequency,
+                "voff_frequency": voff_frequency, "retime_variance": variance, "retime_freq": retime_freq,
+                "retime_flicker": retime_flicker}
+
+
 def read_numbers(path, columns):
     try:
         lines = Path(path).read_text().splitlines()
@@ -706,7 +878,8 @@ def read_numbers(path, columns):
 
 
 def budget(word, loop, pieces, fref=FREF, freq=None):
-    """Output timing densities (s^2/Hz) of every source on freq, from the measured pieces."""
+    """Output timing densities (s^2/Hz) of every source on freq, from the measured pieces and the
+    modulator's windowed spectrum (mash_freq, mash_density)."""
     freq = grid() if freq is None else freq
     _, high, low = loop_responses(loop, freq)
     to_output = np.abs(high) ** 2
@@ -738,24 +911,190 @@ def budget(word, loop, pieces, fref=FREF, freq=None):
     densities["retime"] = retime * to_output
 
     # modulator
-    densities["mash"] = mash_time_psd(freq, word, fref) * to_output
+    densities["mash"] = onto_grid(freq, pieces["mash_freq"], pieces["mash_density"]) * to_output
     return freq, densities
 
 
-def word_figures(word, loop, pieces, fref=FREF):
-    """Jitter of each source and in total, s rms, with the spectra on the integration grid."""
-    freq, densities = budget(word, loop, pieces, fref)
-    jitter = {source: math.sqrt(integrate(freq, density)) for source, density in densities.items()}
+# worst-case search
 
-    # folding, from the modulator's own sequence over whole periods
-    quantisation = quantisation_time(word, fref)
-    folded, offset = folding_record(quantisation, loop, pieces["mismatch"], pieces["reset"], fref)
-    response = lambda f: loop_responses(loop, f)[1]  # noqa: E731
-    jitter["folding"] = math.sqrt(record_power(folded, fref, response))
-    jitter["mash_sequence"] = math.sqrt(record_power(quantisation, fref, response))
-    densities["folding"] = np.zeros(len(freq))
-    total = math.sqrt(sum(jitter[source] ** 2 for source in SOURCES))
-    return jitter, total, freq, densities, offset
+def open_loop(loop, freq):
+    """L(j 2 pi f) of model.loop_gain written out, for scans over many loops."""
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    r1, c1, c2 = loop["r1"], loop["c1"], loop["c2"]
+    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return loop["icp"] * loop["kvco"] / loop["ratio"] * impedance / s
+
+
+def fast_crossover(loop):
+    """Unity-gain frequency (Hz) and phase margin (deg) of open_loop."""
+    def excess(log_freq):
+        return math.log(abs(complex(open_loop(loop, math.exp(log_freq)))))
+
+    low, high = math.log(1e3), math.log(1e9)
+    if not excess(low) > 0 > excess(high):
+        raise NoiseError(f"the open loop of Icp {loop['icp']:.3g} A and gain {loop['kvco']:.3g} Hz/V "
+                         "has no unity-gain crossing between 1 kHz and 1 GHz")
+    fc = math.exp(brentq(excess, low, high, xtol=1e-9))
+    return fc, 180 + math.degrees(float(np.angle(open_loop(loop, fc))))
+
+
+def run_level(vctrl, step=RUN_LEVEL_STEP):
+    return round(round(vctrl / step) * step, 4)
+
+
+def scan_reaches(bench, choices, logic, current, filter_fit, bands):
+    """Every calibration of the given bands among the scanned words, and every word that a direct change
+    inside its reach can take, in steps of the sequencer's 1/64 with both judged ends, with the code scaled
+    to the word: (band, calibration word, word, kind, code, vctrl, gain, icp, fc, margin) each."""
+    k_trim = logic["K_TRIM"]
+    step = model.UPPER_STEP
+    rows = []
+    for calibrated, choice in sorted(choices.items()):
+        band = choice["band"]
+        if band not in bands:
+            continue
+        calibration = choice["calibration"]
+        cases = [(calibrated, "calibration", calibration["code"])]
+        plan = model.reach_plan(calibration, logic)
+        if plan is not None:
+            cases += [(plan["low"], "reach low end", None), (plan["high"], "reach high end", None)]
+            first, last = math.ceil(plan["low"] / step - 0.5), math.floor(plan["high"] / step - 0.5)
+            cases += [((index + 0.5) * step, "inside the reach", None) for index in range(first, last + 1)
+                      if plan["low"] < (index + 0.5) * step < plan["high"]]
+        for word, kind, code in cases:
+            if code is None:
+                code = model.direct_code(calibration, word, k_trim, True)
+            vctrl, gain = bench.lock_point(band, word)
+            icp = current[code]
+            fc, margin = fast_crossover({"icp": icp, "kvco": gain, "ratio": word, **filter_fit})
+            rows.append({"band": band, "calibrated": calibrated, "word": word, "kind": kind, "code": code,
+                         "vctrl": vctrl, "gain": gain, "icp": icp, "fc": fc, "margin": margin})
+    return rows
+
+
+def judged_cases(rows, words, choices, current, filter_fit):
+    """The cases judged in full: the calibrated words; in each searched band the calibrations at its lowest
+    and highest word with both reach ends, and its lowest crossover; and the highest crossover of the words
+    up to LOW_WORD_TOP."""
+    cases = []
+    for word in words:
+        choice = choices[word]
+        icp = current[choice["code"]]
+        fc, margin = fast_crossover({"icp": icp, "kvco": choice["table_gain"], "ratio": word, **filter_fit})
+        cases.append({"band": choice["band"], "calibrated": word, "word": word, "kind": "calibrated word",
+                      "code": choice["code"], "vctrl": choice["vctrl"], "gain": choice["table_gain"], "icp": icp,
+                      "fc": fc, "margin": margin})
+    for band in sorted({row["band"] for row in rows}):
+        own = [row for row in rows if row["band"] == band]
+        ends = (min(row["calibrated"] for row in own), max(row["calibrated"] for row in own))
+        cases += [row for row in own if row["calibrated"] in ends and row["kind"] != "inside the reach"]
+        cases.append(dict(min(own, key=lambda row: row["fc"]), kind="lowest fc of the band's reaches"))
+    low = [row for row in rows if row["word"] <= LOW_WORD_TOP]
+    if low:
+        cases.append(dict(max(low, key=lambda row: row["fc"]), kind="highest fc of the low words"))
+    judged = {}
+    for case in cases:
+        key = (case["band"], case["code"], round(case["word"], 6))
+        if key not in judged:
+            judged[key] = dict(case, level=run_level(case["vctrl"]), calibrated=[case["calibrated"]])
+        elif case["kind"] not in judged[key]["kind"]:
+            judged[key]["kind"] += ", " + case["kind"]
+        if case["calibrated"] not in judged[key]["calibrated"]:
+            judged[key]["calibrated"].append(case["calibrated"])
+    return list(judged.values())
+
+
+def fraction_words(word, bits=FRACTION_BITS):
+    """Words floor(word) + k/2^n for every n up to bits, each fraction once."""
+    whole = math.floor(word)
+    return [whole + index / (1 << bits) for index in range(1, 1 << bits)]
+
+
+def fraction_name(word):
+    _, fraction = word_fraction(word)
+    if fraction == 0:
+        return "0"
+    denominator = 1 << MASH_BITS
+    divisor = math.gcd(fraction, denominator)
+    return f"{fraction // divisor}/{denominator // divisor}"
+
+
+def case_name(case):
+    kind = case["kind"]
+    where = "" if kind == "calibrated word" else \
+        " (calibrated at " + ", ".join(f"{word:.4f}" for word in case["calibrated"]) + ")"
+    return (f"{kind}, word {case['word']:.6f}{where}, band {case['band']}, code {case['code']}, "
+            f"vctrl {case['vctrl']:.4f} V, fc {case['fc'] / 1e6:.3f} MHz")
+
+
+class Estimate:
+    """Jitter of the judged cases from the measured pieces, with the modulator's terms for any word."""
+
+    def __init__(self, pieces, filter_fit, tables, widths):
+        self.pieces = pieces
+        self.filter_fit = filter_fit
+        self.tables = tables
+        self.widths = widths
+        self.spectra = {}
+        self.records = {}
+        self.responses = {}
+        self.folded = {}
+        self.kept = {}
+
+    def loop(self, case):
+        return {"icp": case["icp"], "kvco": case["gain"], "ratio": case["word"], **self.filter_fit}
+
+    def mash_spectrum(self, word, dither):
+        key = (word, dither)
+        if key not in self.spectra:
+            self.spectra[key] = windowed_psd(quantisation_time(word, dither=dither))
+        return self.spectra[key]
+
+    def response(self, case, freq):
+        key = (id(case), len(freq))
+        if key not in self.responses:
+            self.responses[key] = np.abs(loop_responses(self.loop(case), np.maximum(freq, freq[1]))[1])
+        return self.responses[key]
+
+    def modulator(self, case, word, dither):
+        """MASH and folding jitter (s rms) of a case's loop with the modulator at word, and the folding's
+        static offset and gain error."""
+        freq, psd = self.mash_spectrum(word, dither)
+        inside = (freq >= BAND_LOW) & (freq <= BAND_HIGH)
+        mash = math.sqrt(float(np.sum(psd[inside] * self.response(case, freq)[inside] ** 2)) * (freq[1] - freq[0]))
+        key = (id(case), word, dither)
+        if key not in self.folded:
+            if (word, dither) not in self.records:
+                self.records[(word, dither)] = quantisation_time(word, count=FOLD_RECORD, dither=dither)
+            if case["code"] not in self.tables:
+                raise NoiseError(f"{case_name(case)}: pump code {case['code']} has no pulse table")
+            folded, offset, gain = folding_record(self.records[(word, dither)], self.loop(case),
+                                                  self.tables[case["code"]], self.widths)
+            fold_freq, fold_psd = windowed_psd(folded)
+            inside = (fold_freq >= BAND_LOW) & (fold_freq <= BAND_HIGH)
+            power = float(np.sum(fold_psd[inside] * self.response(case, fold_freq)[inside] ** 2))
+            self.folded[key] = (math.sqrt(power * (fold_freq[1] - fold_freq[0])), offset, gain)
+        return mash, self.folded[key]
+
+    def continuous(self, case, point, pump):
+        """Jitter (s rms) of the sources other than the modulator, and their output densities."""
+        pieces = dict(self.pieces, **point, pump_freq=pump[2], pump_density=pump[3])
+        mash_freq, mash_density = self.mash_spectrum(case["word"], False)
+        pieces.update(mash_freq=mash_freq, mash_density=mash_density)
+        freq, densities = budget(case["word"], self.loop(case), pieces)
+        jitter = {source: math.sqrt(integrate(freq, density)) for source, density in densities.items()
+                  if source != "mash"}
+        return jitter, freq, densities
+
+    def figures(self, case, point, pump, word, dither=False):
+        key = (id(case), point["tag"])
+        if key not in self.kept:
+            self.kept[key] = self.continuous(case, point, pump)[0]
+        jitter = dict(self.kept[key])
+        mash, (folding, offset, gain) = self.modulator(case, word, dither)
+        jitter.update(mash=mash, folding=folding)
+        total = math.sqrt(sum(jitter[source] ** 2 for source in SOURCES))
+        return jitter, total, offset, gain
 
 
 def main(argv=None):
@@ -765,101 +1104,167 @@ def main(argv=None):
     try:
         folder, header, netlist, vdd = spice.environment()
         temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
         print("Jitter estimate from simulated sensitivities and device noise, not a noise transient. "
               "L(f) = Sphi(f)/2 and S_x = Sphi/(4 pi^2 nu0^2); integrated from 10 kHz to 50 MHz.", flush=True)
         bench = NoiseBench(folder, header, netlist, vdd)
         logic = model.logic_parameters()
         in_ring = ring_group(ring_groups(netlist))
 
-        def of_bias(device):
-            return instance_of(device).startswith("xbias.")
+        # calibrations of the named words and of the low words
+        scanned = [round(float(word), 4) for word in np.arange(model.WORD_LOW, SCAN_TOP + SCAN_STEP / 2, SCAN_STEP)]
+        choices = bench.calibrations(sorted(set(scanned) | set(WORDS)), logic, shown=WORDS)
+        low_bands = sorted({choices[word]["band"] for word in scanned if word <= LOW_WORD_TOP})
+        print(f"bands that calibrate words {model.WORD_LOW:.2f} to {LOW_WORD_TOP:.2f}: "
+              + ", ".join(str(band) for band in low_bands) + f" (calibrations scanned to {SCAN_TOP:.2f} in steps "
+              f"of {SCAN_STEP})", flush=True)
+        bench.reach_entries(low_bands)
 
-        # loop parts shared by every word
-        choices = bench.calibrations(WORDS, logic)
+        # loop parts shared by every case
+        iup, idn = bench.blocks.pump()
+        current = 0.5 * (np.asarray(iup) + np.asarray(idn))
         filter_fit = bench.blocks.filter()
         print(f"filter: R1 {filter_fit['r1'] / 1e3:.2f} kOhm, C1 {filter_fit['c1'] * 1e12:.2f} pF, C2 with loads "
               f"{filter_fit['c2'] * 1e12:.3f} pF", flush=True)
+        filter_fit = {name: filter_fit[name] for name in ("r1", "c1", "c2")}
         reset = bench.blocks.detector()
         print(f"detector: reset pulse {reset * 1e12:.1f} ps", flush=True)
         refbuf = bench.refbuf_noise()
         print(f"reference buffer: {refbuf * 1e15:.1f} fs rms an edge at {REF_AMPLITUDE} V peak", flush=True)
 
-        results, spectra = {}, {}
-        for index, word in enumerate(WORDS):
-            choice = choices[word]
-            tag = f"w{index}"
-            print(f"word {word:.6f}: kick transient at band {choice['band']}, vctrl {choice['vctrl']:.4f} V", flush=True)
-            ring = bench.kicks(tag, choice["band"], choice["vctrl"], word * FREF)
+        # reach ends and the lowest crossover, from the table
+        rows = scan_reaches(bench, {word: choices[word] for word in scanned}, logic, current, filter_fit,
+                            set(low_bands))
+        lowest = min(rows, key=lambda row: row["fc"])
+        print(f"reach scan: {len(rows)} lock points of {len({row['calibrated'] for row in rows})} calibrations in "
+              f"bands {', '.join(str(band) for band in low_bands)}, each direct change with its scaled code; fc "
+              f"{lowest['fc'] / 1e6:.3f} to {max(row['fc'] for row in rows) / 1e6:.3f} MHz", flush=True)
+        cases = judged_cases(rows, WORDS, choices, current, filter_fit)
+        for case in cases:
+            fc, margin = model.crossover(model.loop_gain(case["icp"], case["gain"], case["word"], **filter_fit))
+            if abs(fc / case["fc"] - 1) > 1e-3:
+                raise NoiseError(f"{case_name(case)}: the scan's crossover differs from the model's "
+                                 f"{fc / 1e6:.4f} MHz")
 
-            # ring stages, its bias chain, the bias cell and voff
-            psi_points = periodic_interp(np.arange(CYCLE_POINTS) / CYCLE_POINTS, ring["phases"], ring["psi"])
-            freq, densities, single = bench.cycle_noise(tag, choice["band"], choice["vctrl"], ring["holds"])
-            white, flicker = ring_phase_noise(psi_points, densities, in_ring, freq)
-            bias_frequency = line_frequency_noise(single["line"], of_bias, ring["iring_gain"])
-            chain_frequency = (
-                line_frequency_noise(single["nbias"], lambda device: in_ring(device) == "nbias", ring["nbias_gain"])
-                + line_frequency_noise(single["pbias"], lambda device: in_ring(device) == "pbias", ring["pbias_gain"]))
-            voff_frequency = line_frequency_noise(single["voff"], lambda device: True, ring["voff_gain"])
-            bias_through_nbias = line_frequency_noise(single["nbias"], of_bias, ring["nbias_gain"])
+        # pulse tables at the lock code range, the codes between interpolated in the DC current
+        code_range = fit.run_lock_codes(corner)
+        measured_codes = (code_range[0], (code_range[0] + code_range[1]) // 2, code_range[1])
+        fitted = bench.blocks.pulses(measured_codes, model.PULSE_LEVEL)
+        tables, _ = model.pulse_tables(fitted, iup, idn, *measured_codes)
+        print(f"pulse tables measured at codes {', '.join(str(code) for code in measured_codes)} at vctrl "
+              f"{model.PULSE_LEVEL} V, codes between interpolated in the DC current", flush=True)
+        for code in sorted({case["code"] for case in cases}):
+            if code not in tables:
+                raise NoiseError(f"pump code {code} of a judged case lies outside the lock code range "
+                                 f"{code_range[0]} to {code_range[1]}")
+            print(f"pump code {code}: DC {current[code] * 1e6:.3f} uA ({100 * (iup[code] - idn[code]) / current[code]:+.2f} "
+                  f"% up against down), zero-error charge {tables[code]['qzero'] * 1e15:+.4f} fC, static phase "
+                  f"{model.table_static_phase(tables[code], fitted['widths']) * 1e12:+.1f} ps from its table",
+                  flush=True)
 
-            # pump, retimer and the fitted loop
-            iup, idn, pump_freq, pump_density = bench.pump_noise(tag, choice["code"], choice["vctrl"])
-            variance, retime_freq, retime_flicker, stages = bench.retime_noise(tag, ring["retime"])
-            loop = {"icp": 0.5 * (iup + idn), "kvco": choice["table_gain"], "ratio": word, "r1": filter_fit["r1"],
-                    "c1": filter_fit["c1"], "c2": filter_fit["c2"]}
-            fc, margin = model.crossover(model.loop_gain(**loop))
-            pieces = {"noise_freq": freq, "ring_white": white, "ring_flicker": flicker,
-                      "bias_frequency": bias_frequency, "chain_frequency": chain_frequency,
-                      "voff_frequency": voff_frequency, "reset": reset,
-                      "pump_freq": pump_freq, "pump_density": pump_density, "kelvin": temperature + 273.15,
-                      "refbuf_jitter": refbuf, "retime_variance": variance, "retime_freq": retime_freq,
-                      "retime_flicker": retime_flicker, "mismatch": iup - idn}
+        # transistor runs at the band and vctrl level of every case
+        estimate = Estimate({"reset": reset, "kelvin": temperature + 273.15, "refbuf_jitter": refbuf},
+                            filter_fit, tables, fitted["widths"])
+        points, pumps = {}, {}
+        for case in cases:
+            key = (case["band"], case["level"])
+            if key not in points:
+                points[key] = bench.ring_point(f"b{key[0]}_{key[1]:.2f}", key[0], key[1], in_ring)
+            key = (case["code"], case["level"])
+            if key not in pumps:
+                pumps[key] = bench.pump_noise(f"c{key[0]}_{key[1]:.2f}", *key)
+                print(f"pump runs c{key[0]}_{key[1]:.2f}: up {pumps[key][0] * 1e6:.3f} uA, down "
+                      f"{pumps[key][1] * 1e6:.3f} uA at vctrl {key[1]:.2f} V", flush=True)
 
-            # budget
-            jitter, total, grid_freq, output, offset = word_figures(word, loop, pieces)
-            results[word] = (jitter, total)
-            spectra[word] = (grid_freq, {source: phase_psd(density, word * FREF) for source, density in output.items()})
+        # every case at its own word, and the low bands' cases over the fractions
+        low_cases = [case for case in cases if case["band"] in low_bands]
+        results = []
+        for case in cases:
+            point, pump = points[(case["band"], case["level"])], pumps[(case["code"], case["level"])]
+            words = [case["word"]] + (fraction_words(case["word"]) if case in low_cases else [])
+            for word in words:
+                jitter, total, offset, gain = estimate.figures(case, point, pump, word)
+                results.append((total, case, word, jitter, offset, gain))
+        worst = max(results, key=lambda result: result[0])
 
-            # report
+        # cases
+        print(f"{len(cases)} judged cases; the ring runs of one band and vctrl level (rounded to "
+              f"{RUN_LEVEL_STEP} V) serve every case there, and so do the pump runs of one code and level; the "
+              f"fraction scan keeps each case's loop and takes the modulator at the case's integer word plus "
+              f"k/{1 << FRACTION_BITS}", flush=True)
+        for index, case in enumerate(cases):
+            own = [result for result in results if result[1] is case]
+            at_word = next(result for result in own if result[2] == case["word"])
+            worst_fraction = max(own, key=lambda result: result[0])
+            case["worst_word"] = worst_fraction[2]
+            print(f"case {index}: {case_name(case)}, margin {case['margin']:.1f} deg; ring runs "
+                  f"b{case['band']}_{case['level']:.2f}; {at_word[0] * 1e12:.3f} ps at its own fraction "
+                  f"{fraction_name(case['word'])}" + (f", {worst_fraction[0] * 1e12:.3f} ps at its worst fraction "
+                                                      f"{fraction_name(worst_fraction[2])}" if case in low_cases else ""),
+                  flush=True)
 
-            print(f"word {word:.6f}: ring {ring['frequency'] / 1e9:.5f} GHz (target {word * FREF / 1e9:.5f}), "
-                  f"gain {choice['table_gain'] / 1e9:.3f} GHz/V, {ring['iring_gain'] * 1e-12:.3f} MHz/uA of bias "
-                  f"current, {ring['voff_gain'] / 1e9:.3f} GHz/V of voff at {ring['voff_level']:.4f} V, "
-                  f"{ring['nbias_gain'] / 1e9:.3f} GHz/V of nbias at {ring['nbias_level']:.4f} V, "
-                  f"{ring['pbias_gain'] / 1e9:.3f} GHz/V of pbias at {ring['pbias_level']:.4f} V", flush=True)
-            print(f"word {word:.6f}: the two halves of each step's window differ by "
-                  + ", ".join(f"{100 * value:.1f}" for value in ring["unsettled"])
-                  + " % of the step (" + ", ".join(step for step, _, _ in STEPS) + ")", flush=True)
-            print(f"word {word:.6f}: impulse sensitivity {np.sqrt(np.mean(psi_points ** 2)) * 1e-15:.4f} rad/fC rms, "
-                  f"{np.mean(psi_points) * 1e-15:+.4f} rad/fC mean; free-running L(1 MHz) of the stage devices "
-                  f"{level_at(1e6, freq, white + flicker):.1f} dBc/Hz, of the bias chain "
-                  f"{level_at(1e6, freq, chain_frequency / freq ** 2):.1f} dBc/Hz", flush=True)
-            print(f"word {word:.6f}: bias cell L(1 MHz) {level_at(1e6, freq, bias_frequency / freq ** 2):.1f} dBc/Hz "
-                  f"through the current sensitivity, {level_at(1e6, freq, bias_through_nbias / freq ** 2):.1f} "
-                  f"dBc/Hz through nbias", flush=True)
-            print(f"word {word:.6f}: pump code {choice['code']} up {iup * 1e6:.3f} uA, down {idn * 1e6:.3f} uA "
-                  f"({100 * (iup - idn) / loop['icp']:+.2f} %), fc {fc / 1e6:.3f} MHz, margin {margin:.1f} deg, "
-                  f"static offset from folding {offset * 1e12:+.2f} ps", flush=True)
-            print(f"word {word:.6f}: retimer stages " + ", ".join(
-                f"{node} {edge * 1e15:.1f} fs ({current * 1e6:.0f} uA over {window * 1e12:.0f} ps)"
-                for node, edge, current, window in stages), flush=True)
-            for source in SOURCES:
-                print(f"word {word:.6f} {source}: {jitter[source] * 1e12:.3f} ps rms, "
-                      f"{100 * jitter[source] ** 2 / total ** 2:.1f} % of the variance ({SOURCE_NAMES[source]})",
-                      flush=True)
-            print(f"word {word:.6f} mash, simulated 16-bit sequence through the same loop: "
-                  f"{jitter['mash_sequence'] * 1e12:.3f} ps rms", flush=True)
-            print(f"word {word:.6f} total: {total * 1e12:.3f} ps rms", flush=True)
+        # the worst case
+        total, case, word, jitter, offset, gain = worst
+        print(f"worst case: {case_name(case)}, modulator at word {word:.6f} (fraction {fraction_name(word)}), "
+              f"CTRL.DITHER = 0 (its reset setting); ring runs b{case['band']}_{case['level']:.2f}", flush=True)
+        for source in SOURCES:
+            print(f"worst case {source}: {jitter[source] * 1e12:.3f} ps rms, "
+                  f"{100 * jitter[source] ** 2 / total ** 2:.1f} % of the variance ({SOURCE_NAMES[source]})",
+                  flush=True)
+        print(f"worst case: pump code {case['code']} folds the modulator's phase through its pulse table with a static "
+              f"offset of {offset * 1e12:+.2f} ps; the table's gain on the detector error is {100 * gain:+.2f} % "
+              "from the DC current, which moves fc and is not counted as noise", flush=True)
+        own = max((result for result in results if result[2] == result[1]["word"]), key=lambda result: result[0])
+        print(f"worst case with every case at its own word: {own[0] * 1e12:.3f} ps at {case_name(own[1])}", flush=True)
+        _, white_mash = mash_formula(word, estimate.loop(case))
+        print(f"worst case: the white-noise formula for a dithered MASH 1-1 would give {white_mash * 1e12:.3f} ps "
+              "through the same loop", flush=True)
 
+        # dither on, at each case's own word and its worst fraction with dither off
+        dithered = []
+        for case in cases:
+            point, pump = points[(case["band"], case["level"])], pumps[(case["code"], case["level"])]
+            for word in sorted({case["word"], case["worst_word"]}):
+                dithered.append((estimate.figures(case, point, pump, word, True), case, word))
+        same = next(figures for figures, case, word in dithered if case is worst[1] and word == worst[2])
+        top = max(dithered, key=lambda result: result[0][1])
+        print(f"with CTRL.DITHER = 1: {same[1] * 1e12:.3f} ps at the worst case (mash {same[0]['mash'] * 1e12:.3f} "
+              f"ps), and the worst is {top[0][1] * 1e12:.3f} ps at {case_name(top[1])}, modulator at word "
+              f"{top[2]:.6f}; the row holds the reset setting, dither off", flush=True)
+        print(f"dithered_jitter_ps = {top[0][1] * 1e12:.3f}", flush=True)
+
+        # calibrated words
+        for case in cases[:len(WORDS)]:
+            result = next(result for result in results if result[1] is case and result[2] == case["word"])
+            print(f"word {case['word']:.6f}: {result[0] * 1e12:.3f} ps rms (" + ", ".join(
+                f"{source} {result[3][source] * 1e12:.2f}" for source in SOURCES) + ")", flush=True)
+
+        # spectra of the calibrated words and the worst case
+        spectra = {}
+        for case, word in [(case, case["word"]) for case in cases[:len(WORDS)]] + [(worst[1], worst[2])]:
+            point, pump = points[(case["band"], case["level"])], pumps[(case["code"], case["level"])]
+            _, freq, densities = estimate.continuous(case, point, pump)
+            _, high, _ = loop_responses(estimate.loop(case), freq)
+            mash_freq, mash_density = estimate.mash_spectrum(word, False)
+            densities["mash"] = onto_grid(freq, mash_freq, mash_density) * np.abs(high) ** 2
+            spectra.setdefault(word, (freq, {source: phase_psd(density, case["word"] * FREF)
+                                             for source, density in densities.items()}))
         write_spectra(Path(folder) / SPECTRA_FILE, spectra)
     except (NoiseError, spice.BenchError, blocks.BenchError, model.BenchError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    worst = max(WORDS, key=lambda word: results[word][1])
-    print(f"worst word {worst:.6f}")
-    print(f"jitter_ps = {results[worst][1] * 1e12:.3f}")
+    print(f"worst case: word {worst[2]:.6f}, band {worst[1]['band']}, code {worst[1]['code']}, vctrl "
+          f"{worst[1]['vctrl']:.4f} V, fc {worst[1]['fc'] / 1e6:.3f} MHz, fraction {fraction_name(worst[2])}, dither off")
+    print(f"jitter_ps = {worst[0] * 1e12:.3f}")
     print(f"cpu_s = {spice.child_cpu() + own_cpu() - started:.1f}", flush=True)
     return 0
+
+
+def mash_formula(word, loop):
+    """MASH 1-1 jitter of the white-noise formula for a dithered modulator through a loop, s rms."""
+    freq = grid()
+    _, high, _ = loop_responses(loop, freq)
+    return freq, math.sqrt(integrate(freq, mash_time_psd(freq, word) * np.abs(high) ** 2))
 
 
 def own_cpu():

@@ -18,6 +18,7 @@ import noise  # noqa: E402
 import plot_noise  # noqa: E402
 
 FREF = 100e6
+PULSE_WIDTHS = (30e-12, 100e-12, 300e-12, 1000e-12)
 STATED_LOOP = {"icp": 7e-6, "kvco": 0.9e9, "ratio": 6 + 1 / 64, "r1": 20e3, "c1": 20e-12, "c2": 1.2e-12}
 
 
@@ -108,7 +109,8 @@ def test_zero_fraction_gives_zero():
     assert script_mash(9.0, loop) == 0.0
     record = noise.quantisation_time(9.0)
     assert not np.any(record)
-    folded, _ = noise.folding_record(record, loop, 0.2e-6, 130e-12)
+    table = noise.dc_table(loop["icp"], 0.2e-6, 130e-12, PULSE_WIDTHS)
+    folded, _, _ = noise.folding_record(record, loop, table, PULSE_WIDTHS)
     assert not np.any(folded)
 
 
@@ -116,6 +118,118 @@ def test_mash_sequence_mean_is_the_fraction():
     sequence = noise.mash_sequence(6 + 1 / 64, 4096)
     assert set(np.unique(sequence)) <= {-1, 0, 1, 2}
     assert np.mean(sequence) == pytest.approx(1 / 64, abs=1e-3)
+
+
+def rtl_sequence(tmp_path, word, dither, count):
+    """y of rtl/mash11.sv in Icarus at every edge after a load at the first edge out of reset."""
+    binary = tmp_path / "mash11_dump.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "mash11.sv"),
+                    str(ROOT / "tests" / "rtl" / "mash11_dump_tb.sv")], check=True, capture_output=True)
+    data = int(round(word * 65536))
+    result = subprocess.run(["vvp", "-n", str(binary), f"+word={data:05x}", f"+dither={int(dither)}",
+                             f"+count={count}"], check=True, capture_output=True, text=True)
+    return np.array([int(line) for line in result.stdout.splitlines() if line.strip().lstrip("-").isdigit()])
+
+
+@pytest.mark.parametrize("word,dither", [(6 + 1 / 64, False), (6 + 3 / 8, False), (6 + 12345 / 65536, False),
+                                         (6 + 1 / 64, True), (11.5, True)])
+def test_mash_sequence_is_the_rtl(tmp_path, word, dither):
+    count = 3000
+    found = rtl_sequence(tmp_path, word, dither, count + 16)
+    assert len(found) == count + 16
+    # The load edge and the pipeline put the first fractional edge a few edges after the dump starts, and
+    # the dither sequence a step or two ahead of it.
+    matches = [(start, phase) for start in range(8) for phase in range(4)
+               if np.array_equal(found[start:start + count],
+                                 noise.mash_sequence(word, count, dither=dither, dither_phase=phase))]
+    print(f"word {word:.6f}, dither {int(dither)}: RTL and script agree over {count} edges at (start, dither "
+          f"phase) {matches}")
+    assert matches
+
+
+@pytest.mark.parametrize("word", [6 + 1 / 64, 6 + 1 / 16, 6 + 3 / 8, 6.5])
+def test_windowed_estimate_matches_whole_periods(word):
+    loop = stated_loop(word)
+    response = lambda freq: noise.loop_responses(loop, freq)[1]  # noqa: E731
+    record = noise.quantisation_time(word)
+    periodic = math.sqrt(noise.record_power(record, FREF, response))
+    windowed = math.sqrt(noise.spectrum_power(*noise.windowed_psd(record), response))
+    print(f"word {word:.6f}, dither off: Hann {windowed * 1e12:.3f} ps, whole periods {periodic * 1e12:.3f} ps")
+    assert windowed == pytest.approx(periodic, rel=0.01)
+
+
+@pytest.mark.parametrize("word", [6 + 1 / 64, 6 + 3 / 8, 6.5])
+def test_dithered_sequence_matches_the_formula(word):
+    loop = stated_loop(word)
+    response = lambda freq: noise.loop_responses(loop, freq)[1]  # noqa: E731
+    record = noise.quantisation_time(word, dither=True)
+    found = math.sqrt(noise.spectrum_power(*noise.windowed_psd(record), response))
+    expected = formula_jitter(word, loop)
+    print(f"word {word:.6f}, dither on: Hann {found * 1e12:.3f} ps, formula {expected * 1e12:.3f} ps")
+    assert found == pytest.approx(expected, rel=0.05)
+
+
+def test_fractions_up_to_64ths():
+    words = noise.fraction_words(6.3)
+    print(f"{len(words)} words from {words[0]:.6f} to {words[-1]:.6f}")
+    assert len(words) == 63 and words[0] == 6 + 1 / 64 and words[-1] == 6 + 63 / 64
+    assert noise.fraction_name(6 + 24 / 64) == "3/8"
+
+
+# ring and stage known answers
+
+def test_ring_white_stage_noise_matches_the_closed_form():
+    # One white device in each stage, with the impulse sensitivity function Gamma(x) = sin(2 pi x) over a
+    # maximum charge of 10 fC: L(f) = 3 Gamma_rms^2 S / (2 qmax^2 (2 pi f)^2), each stage alike.
+    freq = np.logspace(4, 8, 41)
+    density = 1e-24
+    charge = 10e-15
+    phases = np.arange(24) / 24
+    psi = np.sin(2 * math.pi * phases) / charge
+    points = [{"m.xring.x1.msky130": (np.full(len(freq), density), np.zeros(len(freq)))} for _ in phases]
+    white, flicker = noise.ring_phase_noise(psi, points, lambda device: "stage", freq)
+    at = int(np.argmin(np.abs(freq - 1e6)))
+    expected = 10 * math.log10(3 * 0.5 * density / (2 * charge ** 2 * (2 * math.pi * 1e6) ** 2))
+    found = float(noise.script_l(white[at:at + 1])[0])
+    print(f"white stages at 1 MHz: {found:.3f} dBc/Hz, closed form {expected:.3f} dBc/Hz; flicker "
+          f"{np.max(flicker):.3g} rad^2/Hz with a zero-mean Gamma")
+    assert found == pytest.approx(expected, abs=0.01)
+    assert np.max(flicker) < 1e-12 * np.max(white)
+
+
+def test_ring_flicker_upconverts_through_the_mean():
+    # Flicker K/f converts through Gamma_dc alone: Sphi = 3 Gamma_dc^2 K / (f qmax^2 (2 pi f)^2).
+    freq = np.logspace(4, 8, 41)
+    corner = 1e-18
+    charge = 10e-15
+    mean = 0.2
+    phases = np.arange(24) / 24
+    psi = (np.sin(2 * math.pi * phases) + mean) / charge
+    slow = corner / freq
+    points = [{"m.xring.x1.msky130": (slow + 1e-30, slow)} for _ in phases]
+    _, flicker = noise.ring_phase_noise(psi, points, lambda device: "stage", freq)
+    expected = 3 * mean ** 2 * slow / (charge ** 2 * (2 * math.pi * freq) ** 2)
+    print(f"flicker at 100 kHz: {flicker[10]:.4g} rad^2/Hz, closed form {expected[10]:.4g} rad^2/Hz")
+    assert np.allclose(flicker, expected, rtol=1e-6)
+
+
+def test_stage_jitter_sum_matches_a_sampled_noise_current():
+    # Each stage integrates a white current of single-sided density S over its window before the crossing,
+    # so the edge moves by the charge over the slewing current. The retimer sums the stages' variances.
+    stages = ((4e-22, 120e-6, 74e-12), (1e-21, 520e-6, 47e-12), (6e-22, 350e-6, 26e-12), (5e-22, 320e-6, 11e-12))
+    generator = np.random.default_rng(7)
+    step = 0.5e-12
+    trials = 20000
+    shift = np.zeros(trials)
+    expected = 0.0
+    for density, current, window in stages:
+        samples = int(round(window / step))
+        noise_current = generator.normal(0.0, math.sqrt(density / 2 / step), (trials, samples))
+        shift += noise_current.sum(axis=1) * step / current
+        expected += noise.stage_jitter(density, 0.0, current, window)[0]
+    found = float(np.var(shift))
+    print(f"four stages: sampled {math.sqrt(found) * 1e15:.2f} fs rms, summed {math.sqrt(expected) * 1e15:.2f} fs rms")
+    assert found == pytest.approx(expected, rel=0.04)
 
 
 # signs and transfer functions
@@ -143,10 +257,31 @@ def test_an_earlier_edge_is_a_positive_phase():
 
 def test_folding_offset_opposes_a_strong_up_current():
     loop = stated_loop(6 + 1 / 64)
-    record = noise.quantisation_time(6 + 1 / 64)
-    folded, offset = noise.folding_record(record, loop, 0.1 * loop["icp"], 0.0)
+    record = noise.quantisation_time(6 + 1 / 64, count=noise.FOLD_RECORD)
+    table = noise.dc_table(loop["icp"], 0.1 * loop["icp"], 0.0, PULSE_WIDTHS)
+    folded, offset, gain = noise.folding_record(record, loop, table, PULSE_WIDTHS)
+    print(f"10 % more up current: static offset {offset * 1e12:+.2f} ps, folded {np.std(folded) * 1e12:.3f} ps rms, "
+          f"gain {100 * gain:+.2f} %")
     assert offset < 0
     assert np.std(folded) > 0
+
+
+def test_exact_pump_folds_nothing():
+    loop = stated_loop(6 + 1 / 64)
+    record = noise.quantisation_time(6 + 1 / 64, count=noise.FOLD_RECORD)
+    table = noise.dc_table(loop["icp"], 0.0, 0.0, PULSE_WIDTHS)
+    folded, offset, gain = noise.folding_record(record, loop, table, PULSE_WIDTHS)
+    print(f"matched pump: static offset {offset * 1e12:+.4f} ps, folded {np.std(folded) * 1e15:.4f} fs rms")
+    assert abs(offset) < 1e-14
+    assert np.std(folded) < 1e-16 and abs(gain) < 1e-9
+
+
+def test_pulse_charge_follows_the_table():
+    table = {"qzero": 1e-18, "qup": [3e-16, 1e-15, 3e-15, 1e-14], "qdn": [2e-16, 1e-15, 3e-15, 1e-14]}
+    charges = noise.pulse_charge(table, PULSE_WIDTHS, np.array([0.0, 15e-12, -30e-12, 2000e-12]))
+    expected = [1e-18, 1e-18 + 1.5e-16, 1e-18 - 2e-16, 1e-18 + 1e-14 + 1000e-12 * 7e-15 / 700e-12]
+    print("pulse charges " + ", ".join(f"{value * 1e15:.4f}" for value in charges) + " fC")
+    assert np.allclose(charges, expected, rtol=1e-9, atol=0)
 
 
 def test_filter_noise_is_4ktr_at_the_zero():
@@ -157,6 +292,7 @@ def test_filter_noise_is_4ktr_at_the_zero():
               "retime_flicker": np.zeros(2)}
     loop = stated_loop(6.5)
     freq = np.array([10e6])
+    pieces["mash_freq"], pieces["mash_density"] = noise.windowed_psd(noise.quantisation_time(6.5))
     _, densities = noise.budget(6.5, loop, pieces, freq=freq)
     _, high, _ = noise.loop_responses(loop, freq)
     omega = 2 * math.pi * 10e6
