@@ -34,7 +34,7 @@ SPECTRA_FILE = "noise_spectra.txt"
 LOW_WORD_TOP = 7.0
 SCAN_TOP = 7.6
 SCAN_STEP = 0.005
-REACH_LEVELS = (0.60, 0.65, 0.70, 0.80, 0.90, 1.00, 1.05, 1.10)
+REACH_LEVELS = (0.65, 0.70, 0.80, 0.90, 1.00, 1.05, 1.10)
 # Ring runs are shared by the cases of one band whose vctrl rounds to the same level.
 RUN_LEVEL_STEP = 0.05
 FRACTION_BITS = 6
@@ -945,49 +945,59 @@ def run_level(vctrl, step=RUN_LEVEL_STEP):
 def scan_reaches(bench, choices, logic, current, filter_fit, bands):
     """Every calibration of the given bands among the scanned words, and every word that a direct change
     inside its reach can take, in steps of the sequencer's 1/64 with both judged ends, with the code scaled
-    to the word: (band, calibration word, word, kind, code, vctrl, gain, icp, fc, margin) each."""
+    to the word. Each trim count is taken as counted and one clk_div edge either way. Rows hold band,
+    calibration word, counts (the two count errors), word, kind, code, vctrl, gain, icp, fc and margin."""
     k_trim = logic["K_TRIM"]
     step = model.UPPER_STEP
-    rows = []
+    spread = range(-model.COUNT_ERROR, model.COUNT_ERROR + 1)
+    points, loops, rows = {}, {}, []
     for calibrated, choice in sorted(choices.items()):
         band = choice["band"]
         if band not in bands:
             continue
         calibration = choice["calibration"]
-        cases = [(calibrated, "calibration", calibration["code"])]
+        words = [(calibrated, "calibration")]
         plan = model.reach_plan(calibration, logic)
         if plan is not None:
-            cases += [(plan["low"], "reach low end", None), (plan["high"], "reach high end", None)]
+            words += [(plan["low"], "reach low end"), (plan["high"], "reach high end")]
             first, last = math.ceil(plan["low"] / step - 0.5), math.floor(plan["high"] / step - 0.5)
-            cases += [((index + 0.5) * step, "inside the reach", None) for index in range(first, last + 1)
+            words += [((index + 0.5) * step, "inside the reach") for index in range(first, last + 1)
                       if plan["low"] < (index + 0.5) * step < plan["high"]]
-        for word, kind, code in cases:
-            if code is None:
-                code = model.direct_code(calibration, word, k_trim, True)
-            vctrl, gain = bench.lock_point(band, word)
-            icp = current[code]
-            fc, margin = fast_crossover({"icp": icp, "kvco": gain, "ratio": word, **filter_fit})
-            rows.append({"band": band, "calibrated": calibrated, "word": word, "kind": kind, "code": code,
-                         "vctrl": vctrl, "gain": gain, "icp": icp, "fc": fc, "margin": margin})
+        for counts in [(one, two) for one in spread for two in spread]:
+            slope = calibration["counts"][1] + counts[1] - calibration["counts"][0] - counts[0]
+            for word, kind in words:
+                scale = None if kind == "calibration" else (model.word_upper(word), model.word_upper(calibrated))
+                code = model.code_of(k_trim, slope, scale)
+                if (band, word) not in points:
+                    points[(band, word)] = bench.lock_point(band, word)
+                vctrl, gain = points[(band, word)]
+                if (band, word, code) not in loops:
+                    loops[(band, word, code)] = fast_crossover({"icp": current[code], "kvco": gain, "ratio": word,
+                                                                **filter_fit})
+                fc, margin = loops[(band, word, code)]
+                rows.append({"band": band, "calibrated": calibrated, "counts": counts, "word": word, "kind": kind,
+                             "code": code, "vctrl": vctrl, "gain": gain, "icp": current[code], "fc": fc,
+                             "margin": margin})
     return rows
 
 
 def judged_cases(rows, words, choices, current, filter_fit):
-    """The cases judged in full: the calibrated words; in each searched band the calibrations at its lowest
-    and highest word with both reach ends, and its lowest crossover; and the highest crossover of the words
-    up to LOW_WORD_TOP."""
+    """The cases judged in full: the calibrated words; in each searched band both reach ends of the
+    calibrations at its lowest and highest word, and its lowest crossover; and the highest crossover of the
+    words up to LOW_WORD_TOP."""
     cases = []
     for word in words:
         choice = choices[word]
         icp = current[choice["code"]]
         fc, margin = fast_crossover({"icp": icp, "kvco": choice["table_gain"], "ratio": word, **filter_fit})
-        cases.append({"band": choice["band"], "calibrated": word, "word": word, "kind": "calibrated word",
-                      "code": choice["code"], "vctrl": choice["vctrl"], "gain": choice["table_gain"], "icp": icp,
-                      "fc": fc, "margin": margin})
+        cases.append({"band": choice["band"], "calibrated": word, "counts": (0, 0), "word": word,
+                      "kind": "calibrated word", "code": choice["code"], "vctrl": choice["vctrl"],
+                      "gain": choice["table_gain"], "icp": icp, "fc": fc, "margin": margin})
     for band in sorted({row["band"] for row in rows}):
         own = [row for row in rows if row["band"] == band]
         ends = (min(row["calibrated"] for row in own), max(row["calibrated"] for row in own))
-        cases += [row for row in own if row["calibrated"] in ends and row["kind"] != "inside the reach"]
+        cases += [row for row in own if row["calibrated"] in ends and row["counts"] == (0, 0)
+                  and row["kind"] in ("reach low end", "reach high end")]
         cases.append(dict(min(own, key=lambda row: row["fc"]), kind="lowest fc of the band's reaches"))
     low = [row for row in rows if row["word"] <= LOW_WORD_TOP]
     if low:
@@ -995,12 +1005,13 @@ def judged_cases(rows, words, choices, current, filter_fit):
     judged = {}
     for case in cases:
         key = (case["band"], case["code"], round(case["word"], 6))
+        source = (case["calibrated"], case["counts"])
         if key not in judged:
-            judged[key] = dict(case, level=run_level(case["vctrl"]), calibrated=[case["calibrated"]])
+            judged[key] = dict(case, level=run_level(case["vctrl"]), calibrated=[source])
         elif case["kind"] not in judged[key]["kind"]:
             judged[key]["kind"] += ", " + case["kind"]
-        if case["calibrated"] not in judged[key]["calibrated"]:
-            judged[key]["calibrated"].append(case["calibrated"])
+        if source not in judged[key]["calibrated"]:
+            judged[key]["calibrated"].append(source)
     return list(judged.values())
 
 
@@ -1021,8 +1032,9 @@ def fraction_name(word):
 
 def case_name(case):
     kind = case["kind"]
-    where = "" if kind == "calibrated word" else \
-        " (calibrated at " + ", ".join(f"{word:.4f}" for word in case["calibrated"]) + ")"
+    sources = [f"{word:.4f}" + ("" if counts == (0, 0) else f" with trim counts {counts[0]:+d} and {counts[1]:+d}")
+               for word, counts in case["calibrated"]]
+    where = "" if kind == "calibrated word" else " (calibrated at " + ", ".join(sources) + ")"
     return (f"{kind}, word {case['word']:.6f}{where}, band {case['band']}, code {case['code']}, "
             f"vctrl {case['vctrl']:.4f} V, fc {case['fc'] / 1e6:.3f} MHz")
 
@@ -1137,11 +1149,12 @@ def main(argv=None):
                             set(low_bands))
         lowest = min(rows, key=lambda row: row["fc"])
         print(f"reach scan: {len(rows)} lock points of {len({row['calibrated'] for row in rows})} calibrations in "
-              f"bands {', '.join(str(band) for band in low_bands)}, each direct change with its scaled code; fc "
+              f"bands {', '.join(str(band) for band in low_bands)}, each trim count as counted and one edge "
+              f"either way, each direct change with its scaled code; fc "
               f"{lowest['fc'] / 1e6:.3f} to {max(row['fc'] for row in rows) / 1e6:.3f} MHz", flush=True)
         cases = judged_cases(rows, WORDS, choices, current, filter_fit)
         for case in cases:
-            fc, margin = model.crossover(model.loop_gain(case["icp"], case["gain"], case["word"], **filter_fit))
+            fc, _ = model.crossover(model.loop_gain(case["icp"], case["gain"], case["word"], **filter_fit))
             if abs(fc / case["fc"] - 1) > 1e-3:
                 raise NoiseError(f"{case_name(case)}: the scan's crossover differs from the model's "
                                  f"{fc / 1e6:.4f} MHz")
@@ -1157,8 +1170,9 @@ def main(argv=None):
             if code not in tables:
                 raise NoiseError(f"pump code {code} of a judged case lies outside the lock code range "
                                  f"{code_range[0]} to {code_range[1]}")
-            print(f"pump code {code}: DC {current[code] * 1e6:.3f} uA ({100 * (iup[code] - idn[code]) / current[code]:+.2f} "
-                  f"% up against down), zero-error charge {tables[code]['qzero'] * 1e15:+.4f} fC, static phase "
+            mismatch = 100 * (iup[code] - idn[code]) / current[code]
+            print(f"pump code {code}: DC {current[code] * 1e6:.3f} uA ({mismatch:+.2f} % up against down), "
+                  f"zero-error charge {tables[code]['qzero'] * 1e15:+.4f} fC, static phase "
                   f"{model.table_static_phase(tables[code], fitted['widths']) * 1e12:+.1f} ps from its table",
                   flush=True)
 
@@ -1197,11 +1211,11 @@ def main(argv=None):
             at_word = next(result for result in own if result[2] == case["word"])
             worst_fraction = max(own, key=lambda result: result[0])
             case["worst_word"] = worst_fraction[2]
+            scanned_fraction = f", {worst_fraction[0] * 1e12:.3f} ps at its worst fraction " \
+                f"{fraction_name(worst_fraction[2])}" if case in low_cases else ""
             print(f"case {index}: {case_name(case)}, margin {case['margin']:.1f} deg; ring runs "
                   f"b{case['band']}_{case['level']:.2f}; {at_word[0] * 1e12:.3f} ps at its own fraction "
-                  f"{fraction_name(case['word'])}" + (f", {worst_fraction[0] * 1e12:.3f} ps at its worst fraction "
-                                                      f"{fraction_name(worst_fraction[2])}" if case in low_cases else ""),
-                  flush=True)
+                  f"{fraction_name(case['word'])}{scanned_fraction}", flush=True)
 
         # the worst case
         total, case, word, jitter, offset, gain = worst
@@ -1216,7 +1230,7 @@ def main(argv=None):
               "from the DC current, which moves fc and is not counted as noise", flush=True)
         own = max((result for result in results if result[2] == result[1]["word"]), key=lambda result: result[0])
         print(f"worst case with every case at its own word: {own[0] * 1e12:.3f} ps at {case_name(own[1])}", flush=True)
-        _, white_mash = mash_formula(word, estimate.loop(case))
+        white_mash = mash_formula(word, estimate.loop(case))
         print(f"worst case: the white-noise formula for a dithered MASH 1-1 would give {white_mash * 1e12:.3f} ps "
               "through the same loop", flush=True)
 
@@ -1239,22 +1253,20 @@ def main(argv=None):
             print(f"word {case['word']:.6f}: {result[0] * 1e12:.3f} ps rms (" + ", ".join(
                 f"{source} {result[3][source] * 1e12:.2f}" for source in SOURCES) + ")", flush=True)
 
-        # spectra of the calibrated words and the worst case
+        # spectra of the calibrated words
         spectra = {}
-        for case, word in [(case, case["word"]) for case in cases[:len(WORDS)]] + [(worst[1], worst[2])]:
+        for case in cases[:len(WORDS)]:
             point, pump = points[(case["band"], case["level"])], pumps[(case["code"], case["level"])]
             _, freq, densities = estimate.continuous(case, point, pump)
-            _, high, _ = loop_responses(estimate.loop(case), freq)
-            mash_freq, mash_density = estimate.mash_spectrum(word, False)
-            densities["mash"] = onto_grid(freq, mash_freq, mash_density) * np.abs(high) ** 2
-            spectra.setdefault(word, (freq, {source: phase_psd(density, case["word"] * FREF)
-                                             for source, density in densities.items()}))
+            spectra[case["word"]] = (freq, {source: phase_psd(density, case["word"] * FREF)
+                                            for source, density in densities.items()})
         write_spectra(Path(folder) / SPECTRA_FILE, spectra)
     except (NoiseError, spice.BenchError, blocks.BenchError, model.BenchError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print(f"worst case: word {worst[2]:.6f}, band {worst[1]['band']}, code {worst[1]['code']}, vctrl "
-          f"{worst[1]['vctrl']:.4f} V, fc {worst[1]['fc'] / 1e6:.3f} MHz, fraction {fraction_name(worst[2])}, dither off")
+          f"{worst[1]['vctrl']:.4f} V, fc {worst[1]['fc'] / 1e6:.3f} MHz, fraction {fraction_name(worst[2])}, "
+          "dither off")
     print(f"jitter_ps = {worst[0] * 1e12:.3f}")
     print(f"cpu_s = {spice.child_cpu() + own_cpu() - started:.1f}", flush=True)
     return 0
@@ -1264,7 +1276,7 @@ def mash_formula(word, loop):
     """MASH 1-1 jitter of the white-noise formula for a dithered modulator through a loop, s rms."""
     freq = grid()
     _, high, _ = loop_responses(loop, freq)
-    return freq, math.sqrt(integrate(freq, mash_time_psd(freq, word) * np.abs(high) ** 2))
+    return math.sqrt(integrate(freq, mash_time_psd(freq, word) * np.abs(high) ** 2))
 
 
 def own_cpu():
