@@ -426,6 +426,19 @@ def edge_windows(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+def line_level(time, values, edges, start, stop):
+    """Time average of a line over the whole ring periods between start and stop.
+
+    The line ripples with the ring and ngspice crowds its time points at the edges, so a plain mean of the
+    samples reads the ripple as a shift of the level."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 2:
+        raise NoiseError(f"{len(inside)} ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    between = (time > inside[0]) & (time < inside[-1])
+    at = np.concatenate(([inside[0]], time[between], [inside[-1]]))
+    return float(np.trapezoid(np.interp(at, time, values), at) / (inside[-1] - inside[0]))
+
+
 def kick_shifts(edges, period, kicks):
     """Phase of each kick in the cycle of p1 (0 at a rising edge) and the shift of the edges after it, s."""
     phases, shifts = [], []
@@ -677,8 +690,7 @@ class NoiseBench:
 
         # each step's frequency against the one before, and the line's own move
         before = 1 / measured_period
-        levels = {vector: float(np.mean(data[vector][(time > base[0]) & (time < base[-1])]))
-                  for _, vector, _ in STEPS if vector}
+        levels = {vector: line_level(time, data[vector], edges, base[0], base[-1]) for _, vector, _ in STEPS if vector}
         for (step, vector, size), start in zip(STEPS, starts):
             low, high = start + (STEP_RAMP + STEP_SETTLE) * period, start + step_span
             after = edge_windows(edges, low, high)
@@ -688,7 +700,7 @@ class NoiseBench:
             if vector is None:
                 result[f"{step}_gain"] = (after - before) / size
             else:
-                level = float(np.mean(data[vector][(time >= low) & (time <= high)]))
+                level = line_level(time, data[vector], edges, low, high)
                 moved = level - levels[vector]
                 if abs(moved) < 1e-5:
                     raise NoiseError(f"{name}: the {step} step moves its line by {moved * 1e3:.4f} mV")
@@ -696,7 +708,7 @@ class NoiseBench:
                 result[f"{step}_level"] = levels[vector]
                 result[f"{step}_move"] = moved
             for other in levels:
-                levels[other] = float(np.mean(data[other][(time >= low) & (time <= high)]))
+                levels[other] = line_level(time, data[other], edges, low, high)
             before = after
 
         # bias points of one cycle, from the last rising edge of p1 two periods before the kicks

@@ -213,6 +213,22 @@ def test_ring_flicker_upconverts_through_the_mean():
     assert np.allclose(flicker, expected, rtol=1e-6)
 
 
+def test_line_level_is_a_time_average_over_whole_periods():
+    # A line at 0.8 V with a 20 mV ripple at the ring's frequency, sampled densely near each edge as ngspice
+    # does, must read 0.8 V over whole periods, though the mean of its samples does not.
+    period = 1.6e-9
+    coarse = np.arange(0, 20 * period, period / 50)
+    dense = (np.arange(20)[:, None] * period + np.linspace(-0.02, 0.02, 40)[None, :] * period).ravel()
+    time = np.unique(np.concatenate((coarse, dense[dense > 0])))
+    values = 0.8 + 0.02 * np.cos(2 * math.pi * time / period)
+    edges = np.arange(1, 19) * period
+    level = noise.line_level(time, values, edges, 0.5 * period, 18.5 * period)
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    print(f"line level {level * 1e3:.4f} mV over whole periods, sample mean {np.mean(values[inside]) * 1e3:.4f} mV")
+    assert level == pytest.approx(0.8, abs=1e-5)
+    assert abs(np.mean(values[inside]) - 0.8) > 1e-3
+
+
 def test_stage_jitter_sum_matches_a_sampled_noise_current():
     # Each stage integrates a white current of single-sided density S over its window before the crossing,
     # so the edge moves by the charge over the slewing current. The retimer sums the stages' variances.
