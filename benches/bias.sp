@@ -9,7 +9,7 @@ vss vssa 0 0
 vmp vdda sp 0
 vmr vdda sr 0
 vma vdda sa 0
-xlp ipump ipump sp sp sky130_fd_pr__pfet_01v8 L=4 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xlp ipump ipump sp sp sky130_fd_pr__pfet_01v8 L=4 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xlr iring iring sr sr sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla iamp iamp sa sa sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwp ipump vssa 5f
@@ -18,12 +18,10 @@ cwa iamp vssa 5f
 
 xdut ipump iring iamp vdda vssa bias
 
-* filter resistor R1 (four res_high_po_0p35 segments of L=4.06) with a 1 uA test current
+* filter resistor R1 (two res_high_po_0p35 segments of L=4.06) with a 1 uA test current
 xt1 t1 vssa vssa sky130_fd_pr__res_high_po_0p35 L=4.06 mult=1 m=1
 xt2 t2 t1 vssa sky130_fd_pr__res_high_po_0p35 L=4.06 mult=1 m=1
-xt3 t3 t2 vssa sky130_fd_pr__res_high_po_0p35 L=4.06 mult=1 m=1
-xt4 t4 t3 vssa sky130_fd_pr__res_high_po_0p35 L=4.06 mult=1 m=1
-itest vssa t4 1u
+itest vssa t2 1u
 
 .control
 tran 5n 20u 0 20n uic
@@ -39,7 +37,7 @@ meas tran ipump_ua avg ip from=15u to=20u
 meas tran iring_ua avg ir from=15u to=20u
 meas tran iamp_ua avg ia from=15u to=20u
 meas tran supply_ua avg isup from=15u to=20u
-meas tran r1_v avg v(t4) from=15u to=20u
+meas tran r1_v avg v(t2) from=15u to=20u
 let r1_kohm = r1_v*1e3
 let unit_r1_mv = (ipump_ua/10)*r1_kohm
 
@@ -47,8 +45,8 @@ let unit_r1_mv = (ipump_ua/10)*r1_kohm
 let outside = (abs(ip/ipump_ua-1) gt 0.2) + (abs(ir/iring_ua-1) gt 0.2) + (abs(ia/iamp_ua-1) gt 0.2)
 let startup_us = vecmax(time*(outside gt 0))*1e6
 
-* pass within 5 us and within 50 % of 5, 10 and 10 uA
-let near = (abs(ipump_ua/5-1) lt 0.5) * (abs(iring_ua/10-1) lt 0.5) * (abs(iamp_ua/10-1) lt 0.5)
+* pass within 5 us and within 50 % of 10 uA each
+let near = (abs(ipump_ua/10-1) lt 0.5) * (abs(iring_ua/10-1) lt 0.5) * (abs(iamp_ua/10-1) lt 0.5)
 let startup_ok = (startup_us lt 5) * near
 
 echo "startup_ok = $&startup_ok"

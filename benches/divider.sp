@@ -13,7 +13,7 @@ vss vssa 0 0
 
 * bias cell on iring, with the pump's and amplifier's input diodes on its other outputs
 xbias ipump iring iamp vdb vssa bias
-xlp ipump ipump vdb vdb sky130_fd_pr__pfet_01v8 L=4 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xlp ipump ipump vdb vdb sky130_fd_pr__pfet_01v8 L=4 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xla iamp iamp vdb vdb sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwr iring vssa 3f
 

@@ -9,7 +9,7 @@ vss vssa 0 0
 * a supply ramp its start-up takes 60 to 150 ns. The ring's supply still ramps, so every band
 * starts as at power-up, with the bottom plates of the off bank capacitors riding up with it.
 xbias ipump iring iamp vdb vssa bias
-xlp ipump ipump vdb vdb sky130_fd_pr__pfet_01v8 L=4 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xlp ipump ipump vdb vdb sky130_fd_pr__pfet_01v8 L=4 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xla iamp iamp vdb vdb sky130_fd_pr__pfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cwr iring vssa 3f
 

@@ -110,7 +110,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 350 0 0 {name=C1 model=cap_mim_m3_1 W=15 
 C {devices/lab_pin.sym} 1500 320 0 0 {name=l63 lab=gate}
 C {devices/lab_pin.sym} 1500 380 0 0 {name=l64 lab=vssa}
 T {0.45 pF sets the dominant pole} 1540 330 0 0 0.2 0.2 {}
-T {Pump reference, vdda / 6 over 12 segments of 5.1 kOhm} 2000 -520 0 0 0.2 0.2 {}
+T {Pump reference, vdda / 6 over 6 segments of 5.1 kOhm, 10 uA} 2000 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -400 0 0 {name=M15 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -430 0 1 {name=l65 lab=ipump}
 C {devices/lab_pin.sym} 2020 -370 0 1 {name=l66 lab=sense}
@@ -121,7 +121,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -200 0 0 {name=R3 L=4.06 model=res_hi
 C {devices/lab_pin.sym} 2000 -230 0 0 {name=l69 lab=sense}
 C {devices/lab_pin.sym} 2000 -170 0 0 {name=l70 lab=r1}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l71 lab=vssa}
-T {12 filter segments, 25 mV each} 2070 -220 0 0 0.2 0.2 {}
+T {six filter segments, 50 mV each, three times R1 so that a 1 uA pump unit drops 10 mV on R1} 2070 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2150 -200 0 0 {name=R4 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2150 -230 0 0 {name=l72 lab=r1}
 C {devices/lab_pin.sym} 2150 -170 0 0 {name=l73 lab=r2}
@@ -140,32 +140,8 @@ C {devices/lab_pin.sym} 2600 -170 0 0 {name=l82 lab=r5}
 C {devices/lab_pin.sym} 2580 -200 0 0 {name=l83 lab=vssa}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2750 -200 0 0 {name=R8 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2750 -230 0 0 {name=l84 lab=r5}
-C {devices/lab_pin.sym} 2750 -170 0 0 {name=l85 lab=r6}
+C {devices/lab_pin.sym} 2750 -170 0 0 {name=l85 lab=vssa}
 C {devices/lab_pin.sym} 2730 -200 0 0 {name=l86 lab=vssa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -200 0 0 {name=R9 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2900 -230 0 0 {name=l87 lab=r6}
-C {devices/lab_pin.sym} 2900 -170 0 0 {name=l88 lab=r7}
-C {devices/lab_pin.sym} 2880 -200 0 0 {name=l89 lab=vssa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3050 -200 0 0 {name=R10 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3050 -230 0 0 {name=l90 lab=r7}
-C {devices/lab_pin.sym} 3050 -170 0 0 {name=l91 lab=r8}
-C {devices/lab_pin.sym} 3030 -200 0 0 {name=l92 lab=vssa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 -200 0 0 {name=R11 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3200 -230 0 0 {name=l93 lab=r8}
-C {devices/lab_pin.sym} 3200 -170 0 0 {name=l94 lab=r9}
-C {devices/lab_pin.sym} 3180 -200 0 0 {name=l95 lab=vssa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3350 -200 0 0 {name=R12 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3350 -230 0 0 {name=l96 lab=r9}
-C {devices/lab_pin.sym} 3350 -170 0 0 {name=l97 lab=r10}
-C {devices/lab_pin.sym} 3330 -200 0 0 {name=l98 lab=vssa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3500 -200 0 0 {name=R13 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3500 -230 0 0 {name=l99 lab=r10}
-C {devices/lab_pin.sym} 3500 -170 0 0 {name=l100 lab=r11}
-C {devices/lab_pin.sym} 3480 -200 0 0 {name=l101 lab=vssa}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3650 -200 0 0 {name=R14 L=4.06 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3650 -230 0 0 {name=l102 lab=r11}
-C {devices/lab_pin.sym} 3650 -170 0 0 {name=l103 lab=vssa}
-C {devices/lab_pin.sym} 3630 -200 0 0 {name=l104 lab=vssa}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 50 0 0 {name=R15 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 20 0 0 {name=l105 lab=vdda}
 C {devices/lab_pin.sym} 2000 80 0 0 {name=l106 lab=a1}

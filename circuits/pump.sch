@@ -19,19 +19,19 @@ C {devices/iopin.sym} 0 440 0 0 {name=p12 lab=ipump}
 C {devices/iopin.sym} 0 480 0 0 {name=p13 lab=iamp}
 C {devices/iopin.sym} 0 520 0 0 {name=p14 lab=vdda}
 C {devices/iopin.sym} 0 560 0 0 {name=p15 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mpd W=20 L=4 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mpd W=40 L=4 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l1 lab=ipump}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l2 lab=vdda}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l3 lab=ipump}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l4 lab=vdda}
-T {ipump diode, 10 units carry 5 uA, long for Vds insensitivity} 440 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=Mpm W=20 L=4 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ipump diode, 10 units carry 10 uA, long for Vds insensitivity} 440 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=Mpm W=40 L=4 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l5 lab=ipump}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l6 lab=vdda}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l7 lab=nbias}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l8 lab=vdda}
-T {5 uA into the NMOS diode} 840 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnd W=10 L=8 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+T {10 uA into the NMOS diode} 840 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnd W=20 L=8 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l11 lab=vssa}
@@ -48,24 +48,24 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l17 lab=icp0}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l18 lab=icpb0}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=vssa}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=Mps0 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=Mps0 W=4 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l21 lab=ipump}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l22 lab=vdda}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l23 lab=ps0}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l24 lab=vdda}
-T {source bit, 0.5 uA a finger} 2440 -60 0 0 0.15 0.15 {}
+T {source bit, 1 uA a unit in two fingers of 0.5 uA, for the headroom of the 0.5 uA unit} 2440 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=Mpw0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l25 lab=icpb0}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l26 lab=ps0}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l27 lab=psum}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l28 lab=vdda}
 T {bit switch, drop under 10 mV, small to keep psum light} 2840 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=Mns0 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=Mns0 W=2 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l29 lab=nbias}
 C {devices/lab_pin.sym} 3220 -30 0 1 {name=l30 lab=ns0}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l31 lab=vssa}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l32 lab=vssa}
-T {sink bit, 0.5 uA a finger} 3240 -60 0 0 0.15 0.15 {}
+T {sink bit, 1 uA a unit in two fingers of 0.5 uA} 3240 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=Mnw0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l33 lab=icp0}
 C {devices/lab_pin.sym} 3620 -30 0 1 {name=l34 lab=ns0}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 4380 0 0 0 {name=l41 lab=icp1}
 C {devices/lab_pin.sym} 4420 -30 0 1 {name=l42 lab=icpb1}
 C {devices/lab_pin.sym} 4420 30 0 1 {name=l43 lab=vssa}
 C {devices/lab_pin.sym} 4420 0 0 1 {name=l44 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=Mps1 W=4 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=Mps1 W=8 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4780 0 0 0 {name=l45 lab=ipump}
 C {devices/lab_pin.sym} 4820 -30 0 1 {name=l46 lab=vdda}
 C {devices/lab_pin.sym} 4820 30 0 1 {name=l47 lab=ps1}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l49 lab=icpb1}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l50 lab=ps1}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l51 lab=psum}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l52 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mns1 W=2 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mns1 W=4 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l53 lab=nbias}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l54 lab=ns1}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l55 lab=vssa}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l65 lab=icp2}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l66 lab=icpb2}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l67 lab=vssa}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l68 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=Mps2 W=8 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=Mps2 W=16 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l69 lab=ipump}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l70 lab=vdda}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l71 lab=ps2}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 2780 300 0 0 {name=l73 lab=icpb2}
 C {devices/lab_pin.sym} 2820 270 0 1 {name=l74 lab=ps2}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l75 lab=psum}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l76 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Mns2 W=4 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=Mns2 W=8 L=8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=l77 lab=nbias}
 C {devices/lab_pin.sym} 3220 270 0 1 {name=l78 lab=ns2}
 C {devices/lab_pin.sym} 3220 330 0 1 {name=l79 lab=vssa}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 4380 300 0 0 {name=l89 lab=icp3}
 C {devices/lab_pin.sym} 4420 270 0 1 {name=l90 lab=icpb3}
 C {devices/lab_pin.sym} 4420 330 0 1 {name=l91 lab=vssa}
 C {devices/lab_pin.sym} 4420 300 0 1 {name=l92 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 300 0 0 {name=Mps3 W=16 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 300 0 0 {name=Mps3 W=32 L=4 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4780 300 0 0 {name=l93 lab=ipump}
 C {devices/lab_pin.sym} 4820 270 0 1 {name=l94 lab=vdda}
 C {devices/lab_pin.sym} 4820 330 0 1 {name=l95 lab=ps3}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l97 lab=icpb3}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l98 lab=ps3}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l99 lab=psum}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l100 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=Mns3 W=8 L=8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=Mns3 W=16 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l101 lab=nbias}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l102 lab=ns3}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l103 lab=vssa}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l113 lab=icp4}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l114 lab=icpb4}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l115 lab=vssa}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l116 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=Mps4 W=32 L=4 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=Mps4 W=64 L=4 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l117 lab=ipump}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l118 lab=vdda}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l119 lab=ps4}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 2780 600 0 0 {name=l121 lab=icpb4}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l122 lab=ps4}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l123 lab=psum}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l124 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=Mns4 W=16 L=8 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=Mns4 W=32 L=8 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 600 0 0 {name=l125 lab=nbias}
 C {devices/lab_pin.sym} 3220 570 0 1 {name=l126 lab=ns4}
 C {devices/lab_pin.sym} 3220 630 0 1 {name=l127 lab=vssa}
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 4380 600 0 0 {name=l137 lab=icp5}
 C {devices/lab_pin.sym} 4420 570 0 1 {name=l138 lab=icpb5}
 C {devices/lab_pin.sym} 4420 630 0 1 {name=l139 lab=vssa}
 C {devices/lab_pin.sym} 4420 600 0 1 {name=l140 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 600 0 0 {name=Mps5 W=64 L=4 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 600 0 0 {name=Mps5 W=128 L=4 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4780 600 0 0 {name=l141 lab=ipump}
 C {devices/lab_pin.sym} 4820 570 0 1 {name=l142 lab=vdda}
 C {devices/lab_pin.sym} 4820 630 0 1 {name=l143 lab=ps5}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l145 lab=icpb5}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l146 lab=ps5}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l147 lab=psum}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l148 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Mns5 W=32 L=8 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Mns5 W=64 L=8 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l149 lab=nbias}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l150 lab=ns5}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l151 lab=vssa}
