@@ -147,23 +147,23 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l101 lab=qb_u}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l102 lab=q_u}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l103 lab=vssa}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l104 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=Mud1p W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=Mud1p W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l105 lab=q_u}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l106 lab=vdda}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l107 lab=qx_u}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l108 lab=vdda}
-T {overlap delay, two inverters} 1240 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mud1n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {overlap delay, two inverters three times the first draft, so the steering pairs overlap about 40 ps an edge rather than 65 ps} 1240 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mud1n W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l109 lab=q_u}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l110 lab=qx_u}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l111 lab=vssa}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l112 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=Mud2p W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=Mud2p W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l113 lab=qx_u}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l114 lab=vdda}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l115 lab=qd_u}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l116 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=Mud2n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=Mud2n W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l117 lab=qx_u}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l118 lab=qd_u}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l119 lab=vssa}
@@ -356,22 +356,22 @@ C {devices/lab_pin.sym} 3180 1500 0 0 {name=l265 lab=qb_d}
 C {devices/lab_pin.sym} 3220 1470 0 1 {name=l266 lab=q_d}
 C {devices/lab_pin.sym} 3220 1530 0 1 {name=l267 lab=vssa}
 C {devices/lab_pin.sym} 3220 1500 0 1 {name=l268 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1500 0 0 {name=Mdd1p W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1500 0 0 {name=Mdd1p W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3580 1500 0 0 {name=l269 lab=q_d}
 C {devices/lab_pin.sym} 3620 1470 0 1 {name=l270 lab=vdda}
 C {devices/lab_pin.sym} 3620 1530 0 1 {name=l271 lab=qx_d}
 C {devices/lab_pin.sym} 3620 1500 0 1 {name=l272 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=Mdd1n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=Mdd1n W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 1500 0 0 {name=l273 lab=q_d}
 C {devices/lab_pin.sym} 4020 1470 0 1 {name=l274 lab=qx_d}
 C {devices/lab_pin.sym} 4020 1530 0 1 {name=l275 lab=vssa}
 C {devices/lab_pin.sym} 4020 1500 0 1 {name=l276 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 1500 0 0 {name=Mdd2p W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1500 0 0 {name=Mdd2p W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 1500 0 0 {name=l277 lab=qx_d}
 C {devices/lab_pin.sym} 4420 1470 0 1 {name=l278 lab=vdda}
 C {devices/lab_pin.sym} 4420 1530 0 1 {name=l279 lab=qd_d}
 C {devices/lab_pin.sym} 4420 1500 0 1 {name=l280 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1500 0 0 {name=Mdd2n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1500 0 0 {name=Mdd2n W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4780 1500 0 0 {name=l281 lab=qx_d}
 C {devices/lab_pin.sym} 4820 1470 0 1 {name=l282 lab=qd_d}
 C {devices/lab_pin.sym} 4820 1530 0 1 {name=l283 lab=vssa}

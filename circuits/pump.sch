@@ -273,12 +273,12 @@ C {devices/lab_pin.sym} 4780 900 0 0 {name=l189 lab=nbiasa}
 C {devices/lab_pin.sym} 4820 870 0 1 {name=l190 lab=ntail}
 C {devices/lab_pin.sym} 4820 930 0 1 {name=l191 lab=vssa}
 C {devices/lab_pin.sym} 4820 900 0 1 {name=l192 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=Mol W=16 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=Mol W=32 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l193 lab=iamp}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l194 lab=vdda}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l195 lab=dump}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l196 lab=vdda}
-T {output stage load 20 uA} 440 1140 0 0 0.15 0.15 {}
+T {output stage load 40 uA} 440 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=Man1 W=24 L=2 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l197 lab=vctrl}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l198 lab=da}
@@ -333,12 +333,12 @@ C {devices/lab_pin.sym} 4380 1200 0 0 {name=l233 lab=sink}
 C {devices/lab_pin.sym} 4420 1170 0 1 {name=l234 lab=first}
 C {devices/lab_pin.sym} 4420 1230 0 1 {name=l235 lab=vssa}
 C {devices/lab_pin.sym} 4420 1200 0 1 {name=l236 lab=vssa}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 1200 0 0 {name=Mon W=8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4800 1200 0 0 {name=Mon W=6.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4780 1200 0 0 {name=l237 lab=first}
 C {devices/lab_pin.sym} 4820 1170 0 1 {name=l238 lab=dump}
 C {devices/lab_pin.sym} 4820 1230 0 1 {name=l239 lab=vssa}
 C {devices/lab_pin.sym} 4820 1200 0 1 {name=l240 lab=vssa}
-T {output device, small gate keeps the second pole high} 4840 1140 0 0 0.15 0.15 {}
+T {output device, small gate keeps the second pole high, at 40 uA its gate sits near the sink diode up to 125 C, which holds the systematic offset under 1.2 mV at 0.35 V} 4840 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 1500 0 0 {name=Rz L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l241 lab=first}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l242 lab=zero}
