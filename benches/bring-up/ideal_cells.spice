@@ -31,7 +31,7 @@ aout [qup qupb qdn qdnb] [up upb dn dnb] pfd_out
 .ends pfd_ideal
 
 .subckt pump_ideal up upb dn dnb vctrl icp0 icp1 icp2 icp3 icp4 icp5 ipump iamp vdda vssa
-bpump vssa vctrl i={0.5u*(u(v(icp0)-vdd/2)+2*u(v(icp1)-vdd/2)+4*u(v(icp2)-vdd/2)+8*u(v(icp3)-vdd/2)
+bpump vssa vctrl i={1u*(u(v(icp0)-vdd/2)+2*u(v(icp1)-vdd/2)+4*u(v(icp2)-vdd/2)+8*u(v(icp3)-vdd/2)
 + +16*u(v(icp4)-vdd/2)+32*u(v(icp5)-vdd/2))*(v(up)-v(dn))/vdd}
 rpump ipump vdda 100k
 ramp iamp vdda 50k
@@ -43,7 +43,7 @@ rvctrl vctrl vssa 1e12
 .ends vforce_ideal
 
 .subckt bias_ideal ipump iring iamp vdda vssa
-ipump ipump vssa 5u
+ipump ipump vssa 10u
 iring iring vssa 10u
 iamp iamp vssa 10u
 .ends bias_ideal
