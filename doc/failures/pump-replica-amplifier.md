@@ -33,3 +33,7 @@ smaller input pairs of doc/failures/filter-c2-amplifier-load.md (schematic, no m
 The first pairs (W 32, L 4) overshot by 16 % at tt and 25 % at ff at vdd - 0.35 V in the same step (scratch run).
 The smaller pairs most likely help by putting less capacitance on the first stage's nodes. Settling is slowest at
 the low end, where the NMOS pair is nearly off. In lock vctrl moves far more slowly than these steps.
+
+The output stage now runs at 40 uA with the output device at W 6.5, which removes most of the systematic offset at
+125 C (pump-dump-offset-hot.md). The step overshoot is then 0.0, 0.0 and 5.1 % at tt, ss and ff, and the settling
+to 1 % takes 113, 134 and 89 ns (pump_amp bench on commit 05579bf, schematic).

@@ -92,5 +92,78 @@ The lock codes follow from the loop: fc near 1.5 MHz with R1 of 20 kOhm and the 
 at tt and ff needs only 2 to 5 uA. The four attempts above cut the charge error at code 14 and did not change that
 ratio. The fix that the figures point to raises the current at lock instead: halving R1 and doubling C1 and C2 keeps
 the zero, the pole and fc with twice the pump current (the bias cell's V/R reference follows R1, so the unit current
-doubles with it), which halves every figure in the table at the cost of about 10,000 um2 of MIM capacitance. The
-row stays open in `signoff/pending` until that change is made.
+doubles with it), which halves every figure in the table at the cost of about 10,000 um2 of MIM capacitance.
+
+## Twice the current at lock
+
+R1 is now 10 kOhm with C1 and C2 doubled (commit 4759a58), and the pump unit is 1.0 uA. The bias cell's V/R
+reference has six 5 kOhm segments in place of twelve, so it gives 10 uA, and the unit times R1 stays at 10 mV
+(the bias bench reads 9.95, 9.45 and 10.45 mV at tt, ss and ff). The codes, K_TRIM and the lock code ranges are
+unchanged. Each DAC unit is two fingers of 0.5 uA, and the pump's diodes are twice as wide, so every device runs at
+the current density and headroom of the 0.5 uA unit.
+
+With only that change (commit 49a5553, `signoff sim signoff/delmash.toml pump --corner C`, schematic, 16 samples)
+the worst static phase was 94.6 ps at tt (sample 4, code 5, 0.85 V), 85.7 ps at ss (sample 9, code 8, 0.85 V) and
+95.6 ps at ff (sample 8, code 4, 0.35 V). Every figure met the row, but the worst samples at tt and ss had moved
+to mid rail, where the error is not a fixed charge. Each sample's mid-rail figure at codes 5 and 10 agreed within
+about 15 ps, so the charge scales with the current, and its sigma at tt was 44 ps. The cause is not the DC
+currents or the detector. In the worst samples the DC up and down currents differ by 0.4 to 2.0 % (5 ps at most),
+and the upb and dn windows by under 5 ps.
+
+The samples were then reproduced outside the bench. The bench's deck was run alone with the sample's seed, and
+sample 4 at tt read -94.6 ps as in the bench. On commit 49a5553 a 10 mV threshold offset on one device at 0.85 V
+(tt, code 5, no mismatch) moved the figure by the following amounts.
+
+| Device | Shift for 10 mV (ps) |
+|---|---|
+| Mpun, Mpxn (NMOS beside the source switches, W 1) | -7.8, +9.5 |
+| Mnu, Mnx (sink switches, W 1) | +3.1, -4.1 |
+| Mpu, Mpx (source switches, W 2) | +0.7, -1.3 |
+| Mps2, Mns2 (bit 2, four units) | +15.8, +18.3 |
+
+The switches are the smallest devices, so their threshold spread sets most of the mid-rail error. During the
+make-before-break overlap (about 65 ps at each edge) the DAC current splits between the vctrl and dump sides of a
+steering pair by their conductances, and the split follows the switches' threshold mismatch.
+
+### Attempt 5, narrower NMOS switches
+
+Narrower NMOS switches carry less channel charge, and that charge sets the fixed error at 0.35 V. The attempts
+below ran in the reproduced deck with the replica amplifier's output stage at 60 uA (an earlier form of the fix in
+pump-dump-offset-hot.md). With Mnu, Mnx, Mpun and Mpxn at W 0.42 the error at 0.35 V without mismatch fell from -58
+to -2 ps at tt (code 5) and from -73 to -9 ps at ff (code 4). Over the samples at 0.85 V, however, the tt figure
+spread from -188 to +247 ps (15 of 16 samples ran). With only
+Mnu and Mnx at W 0.5 it spread from -89 to +158 ps at tt and from -51 to +161 ps at ss. Neither was kept.
+
+### Attempt 6, wider NMOS switches
+
+With the same four switches at W 2, the tt samples at 0.85 V spread over -116 to -4 ps, but the figure without
+mismatch was -73 ps at 0.85 V and -152 ps at 0.35 V, which is their channel charge. Not kept.
+
+### Attempt 7, shorter overlap
+
+Both inverters of each overlap delay in the detector are now three times wider (W 12 and 6). The up window is now
+181 ps against upb's 258 ps at tt, so the overlap falls from about 65 to 40 ps an edge. Over 16 reproduced samples
+the tt spread at 0.85 V barely changed (-83 to +86 ps over the 15 that ran, against -95 to +68 ps on commit
+49a5553), so the overlap's length is not the lever. The low end gained, however. The figure at 0.35 V without
+mismatch moved from -58 to -48 ps at tt (code 5), and the worst ff sample at code 4 from -111 to -97 ps. The change was kept, since it makes up for the amplifier's
+offset fix, which moves the static phase at 0.35 V by about -12 ps per mV.
+
+### Outcome
+
+On commit 05579bf (`signoff sim signoff/delmash.toml pump --corner tt,ss,ff -j 2` and `--corner ff --at temp=125
+--at vdd=1.71`, schematic, 16 samples) the row is met at both ends of every range:
+
+| Corner | Code | Worst static phase (ps) | Where | Worst dump offset (mV) | CPU (s, 16 samples) |
+|---|---|---|---|---|---|
+| tt | 5 | 82.3 | sample 4, 0.85 V | 3.95 | 429.7 |
+| tt | 10 | 83.4 | sample 9, 0.85 V | | |
+| ss | 8 | 85.3 | sample 9, 0.85 V | 3.53 | 440.7 |
+| ss | 17 | 79.5 | sample 9, 0.85 V | | |
+| ff | 4 | 94.9 | sample 8, 0.35 V | 4.07 | 402.3 |
+| ff | 8 | 44.5 | sample 9, 0.85 V | | |
+| ff, 125 C, 1.71 V | 7 | 55.8 | sample 9, 0.85 V | 3.37 | 386.4 |
+| ff, 125 C, 1.71 V | 16 | 55.7 | sample 9, 0.85 V | | |
+
+The aim of 90 ps is met at tt and ss but not at ff code 4, where the fixed charge of the NMOS switches at 0.35 V
+still dominates (-62 ps without mismatch). The mid-rail spread (sigma 44 ps at tt) comes from the steering
+switches, whose threshold spread and channel charge trade against each other with their area, so it is left.

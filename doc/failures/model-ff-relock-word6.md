@@ -1,0 +1,18 @@
+# Relock at ff from word 6.12 back to 6.00
+
+With the pump unit at 1.0 uA and R1 at 10 kOhm, the model bench at ff (`signoff sim signoff/delmash.toml model
+--corner ff -j 1` on commit 05579bf, schematic) misses relock_time. Word 6.00 locks in band 15 with code 4 at
+15.84 us, later than the 13.76 us of most words, and its reach runs from 5.9844 to 10.6719. The 2 % change up to
+6.12 relocks in 0.88 us, but the change back to 6.00 recalibrates and takes 13.77 us against 3 us. Every other
+change at ff relocks in 0.89 to 1.04 us, and lock_time, bandwidth (1.33 to 2.06 MHz) and phase_margin (60.4 deg at
+least) are met there.
+
+The miss does not come from the detector's shorter overlap. A scratch copy of the same tree with the detector's
+first overlap delay (W 4 and 2) gave the same recalibration (13.86 us), and its pump bench at ff read 107.6 ps of
+static phase against 94.9 ps with the shorter overlap. On commit 49a5553, with only the pump unit doubled, the model
+bench stopped at ff in the pulse table run at codes 4, 6 and 8 (ngspice: timestep too small at 187 ns), so no
+figure is known between the 0.5 uA unit, where the worst ff relock was 1.00 us, and this tree.
+
+The change back lands 0.26 % above the reach's lower end, and word 6.00's calibration is the slowest at ff, so a
+window count at the edge of the reach or a slip during the relock are the likeliest causes. Neither was separated.
+The sequencer's mirror of the reach expects the change to be taken directly. Not mended.
