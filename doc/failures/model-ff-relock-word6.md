@@ -11,7 +11,8 @@ The miss does not come from the detector's shorter overlap. A scratch copy of th
 first overlap delay (W 4 and 2) gave the same recalibration (13.86 us), and its pump bench at ff read 107.6 ps of
 static phase against 94.9 ps with the shorter overlap. On commit 49a5553, with only the pump unit doubled, the model
 bench stopped at ff in the pulse table run at codes 4, 6 and 8 (ngspice: timestep too small at 187 ns), so no
-figure is known between the 0.5 uA unit, where the worst ff relock was 1.00 us, and this tree.
+figure is known between the 0.5 uA unit, for which the datasheet gives a worst ff relock of 1.00 us, and this
+tree.
 
 The change back lands 0.26 % above the reach's lower end, and word 6.00's calibration is the slowest at ff, so a
 window count at the edge of the reach or a slip during the relock are the likeliest causes. Neither was separated.

@@ -145,7 +145,9 @@ Both inverters of each overlap delay in the detector are now three times wider (
 181 ps against upb's 258 ps at tt, so the overlap falls from about 65 to 40 ps an edge. Over 16 reproduced samples
 the tt spread at 0.85 V barely changed (-83 to +86 ps over the 15 that ran, against -95 to +68 ps on commit
 49a5553), so the overlap's length is not the lever. The low end gained, however. The figure at 0.35 V without
-mismatch moved from -58 to -48 ps at tt (code 5), and the worst ff sample at code 4 from -111 to -97 ps. The change was kept, since it makes up for the amplifier's
+mismatch moved from -58 to -48 ps at tt (code 5), and the worst ff sample at code 4 from -111 to -97 ps. In the
+pump bench at ff (scratch copy of commit 05579bf with the first overlap delay) the worst sample read 107.6 ps,
+against 94.9 ps with the shorter overlap. The change was kept, since it makes up for the amplifier's
 offset fix, which moves the static phase at 0.35 V by about -12 ps per mV.
 
 ### Outcome
