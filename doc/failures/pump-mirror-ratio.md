@@ -8,6 +8,10 @@ The diode and every bit are now built from identical 2 um PMOS and 1 um NMOS fin
 ratio holds to about 1 %: 6.99 uA at code 14 with a 5 uA reference at tt, ss and ff (schematic, DC run with bench
 current sources).
 
+With the unit at 1.0 uA every unit is two of the same fingers and the diodes have twenty, so the ratio still comes
+from finger counts alone (13.85 uA up and 13.90 uA down at code 14 with a 10 uA reference, DC run at 0.85 V, tt,
+schematic).
+
 The planted fault tests/faults/pump_mirror_half.patch halves the bits for the same reason by their finger count.
-Bit 0 has one finger, which the fault draws at half width, and its narrow PMOS finger then carries 0.72 of its
-current instead of half (DC run, tt, schematic).
+Since bit 0 now has two fingers, it keeps one, and every bit carries half its current (0.50 uA for code 1 in the
+same DC run).
