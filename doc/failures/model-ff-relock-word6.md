@@ -14,6 +14,9 @@ bench stopped at ff in the pulse table run at codes 4, 6 and 8 (ngspice: timeste
 figure is known between the 0.5 uA unit, for which the datasheet gives a worst ff relock of 1.00 us, and this
 tree.
 
-The change back lands 0.26 % above the reach's lower end, and word 6.00's calibration is the slowest at ff, so a
-window count at the edge of the reach or a slip during the relock are the likeliest causes. Neither was separated.
-The sequencer's mirror of the reach expects the change to be taken directly. Not mended.
+The model's records of that run (model_word_6.0000_0) show the first change relocking and LOCK qualified again at
+24.3 us, 0.2 us before the second write. The write back to 6.00 then starts a band search at once, so the sequencer
+judged 6.00 to lie outside its reach, while the bench's mirror of the reach puts it 0.26 % inside. Word 6.00 is also
+the only calibration at ff that locks about 2 us late, which is the time of a band move after the trim. The
+likeliest cause is that the sequencer's reach after such a move differs from the mirror's, which the bench cannot
+see ("no calibration tells whether a band moves after the trim"). This was not confirmed. Not mended.
