@@ -16,7 +16,8 @@ tree.
 
 The model's records of that run (model_word_6.0000_0) show the first change relocking and LOCK qualified again at
 24.3 us, 0.2 us before the second write. The write back to 6.00 then starts a band search at once, so the sequencer
-judged 6.00 to lie outside its reach, while the bench's mirror of the reach puts it 0.26 % inside. Word 6.00 is also
-the only calibration at ff that locks about 2 us late, which is the time of a band move after the trim. The
-likeliest cause is that the sequencer's reach after such a move differs from the mirror's, which the bench cannot
-see ("no calibration tells whether a band moves after the trim"). This was not confirmed. Not mended.
+judged 6.00 to lie outside its reach, while the bench's mirror of the reach puts it 0.26 % inside. Words 6.00 and
+6.01 lock about 2 us later than the other calibrations at ff, which is the time of a band move after the trim, and
+the same change back to 6.01 (reach from 5.9688) relocks in 0.89 us. The likeliest cause is that the sequencer's
+lower reach end after such a move sits slightly above the mirror's, which the bench cannot see ("no calibration
+tells whether a band moves after the trim"). This was not confirmed. Not mended.
