@@ -106,7 +106,7 @@ xn4 qn ck c vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 p
 xn5 c y vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
 .ends
 
-* TSPC toggle stage, held high while set is high
+* TSPC toggle stage with a keeper, held high while set is high
 .subckt divider_toggle ck q set vdda vssa
 
 * input stage, as in divider_flop
@@ -128,4 +128,11 @@ xn3 b ck vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps
 xp4 q y vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xn4 q ck c vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn5 c y vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* keeper
+* While ck is low, x is the inverse of q, and this weak inverter holds q. Without it q floats
+* with ck low, and the operating point of the loop and top decks found no solution. L=1 keeps it
+* about a tenth of the output stage, which overrides it at each toggle.
+xp7 q x vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn7 q x vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
