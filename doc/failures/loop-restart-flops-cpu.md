@@ -19,5 +19,10 @@ signoff/delmash.toml loop --corner tt` run, ran 200 ns each, at the same time, o
 The flops cost about 60 % of the deck's time whether or not they switch: ngspice evaluates every device at every
 time point. A gated clock would save some power (about 0.3 mW of the 3.6 mW at 1.2 GHz, an estimate from the
 flops' clock load, not a run) and no CPU time, so it was not built. What would save time is fewer devices in the
-block, a binary window counter in place of the Johnson counter, for instance; that is not built, and the loop bench
-keeps its 90-minute time-out (signoff/pending, bench_cpu).
+block.
+
+The restart is now built from TSPC flops of kit transistors: a three-flop synchroniser, a latch of two nand2 cells
+for the window, a ripple count of five toggle stages that ends the window on the 16th ck edge, and one dfxtp_1 for
+the hold, 129 transistors in place of 320 (commit 92b865d). The loop deck holds 775 transistors in place of 966.
+`signoff sim signoff/delmash.toml loop --corner tt -j 1` then took 1430.7 CPU seconds in all (cpu_loop_s 1099.6),
+against 2182.1 (cpu_loop_s 1796.6) on commit 4759a58 before the change, with every row met.

@@ -1,0 +1,20 @@
+# TSPC window count stops the loop and top operating points
+
+The first revision of the divider restart with TSPC flops and a ripple window count (commit c138f06) passed the
+divider bench at tt, ss and ff and at both crossings, with no wrong modulus and no restart error. That bench starts
+from a supply ramp, so its operating point is trivial. The loop and top decks start from the operating point at 95 %
+of the supply, and there ngspice failed dynamic gmin stepping, true gmin stepping and source stepping, and then sat
+in its transient operating point: the loop bench's preset0 run used 12 CPU minutes without leaving it (48.7 s for the
+whole run on commit 4759a58), and the top bench 55 CPU minutes.
+
+A deck with the divider alone at 1.71 V and tt showed the cause. With ck held at 0 V the operating point failed; with
+ck at 0.9 V or 1.8 V it converged. While the clock is low, a TSPC stage's output is held only by the charge on it,
+so at DC it is set by leakage alone. In a toggle stage that output also feeds the stage's own input, and the
+synchroniser's floating outputs left the window latch set, so the count was free. With the latch tied clear the
+same deck converged, and so did a deck with the count taken out.
+
+Each toggle stage now has a weak inverter (L = 1 um) from its input stage's node x back onto its output, which holds
+the output while the clock is low. The divider deck's operating point then converged at 0, 0.9 and 1.8 V on ck, a
+5 ns piece of the top deck found its operating point by dynamic gmin stepping, and the divider bench was run again
+at every corner and crossing (commit 92b865d). The synchroniser's flops keep no keeper, because their outputs do not
+feed back.
