@@ -36,9 +36,8 @@ therefore runs without bypass.
 ## Loop deck
 
 `signoff sim signoff/delmash.toml loop --corner tt -j 1` on commit 92b865d without bypass took 1430.7 CPU seconds and
-met every row. The same run with bypass in benches/loop.sp stopped before the transistor loop: its three preset runs
-ended with the ring not within 0.02 % of
-1.2 GHz after 3 preset runs (-0.0382 % and +0.0476 % at vctrl 0.86168 and 0.86221 V, where the run without bypass
+met every row. The same run with bypass in benches/loop.sp stopped before the transistor loop, because after its three
+preset runs the ring was not within 0.02 % of 1.2 GHz (-0.0382 % and +0.0476 % at vctrl 0.86168 and 0.86221 V, where the run without bypass
 reached +0.0106 % at 0.86319 V). Bypass moves the ring's frequency by more than the preset's 0.02 % window, so the
 loop deck runs without it.
 
