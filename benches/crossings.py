@@ -94,31 +94,35 @@ def main(argv=None):
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
 
-    # Run the three crossings
+    # Run the three crossings, writing the record after each
     sections, failed = [], 0
-    for name, title, special, options in RUNS:
+    for number, (name, title, special, options) in enumerate(RUNS, start=1):
         config = passives_config(OUT) if special == "passives" else CONFIG
         argv, code, lines, folder = run(name, config, options, arguments.cores)
         failed += code != 0
         sections += section(title, argv, code, lines, folder)
+        write(commit, sections, RUNS[number:])
+    print(f"crossings: wrote {DOC.relative_to(ROOT)}; {failed} of {len(RUNS)} runs had a miss or a failure", flush=True)
+    return 0
 
-    # Write the record
+
+def write(commit, sections, left):
+    """Write the record of the runs so far, naming those not run yet."""
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     head = [
         "# Crossings",
         "",
         "This file is written by `make crossings` (benches/crossings.py); edit the script, not this file.",
         "",
-        f"The benches below ran on commit {commit} at {stamp}, on the schematics with the extracted ring, as",
-        "`signoff sim` runs them. A row missed or a bench that failed here is a finding at a crossing, listed in",
+        f"The benches below ran on commit {commit}, and this record was written at {stamp}. They simulate the",
+        "schematics with the extracted ring, as `signoff sim` runs them. A row missed or a bench that failed here is a finding at a crossing, listed in",
         "signoff/pending where it is not mended. The passives run uses a configuration that the script writes to",
         "build/crossings/ from signoff/delmash.toml and the locked limits, with the resistor and capacitor corners",
         "swapped against the transistors.",
         "",
     ]
-    DOC.write_text("\n".join(head + sections))
-    print(f"crossings: wrote {DOC.relative_to(ROOT)}; {failed} of {len(RUNS)} runs had a miss or a failure", flush=True)
-    return 0
+    tail = ["## Not run yet", ""] + [f"- {title}" for _, title, _, _ in left] + [""] if left else []
+    DOC.write_text("\n".join(head + sections + tail))
 
 
 if __name__ == "__main__":

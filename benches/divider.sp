@@ -218,5 +218,7 @@ let p2 = v(xa.xdivider.p2)
 let p3 = v(xa.xdivider.p3)
 wrdata run_restart ck fb restart hold p0 p1 p2 p3
 echo "vdd $&vsup" > restart.txt
+* report the run's CPU time, read from /proc since ngspice has no vector for it
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1); pid = os.getppid(); pid = pid if stat(pid)[0].endswith('(ngspice') else int(stat(pid)[1].split()[1]); fields = stat(pid)[1].split(); print('cpu_s = %.2f' % ((int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')), flush=True)"
 .endc
 .end

@@ -30,6 +30,13 @@ of 1.3 MHz (CR7) and the crossings. At ff 125 C 1.71 V the ring misses
 range_low (CR1) and the model's bandwidth exceeds 3 MHz (FL6), and at ss
 -40 C 1.71 V the model bench stops on a vforce tap (DR7).
 
+The review of the jitter estimate and of CI's time added RR1 to RR7, and the
+review of the plan's changes after it PJ1 to PJ5. Their figures come from
+``signoff sim signoff/delmash.toml BENCH --corner C`` runs on the pump, vforce,
+divider and noise sources of the commit that carries this text, as each row
+names. RR3, RR7, PJ2 and PJ4 and the ring's part of RR5 are built by the next
+changes.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 10 30 24
@@ -108,10 +115,10 @@ range_low (CR1) and the model's bandwidth exceeds 3 MHz (FL6), and at ss
        over corners, and a fallback code gives 0.85 or 3.1 MHz.
      - Blocks bandwidth at ss and ff
      - Pump unit from a V/R reference on res_high_po matched to R1, a 6-bit DAC
-       of 0.5 uA units, code clamped to 1..63.
+       of 1.0 uA units (0.5 uA before PJ1), code clamped to 1..63.
      - Bias bench prints unit_r1_mv, 9.96, 9.46 and 10.45 mV at tt, ss
        and ff against 10 mV within 10 % (CI run of commit 85708a5). The
-       pump's DAC of 0.5 uA units is in its schematic. rtl/sequencer.sv
+       pump's DAC of 1.0 uA units is in its schematic (PJ1). rtl/sequencer.sv
        clamps the code to 1..63, also when it scales the code with the word
        (PC2). The word sweep (``make sweep``) locks with codes 6 to 9 at tt,
        9 to 16 at ss and 4 to 7 at ff. The planted fault pump_mirror_half
@@ -500,3 +507,155 @@ range_low (CR1) and the model's bandwidth exceeds 3 MHz (FL6), and at ss
        model), above the budget of 5 CPU minutes a corner
        (signoff/pending, bench_cpu). ``make sweep`` runs 61 words a corner
        and writes doc/word_sweep.md.
+   * - RR1
+     - The noise bench judges four freshly calibrated words at fc 1.61 to
+       1.77 MHz, while a word taken by a direct change inside a reach runs
+       at fc down to 1.21 MHz, and the ring's bias terms grow about as
+       1/fc.
+     - The jitter row's figure is not its worst case
+     - The noise bench searches the reaches of every band that calibrates a
+       word under 7, with the code scaled as the sequencer scales it and
+       each trim count one clk_div edge either way, and judges the reach
+       ends, each band's lowest crossover and the calibrated words.
+     - Noise bench (``signoff sim signoff/delmash.toml noise --corner
+       tt``), which prints band, code, vctrl and fc for each case and
+       judges the worst. On the merged sources (run noise_tt) the worst case is
+       word 6.00 taken directly in band 12 (code 6, vctrl 0.779 V, fc 1.81 MHz)
+       with the modulator at 3/8: 62.9 ps against 35, of which the ring's bias
+       chain 38.0, the bias cell 33.4 and MASH 36.3 ps. The row stays in
+       signoff/pending;
+       the ring's bias path that sets it is the next change (RR3).
+   * - RR2
+     - The MASH term assumes a dithered modulator, while CTRL.DITHER resets
+       to 0, and the pump's mismatch folds through its DC mismatch.
+     - The worst fraction is not searched, and the figure reads low
+     - The bench runs a bit-true model of rtl/mash11.sv at its reset
+       setting over the fractions k/64 with a Hann window, folds the
+       mismatch through the measured pulse tables, and prints the figure
+       with dither on too.
+     - Noise bench: the worst case reads 56.6 ps with dither on against 62.9 ps
+       at the reset setting, and the white-noise formula would give 23.5 ps of
+       MASH against 36.3 ps from the real sequence. tests/test_noise.py matches
+       the model's
+       sequence edge for edge against the RTL in Icarus
+       (tests/rtl/mash11_dump_tb.sv).
+   * - RR3
+     - The ring's nbias and pbias chain and the bias cell hold most of the
+       estimate's variance, and the V-to-I sums into the same diode, so no
+       filter can sit there.
+     - Blocks the jitter row
+     - The ring's starving current from two paths: a fixed part from a bias
+       line filtered well below fc, and a control part from the V-to-I
+       alone, with mirrors of large area at moderate overdrive.
+     - Not built yet. The next change rebuilds the ring's bias and draws
+       the ring again; the noise bench's chain and bias lines at the worst
+       case and bias start-up at both crossings will cover it.
+   * - RR4
+     - At the ends of the lock code range the pump's fixed charge error per
+       cycle gives 190.1 ps at tt (code 5) and 232.0 ps at ff (code 4)
+       against 120.
+     - Blocks the static phase row
+     - Twice the pump current at lock: R1 halved to 10 kOhm and C1 and C2
+       doubled, so that fc, the zero and the pole stay, with the unit
+       doubled as PJ1 says. The replica amplifier's output stage runs 40 uA,
+       and the detector's overlap delay inverters are three times wider.
+     - Pump bench, 16 samples at both ends of each corner's lock code range
+       (``benches/lock_codes.txt``). Worst sample at the low and high code
+       (commit 05579bf, schematic): 82.3 and 83.4 ps at tt (codes 5 and 10),
+       85.3 and 79.5 ps at ss (8 and 17), 94.9 and 44.5 ps at ff (4 and 8),
+       against 120; the aim of 90 ps is missed at ff code 4. Dump offset at
+       most 4.07 mV.
+   * - RR5
+     - At the crossings band 15 runs 0.695 GHz at the bottom of its reach
+       hot, the 0.95 V vforce tap reaches vctrl through 138 kOhm cold, the
+       dump node sits 6.66 mV from vctrl hot and vforce leaks 3.3 nA hot.
+     - The IP fails at points inside its specification
+     - vforce: half the resistance, the vctrl gates as single lvt nfets
+       behind the C1 pairs' middles, whose off vgs is negative. The replica
+       amplifier's output stage at 40 uA brings the dump node within 5 mV at
+       the hot crossing.
+       The ring's range hot waits for the two-path bias of RR3.
+     - vforce_tap_cold (7.85 kOhm at ss, -40 C, 1.71 V) and vforce_leak_hot
+       (0.124 nA at ff, 125 C, 1.71 V) are rows of the project's own.
+       dump_offset_hot (3.37 mV, 16 samples at ff, 125 C, 1.71 V, codes 7 and
+       16) is a row too. ``make crossings`` runs each block's shortest
+       bench, the model and noise benches and the passives against the
+       transistors at both crossings (doc/crossings.md). The ring's part
+       (ring_range_ff_hot) stays in signoff/pending for the next change,
+       whose ring bench at both crossings covers it.
+   * - RR6
+     - CI ended seven minutes inside its two hours, because the top bench
+       started behind the locked rows and ran alone, the faults ran after
+       the whole spec check on two cores each, and the divider's restart
+       block held 320 of the loop deck's 966 transistors.
+     - A slightly slower machine fails CI on time alone
+     - The top bench in ``signoff/delmash_top.toml``, which ``.ci/run``
+       starts beside the main configuration; each fault aimed at one row
+       at one corner (bandwidth_tt and band_overlap_tt and their ss and ff
+       rows), so that all seven run at once on one core each; the ring's
+       configuration beside them. The restart block's flops are TSPC flops of
+       kit transistors with a five-stage ripple window count, 129 transistors
+       in place of 320; ``.option bypass=1`` moved the divider's and the loop's
+       figures past their repeatability and is not used (doc/bypass.md).
+     - The CI log's wall time and each bench's CPU seconds, which
+       ``.ci/cpu_sum.py`` prints with their sum. The loop bench at tt takes
+       23.8 CPU minutes with the new restart, against 36.4; the top bench still
+       takes 46.0 (signoff/pending, bench_cpu).
+   * - RR7
+     - The logic's power and area are vectorless estimates far over the
+       plan (5.70 mW, 23,794 um2).
+     - The IP's power figure holds an unmeasured logic share
+     - The logic's power from the switching activity of a simulation in
+       lock, and clock enables that stop the calibration counters in lock.
+     - Not built yet (signoff/pending, logic_power); the next changes
+       after the ring's bias build it, and the flow bench will print the
+       activity-based power with its source.
+   * - PJ1
+     - With R1 halved and the 0.5 uA unit kept, K_TRIM would have to rise
+       past what rtl/sequencer.sv can hold (768).
+     - Blocks the logic, the flow, the model and the top bench
+     - The unit doubles to 1.0 uA by halving the V/R reference resistor
+       with R1, so unit current times R1 stays 10 mV, and the codes,
+       K_TRIM 576 and the lock code ranges stay. The DAC sources double in
+       width for their headroom.
+     - The logic elaborates with K_TRIM 576 unchanged (``make test``, logic
+       and top benches); the bias bench prints unit_r1_mv 9.95, 9.45 and 10.45
+       mV at tt, ss and ff; the
+       model bench prints fc at every reach end.
+   * - PJ2
+     - A fixed path filtered well below fc settles in 0.5 to 1.5 us, while
+       the ring, divider and tuning benches measure 25 to 45 ns after a
+       supply ramp.
+     - The ring rows and the jitter line would not be honest
+     - A start-up bypass opened by a timer, the sequencer held in Start
+       until the bias reports ready, benches that start from the operating
+       point, and the fixed path's transfer from an AC run.
+     - Not built yet; it comes with the two-path bias of RR3 in the next
+       change, whose ring bench prints the drift after a band switch and
+       after the bypass opens.
+   * - PJ3
+     - With C1 doubled the forcing source's RC settling would reach about
+       344, 452 and 256 ns at tt, ss and ff and 544 ns at ss, -40 C.
+     - Fails vforce_settle, and the trim would count on an unsettled vctrl
+     - Half the forcing path's resistance (ladder units of two 125 Ohm
+       stripes, gates twice as wide), with the ladder released 30 to 55 ns
+       after its gates.
+     - vforce bench: vforce_settle 187.3, 252.5 and 135.9 ns at tt, ss and
+       ff and 261.4 and 149.2 ns at the cold and hot crossings, against
+       320 (schematic, commit 37bb7a0); vforce_error at most 0.23 mV.
+   * - PJ4
+     - A gain of 0.5 f per volt leaves band 0's reach short of band 1's
+       with the reach of 0.70 to 1.00 V.
+     - Fails band_overlap between bands 0 and 1
+     - A gain floor of 0.66 f per volt inside the reach at every corner and
+       crossing, set by the control path of the two-path bias.
+     - Not built yet; the next change's ring bench prints the gain of every
+       band at every corner and both crossings.
+   * - PJ5
+     - The CPU budgets summed past the plan's own bound.
+     - CI could not meet its bound with every bench inside its budget
+     - The budgets rebuilt from measured figures to about 246 CPU minutes
+       with the faults and the ring's configuration, against 260.
+     - The CI log: ``.ci/cpu_sum.py`` prints each bench's CPU seconds and
+       their sum, and signoff/pending (bench_cpu) names each bench still
+       over its budget.

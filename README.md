@@ -23,8 +23,8 @@ core (`circuits/delmash.spice`, subcircuit `delmash_core`) are hand-written SPIC
 synthesisable SystemVerilog in `rtl/`, and the loop model is real-number SystemVerilog in `model/` that runs the
 logic RTL itself in Icarus. Benches are ngspice decks and short Python scripts in `benches/`. The top level
 (`circuits/delmash_top.spice`) joins the analog core and the logic, which runs in ngspice as a d_cosim model compiled
-by Icarus; its bench raises LOCK on transistors at 3.22 us after reset at tt, in 45 CPU minutes against the plan's 30
-(`signoff/pending`, bench_cpu), and its row top_lock runs in CI. The logic goes through the
+by Icarus; its bench raises LOCK on transistors at 3.22 us after reset at tt, in 46 CPU minutes against the plan's 25
+(`signoff/pending`, bench_cpu), and its row top_lock runs in CI in `signoff/delmash_top.toml`. The logic goes through the
 stock OpenROAD flow on sky130hd (`flow/`).
 
 ## Results
@@ -32,57 +32,62 @@ stock OpenROAD flow on sky130hd (`flow/`).
 The ring oscillator with its bank is drawn (`layout/ring.tcl`), and every bench that holds the ring (ring, divider,
 model and loop) simulates its extracted netlist, capacitance only, with the other blocks as schematics. The pump,
 bias, refbuf and vforce benches simulate schematics, and the logic bench simulates RTL; the Netlist column says which.
-signoff reports every row as "met on the schematic" while any block of its bench has no layout. The model, divider,
-pump, noise, flow and logic figures are from `signoff sim signoff/delmash.toml BENCH --corner C` runs on the sources
-of the commit that carries this file. The ring
-figures are from such runs on the design of commit 098809a, whose ring did not change since, the loop figures at tt
-from a run on commit aae8f68 (run loop_tt, 35.9 CPU minutes), those at ss and ff from runs on commit 098809a, before
-the divider had its restart, and the pump_amp, bias, refbuf and vforce figures from the CI run of commit 0f1989b (`.ci/run` on a clean clone,
-which runs `signoff run` on `signoff/delmash.toml` and on `signoff/delmash_ring.toml`). Where a row has several values at a corner (16 mismatch samples, or one value a word),
-the worst is given, and a row with two limits gives its range. Rows that are not met or not built stand in
-`signoff/pending`.
+signoff reports every row as "met on the schematic" while any block of its bench has no layout. The model and noise
+figures are from `signoff sim signoff/delmash.toml BENCH --corner C` runs (model_tt, model_ss, model_ff and noise_tt)
+on the pump, vforce and noise sources merged, before the divider restart of the commit that carries this file was
+merged. The pump figures are from such runs on commit 05579bf (16 mismatch samples at both ends of
+each lock code range), the vforce figures on commit 37bb7a0, and the divider figures on commit 92b865d. The loop
+figures at tt are from a run on commit 92b865d (23.8 CPU minutes), those at ss and ff from runs on commit 098809a,
+before the divider had its restart. The ring figures are from runs on the design of commit 098809a, whose ring did
+not change since, and the pump_amp, bias and refbuf figures from the CI run of commit 0f1989b. The CI run of the
+commit that carries this file runs every row again. Where a row has several values at a corner (16 mismatch samples,
+or one value a word), the worst is given, and a row with two limits gives its range. Rows that are not met or not
+built stand in `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss | ff | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | lock_tt | at least 1 |  | 1 |  |  | loop | extracted ring | met |
 | lock_all | at least 1 |  | 1 | 1 | 1 | loop | extracted ring | met |
-| static_phase | at most 120 | ps | 15.8 | 24.1 | 13.2 | loop | extracted ring | met |
-| ref_spur | at most -30 | dBc | -42.5 | -41.7 | -42.7 | loop | extracted ring | met |
-| power | at most 18 | mW | 3.97 |  |  | loop | extracted ring | met |
+| static_phase | at most 120 | ps | 42.4 | 24.1 | 13.2 | loop | extracted ring | met |
+| ref_spur | at most -30 | dBc | -43.0 | -41.7 | -42.7 | loop | extracted ring | met |
+| power | at most 18 | mW | 3.85 |  |  | loop | extracted ring | met |
 | duty (stretch) | 45 to 55 | % | 48.5 | 53.0 | 45.1 | loop | extracted ring | met |
-| agree_phase_step | at most 20 | % | 4.62 | 3.83 | 3.70 | loop | extracted ring | met |
-| agree_freq_step | at most 20 | % | 5.48 | 5.27 | 6.34 | loop | extracted ring | met |
+| agree_phase_step | at most 20 | % | 6.10 | 3.83 | 3.70 | loop | extracted ring | met |
+| agree_freq_step | at most 20 | % | 5.88 | 5.27 | 6.34 | loop | extracted ring | met |
 | route_violations | at most 0 |  | 0 |  |  | flow | RTL, placed and routed | met |
 | setup_slack | at least 0 | ns | 0.103 |  |  | flow | RTL, placed and routed | met (worst of slow and fast) |
 | hold_slack | at least 0 | ns | 0.099 |  |  | flow | RTL, placed and routed | met (worst of slow and fast) |
 | logic_failures | at most 0 |  | 0 |  |  | logic | RTL | met |
 | logic_cases | at least 9 |  | 43 |  |  | logic | RTL | met |
 | reset_unknowns | at most 0 |  | 0 |  |  | logic | RTL | met |
-| static_phase_mismatch | at most 120 | ps | 190.1 | 109.9 | 232.0 | pump | schematic | missed at tt and ff, pending (met at code 14, which no word uses) |
-| lock_time | at most 20 | us | 13.81 | 13.82 | 15.83 | model | extracted ring | met |
-| relock_time | at most 3 | us | 1.27 | 1.65 | 1.15 | model | extracted ring | met |
-| bandwidth | 1 to 3 | MHz | 1.26 to 1.92 | 1.12 to 1.92 | 1.34 to 2.05 | model | extracted ring | met |
-| phase_margin | at least 50 | deg | 62.5 | 61.9 | 60.4 | model | extracted ring | met |
-| frac_spur (stretch) | at most -40 | dBc | -31.4 | -26.1 | -32.8 | model | extracted ring | printed, missed at every corner (dither off) |
-| jitter | at most 35 | ps | 57.2 |  |  | noise | extracted ring | missed, pending (estimate) |
+| static_phase_mismatch | at most 120 | ps | 83.4 | 85.3 | 94.9 | pump | schematic | met at both ends of each lock code range |
+| lock_time | at most 20 | us | 13.82 | 13.82 | 15.83 | model | extracted ring | met |
+| relock_time | at most 3 | us | 1.20 | 1.64 | 0.94 | model | extracted ring | met |
+| bandwidth | 1 to 3 | MHz | 1.25 to 1.92 | 1.12 to 1.91 | 1.33 to 2.04 | model | extracted ring | met |
+| phase_margin | at least 50 | deg | 62.4 | 61.7 | 60.4 | model | extracted ring | met |
+| frac_spur (stretch) | at most -40 | dBc | -33.1 | -34.0 | -30.7 | model | extracted ring | printed, missed at every corner (dither off) |
+| jitter | at most 35 | ps | 62.9 |  |  | noise | extracted ring | missed, pending (estimate at the worst case) |
 | range_low | at most 0.6 | GHz | 0.422 | 0.366 | 0.537 | ring | extracted ring | met |
 | range_high | at least 1.2 | GHz | 1.99 | 1.61 | 2.50 | ring | extracted ring | met |
 | band_overlap | at least 25 | % | 120 | 31.3 | 132 | ring | extracted ring | met |
 | divider_moduli | at most 0 |  | 0 | 0 | 0 | divider | extracted ring | met |
 | bias_startup | at least 1 |  | 1 | 1 | 1 | bias | schematic | met |
 | ref_chatter | at most 10 | MHz | 0.0379 | 0.0370 | 0.0413 | refbuf | schematic | met |
-| vforce_settle (own row) | at most 320 | ns | 171.5 | 226.4 | 127.6 | vforce | schematic | met |
-| vforce_error (own row) | at most 1 | mV | 0.006 | 0.082 | 0.0002 | vforce | schematic | met |
+| vforce_settle (own row) | at most 320 | ns | 187.3 | 252.5 | 135.9 | vforce | schematic | met |
+| vforce_error (own row) | at most 1 | mV | 0.012 | 0.188 | 0.0001 | vforce | schematic | met |
+| vforce_tap_cold (own row, ss at -40 C, 1.71 V) | at most 100 | kOhm |  | 7.85 |  | vforce | schematic | met |
+| vforce_leak_hot (own row, ff at 125 C, 1.71 V) | at most 1 | nA |  |  | 0.124 | vforce | schematic | met |
 | retime_setup (own row) | at least 0 | ps | 233 | 304 | 173 | divider | extracted ring | met |
 | retime_hold (own row) | at least 0 | ps | 28.4 | 42.7 | 27.8 | divider | extracted ring | met |
 | retime_slips (own row) | at most 0 |  | 0 | 0 | 0 | divider | extracted ring | met |
 | band0_reach (own row) | at least 1.21 | GHz | 2.09 | 1.66 | 2.66 | ring | extracted ring | met |
-| dump_offset (own row) | at most 5 | mV | 3.95 | 3.64 | 3.97 | pump | schematic | met |
+| dump_offset (own row) | at most 5 | mV | 3.95 | 3.53 | 4.07 | pump | schematic | met |
+| dump_offset_hot (own row, ff at 125 C, 1.71 V) | at most 5 | mV |  |  | 3.37 | pump | schematic | met |
 | amp_overshoot (own row) | at most 20 | % | 1.67 | 0.002 | 8.12 | pump_amp | schematic | met |
 | switch_drift (own row) | -0.1 to 0.1 | % | -0.0006 | 0 | 0 | ring | extracted ring | met |
-| top_lock (own row) | at least 1 |  | 1 |  |  | top | extracted ring, logic RTL | met (run topdiag) |
-| pulse_interpolation (own row) | at most 3 | % | 1.17 | 0.827 | 0.46 | model | extracted ring | met |
-| pulse_zero_interpolation (own row) | at most 5 | ps | 1.28 | 0.299 | 2.8 | model | extracted ring | met |
+| top_lock (own row, `signoff/delmash_top.toml`) | at least 1 |  | 1 |  |  | top | extracted ring, logic RTL | met, LOCK at 3.217 us |
+| pulse_interpolation (own row) | at most 3 | % | 1.53 | 1.47 | 0.643 | model | extracted ring | met |
+| pulse_zero_interpolation (own row) | at most 5 | ps | 1.68 | 0.0985 | 3.37 | model | extracted ring | met |
 | range_high, ring alone (signoff/delmash_ring.toml) | at least 1.2 | GHz | not printed | 1.68 | 2.77 | ring (ring_alone.sp) | extracted ring | met |
 
 The ring's own configuration passes DRC (Magic's full rules and the kit's KLayout deck), LVS (65 devices and 10
@@ -112,10 +117,16 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, with the SKY130 kit under `$PDK_ROOT`.
 `requirements.txt` (numpy, scipy, matplotlib, python-control and pytest) runs the benches' measurement scripts, the
 model's fit and linearised loop, and the tests.
 
-`signoff run signoff/delmash.toml` judges the project against the locked limits in `signoff/delmash.limits.toml`,
-and `signoff run signoff/delmash_ring.toml` judges the drawn ring on its own (DRC, LVS, extraction and range_high,
-against `signoff/delmash_ring.limits.toml`). The last line of each is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The sign-off has three configurations:
+
+| Configuration | Judges |
+|---|---|
+| `signoff/delmash.toml` | every row of the locked limits in `signoff/delmash.limits.toml` and the project's own rows, at tt, ss and ff, with the planted faults |
+| `signoff/delmash_top.toml` | the top level with its logic on transistors at tt (top bench, row top_lock) |
+| `signoff/delmash_ring.toml` | the drawn ring on its own (DRC, LVS, extraction and range_high, against `signoff/delmash_ring.limits.toml`) |
+
+`signoff run CONFIG` judges one of them. The last line of each is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ## Running
 
@@ -140,14 +151,21 @@ bench stops before its first case, naming each file that differs, when the check
 run `make cases` after any change to `circuits/` or `layout/ring.tcl`. `make netlist` writes the xschem netlists into
 `build/netlist/`, `make layout` runs `layout/ring.tcl` in Magic and writes `build/layout/ring.gds`, `make plots`
 redraws the tuning, lock, phase noise and layout plots, `make flow` runs the logic through the stock flow, `make
-top` runs the top level with its logic on transistors at tt (45 CPU minutes), and `make signoff` runs the whole sign-off of both configurations. While
+top` runs the top level with its logic on transistors at tt, `make crossings` runs each block's shortest bench, the
+model bench and the noise bench at the crossings (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V, and each process
+corner with the other end's passives) and writes `doc/crossings.md`, and `make signoff` runs the whole sign-off of
+the three configurations one after another. While
 you work on one block, run its bench at one corner with `signoff sim signoff/delmash.toml BENCH --corner tt`.
 
 ## Continuous integration
 
-`.ci/run` installs the packages it uses, netlists every schematic, draws the ring, runs `make test`, runs `signoff
-run` whole on `signoff/delmash.toml` and then on `signoff/delmash_ring.toml`, and prints `signoff/pending`. It fails
-on SIGNOFF FAIL from either.
+`.ci/run` installs the packages it uses, netlists every schematic, draws the ring and runs `make test`. It then
+starts `signoff run` on `signoff/delmash.toml`, `signoff/delmash_top.toml` and `signoff/delmash_ring.toml` at the
+same time, the top and ring configurations on one core each and the main one on the rest, so the top bench does not
+wait behind the locked rows. signoff runs the main configuration's planted faults together after its rows, one core
+each, and each fault is aimed at one bench at one corner. `.ci/run` prints `signoff/pending`, each bench's CPU
+seconds as the bench printed them (`.ci/cpu_sum.py`) with their sum, and fails on SIGNOFF FAIL from any
+configuration or on a bench run that printed no CPU figure.
 
 CPU minutes of each bench at each corner in the CI run of commit 0f1989b on 8 cores, with the benches that changed
 since then measured in `signoff sim` runs on the sources of the commit that carries this file (marked). The command

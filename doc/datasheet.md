@@ -39,7 +39,7 @@ The subcircuit `delmash_core` in `circuits/delmash.spice` has these ports.
 | div_restart | in | Divider restart; a rising edge restarts the divider's count |
 | pfd_en | in | Detector enable; low holds both pump switches off |
 | b0 to b3 | in | Ring band, a 1 adds bank capacitance; band 0 is fastest |
-| icp0 to icp5 | in | Pump code, 0.5 uA a unit, nominal 14 |
+| icp0 to icp5 | in | Pump code, 1.0 uA a unit, nominal 14 |
 | m0 to m3 | in | Divider modulus, 4 to 15 |
 | force_en | in | Turns on the forcing ladder |
 | s055, s075, s085, s095, s115 | in | One-hot tap of the forcing ladder onto vctrl and C1 |
@@ -159,7 +159,7 @@ on a clean clone).
 | Lock code range, every word calibrated or changed inside its reach | 5 to 10 | 8 to 17 | 4 to 8 | benches/lock_codes.txt |
 | Static phase from the pulse tables at the range's low, middle and high code (ps) | -42.5, -21.0, -8.2 | -1.0, +14.0, +22.5 | -80.1, -39.5, -24.6 | model |
 | Middle code's pulse table against its interpolation from the ends: worst pulse charge (%), zero error (ps) | 1.17, 1.28 | 0.83, 0.30 | 0.46, 2.80 | model |
-| Static phase of detector and pump, worst of 16 mismatch samples at both ends of the range (ps) | 190.1 | 109.9 | 232.0 | pump |
+| Static phase of detector and pump, worst of 16 mismatch samples at the range's low and high code (ps) | 82.3, 83.4 | 85.3, 79.5 | 94.9, 44.5 | pump |
 | Static phase of the transistor loop, fb late positive (ps) | -15.8 | +24.1 | -13.2 | loop |
 | Phase drift over the loop's last 500 ns (ps) | -7.0 | -23.8 | +11.9 | loop |
 | Reference spur (dBc) | -42.5 | -41.7 | -42.7 | loop |
@@ -170,8 +170,8 @@ on a clean clone).
 | Band 0 over band 15 at 0.85 V | 3.03 | 3.20 | 2.82 | ring |
 | Gain over the reach, 0.70 to 1.00 V, bands 0 to 15 (f per volt) | 0.81 to 1.73 | 0.54 to 1.28 | 0.70 to 1.96 | ring |
 | Retimer setup and hold margin, worst modulus (ps) | 232.6, 28.4 | 303.8, 42.7 | 172.8, 27.8 | divider |
-| Pump unit current times R1 (mV, nominal 10) | 9.96 | 9.46 | 10.45 | bias |
-| vforce settling to 1 mV (ns) | 172 | 226 | 128 | vforce |
+| Pump unit current times R1 (mV, nominal 10) | 9.95 | 9.45 | 10.45 | bias |
+| vforce settling to 1 mV (ns) | 187.3 | 252.5 | 135.9 | vforce |
 
 Over words 6.00 to 12.00 in steps of 0.1 (`make sweep`, `doc/word_sweep.md`), no 2 % change recalibrates at any
 corner, the worst relock is 1.24, 1.69 and 1.00 us at tt, ss and ff, and fc at the calibrated words is 1.48 to
@@ -293,7 +293,8 @@ power figure. The crossings between clk_ref and clk_div are not timed (doc/failu
 | Part | Area (um2) | Source |
 |---|---|---|
 | Ring, drawn | 2,564 | layout (`signoff run signoff/delmash_ring.toml`) |
-| MIM capacitors of the other schematics | about 11,770 | sizes read from the netlists, C1 9,900 of it |
+| Loop filter, C1 and C2 | 20,849 | drawn W x L of circuits/filter.sch: C1 22 plates of 30 x 30 um (19,800), C2 2 plates of 22.9 x 22.9 um (1,049); R1 adds 2.8 um2 of resistor body, contact heads not counted |
+| MIM capacitors of the other schematics | about 1,410 | sizes read from the netlists |
 | Logic, placed cells | 23,794 | flow bench (core 34,628 at 60 % utilisation) |
 | vdda decoupling, 300 pF as the loop bench assumes it | about 37,000 | as thin-oxide MOS capacitance |
 
