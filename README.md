@@ -207,6 +207,8 @@ in and runs 42 CPU minutes, so it sets the wall time. On 2 cores the same run wo
 | doc/datasheet.md | Ports, registers, calibration sequence, characteristics and what was run |
 | doc/design_review.rst | Findings of the plan's design review and of the first loop's review, and the test or run that covers each |
 | doc/failures/ | One note for each design failure, with its cause and fix |
+| doc/crossings.md | Each block's shortest bench, the model and the noise bench at the crossings, written by `make crossings` |
+| doc/bypass.md | `.option bypass=1` against runs without it on the divider, loop and top decks |
 | doc/ring_tuning.png | Ring tuning curves, 16 bands, tt |
 | doc/ring_layout.png | Layout of the ring and its bank (`layout/plot_layout.py`) |
 | doc/lock_transient.png | vctrl and detector error of the transistor loop and the model at tt |

@@ -105,9 +105,12 @@ At the end of Close the logic pulses div_restart for one clk_ref cycle. The divi
 its input clock and holds for 16 input cycles, stopping its first cell at the end of a cycle, and at the next input
 edge it counts a fresh cycle of the registered modulus, so the first fb edge follows the reference by a known count.
 The hold ends by itself, so a restart left high never stops clk_div. About 20 ring cycles pass from the restart's
-edge to the first counted edge. The divider bench restarts the divider twice and then holds the restart high, and
-every first cycle counted the registered modulus at tt, ss and ff (`signoff sim signoff/delmash.toml divider --corner
-C`, restart_errors 0 and wrong_moduli 0).
+edge to the first counted edge. The restart is built from 129 transistors: three TSPC flops of kit transistors as the
+synchroniser, a NAND latch that opens the window, a five-stage TSPC ripple count that closes it on the 16th input
+edge, and a sky130_fd_sc_hd__dfxtp_1 as the hold flop, whose output has no dip at a clock edge. The divider bench
+restarts the divider twice and then holds the restart high, and every first cycle counted the registered modulus at
+tt, ss and ff (`signoff sim signoff/delmash.toml divider --corner C` on commit 92b865d, restart_errors 0 and
+wrong_moduli 0).
 
 ## Top level
 
@@ -118,7 +121,7 @@ clk_ref and clk_div each drive a sky130_fd_sc_hd__clkbuf_1 with 10 fF of route b
 carries the 2.40 fF of a sky130_fd_sc_hd__buf_4 input, and every control into the core, lock and error go through a
 sky130_fd_sc_hd__buf_2.
 
-The top bench (`make top`, `signoff sim signoff/delmash.toml top --corner tt`) starts the logic in MANUAL at word 9.5
+The top bench (`make top`, `signoff sim signoff/delmash_top.toml top --corner tt`) starts the logic in MANUAL at word 9.5
 with band 7 and code 8, the calibration's choice at tt in `doc/word_sweep.md`, and vctrl at 0.904 V, and runs until
 the LOCK pin rises or 5 us have passed; the row top_lock judges the LOCK pin. In run topdiag (the bench's deck and
 netlist of the commit that carries this datasheet, with the logic compiled with $display lines of its window results
@@ -126,7 +129,7 @@ and the stop at 3.6 us) reset was released at 54.05 ns, Close ended at 651.5 ns,
 restart counted modulus 10 with fb 4.02 ns after clk_ref, the lock qualifier read windows of 63, 64, 65 and 64
 clk_div cycles, and the LOCK pin rose 3.217 us after reset release. Over the 259 divider cycles after Close the MASH
 drove 130 cycles of 9 and 129 of 10 (mean 9.4981, -203 ppm, inside the 813 ppm that a MASH 1-1 can leave over 259
-cycles). ngspice took 45.3 CPU minutes, against the plan's 30 (signoff/pending, bench_cpu). In run top_tt, before the
+cycles). ngspice took 45.3 CPU minutes, against the plan's 25 (signoff/pending, bench_cpu). With the TSPC restart (commit 92b865d) the bench raised LOCK at the same 3.217 us with the same moduli, in 46.0 CPU minutes. In run top_tt, before the
 logic's bridges had one threshold, a clock edge that a time step left inside their 20 mV band clocked the logic
 twice, and the LOCK pin stayed low for 5 us (doc/failures/top-lock-pin.md). Run top5, on the divider whose first-cell
 bit came from a dfxbp_1, had raised LOCK at 3.157 us with the same bridges.
@@ -135,12 +138,15 @@ bit came from a dfxbp_1, had raised LOCK at 3.157 us with the same bridges.
 
 The README's results table gives every row of the specification with its limit, unit, corner and bench. The
 characteristics below come from `signoff sim signoff/delmash.toml BENCH --corner C` runs, which simulate the
-extracted ring with the other blocks as schematics. The model, divider and pump rows are from runs on the sources of
-the commit that carries this datasheet (the model bench at tt as written by `make cases`, at ss on the divider
-before its last gate change, which only the retimer's delay run sees). The ring rows are from runs on the
-design of commit 098809a, whose ring did not change since, the loop rows at tt from a run on commit aae8f68 (run
-loop_tt) and at ss and ff from runs on commit 098809a, before the divider had its restart, and the bias and vforce rows from the CI run of commit 0f1989b (`.ci/run`
-on a clean clone).
+extracted ring with the other blocks as schematics. The bandwidth, phase margin, lock, relock, C2, detector reset
+and middle code rows are from runs model_tt, model_ss and model_ff on the merged pump, vforce and noise sources; the
+other model rows (band, code, vctrl, gain and fc at word 12, and the pulse tables' static phase) are from the model
+bench on the design before the pump's unit doubled, which leaves the ring and the codes as they were. The static
+phase with mismatch is from the pump bench on commit 05579bf, the unit current times R1 from the bias bench there,
+the vforce settling from commit 37bb7a0, and the retimer margins from the divider bench on commit 098809a. The ring
+rows are from runs on the design of commit 098809a, whose ring did not change since, and the loop rows at tt from a
+run on commit aae8f68 (run loop_tt) and at ss and ff from runs on commit 098809a, before the divider had its restart
+and before the pump's unit doubled.
 
 | Characteristic | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -148,17 +154,17 @@ on a clean clone).
 | vctrl in lock at word 12 (V) | 0.861 | 0.876 | 0.880 | model |
 | Ring gain at lock, word 12 (GHz/V) | 1.47 | 0.84 | 1.81 | model |
 | Loop bandwidth and phase margin at word 12 (MHz, deg) | 1.65, 63.4 | 1.57, 63.2 | 1.72, 62.5 | model |
-| Bandwidth over calibrations, 2 % changes and reach ends (MHz) | 1.26 to 1.92 | 1.12 to 1.92 | 1.34 to 2.05 | model |
-| Phase margin with the pump forced to fc 3 MHz (deg) | 59.5 | 55.8 | 61.9 | model |
-| Lock time from reset release, worst word (us) | 13.81 | 13.82 | 15.83 | model |
-| Relock after a 2 % change, worst, every change counted (us) | 1.27 | 1.65 | 1.15 | model |
+| Bandwidth over calibrations, 2 % changes and reach ends (MHz) | 1.25 to 1.92 | 1.12 to 1.91 | 1.33 to 2.04 | model |
+| Phase margin with the pump forced to fc 3 MHz (deg) | 59.5 | 55.5 | 62.1 | model |
+| Lock time from reset release, worst word (us) | 13.82 | 13.82 | 15.83 | model |
+| Relock after a 2 % change, worst, every change counted (us) | 1.20 | 1.64 | 0.94 | model |
 | Capacitance that pump and vforce add to vctrl (pF) | 0.23 to 0.34 | 0.23 to 0.33 | 0.23 to 0.34 | model |
-| C2 with its loads (pF) | 1.19 | 1.31 | 1.08 | model |
-| Detector reset pulse, as the model measures it (ps) | 134 | 172 | 98 | model |
+| C2 with its loads (pF) | 2.39 | 2.65 | 2.13 | model |
+| Detector reset pulse, as the model measures it (ps) | 180 | 229 | 140 | model |
 | Detector reset pulse, pump bench sample 1 (ps) | 194 | 247 | 144 | pump |
 | Lock code range, every word calibrated or changed inside its reach | 5 to 10 | 8 to 17 | 4 to 8 | benches/lock_codes.txt |
 | Static phase from the pulse tables at the range's low, middle and high code (ps) | -42.5, -21.0, -8.2 | -1.0, +14.0, +22.5 | -80.1, -39.5, -24.6 | model |
-| Middle code's pulse table against its interpolation from the ends: worst pulse charge (%), zero error (ps) | 1.17, 1.28 | 0.83, 0.30 | 0.46, 2.80 | model |
+| Middle code's pulse table against its interpolation from the ends: worst pulse charge (%), zero error (ps) | 1.53, 1.68 | 1.47, 0.10 | 0.64, 3.37 | model |
 | Static phase of detector and pump, worst of 16 mismatch samples at the range's low and high code (ps) | 82.3, 83.4 | 85.3, 79.5 | 94.9, 44.5 | pump |
 | Static phase of the transistor loop, fb late positive (ps) | -15.8 | +24.1 | -13.2 | loop |
 | Phase drift over the loop's last 500 ns (ps) | -7.0 | -23.8 | +11.9 | loop |
@@ -183,59 +189,71 @@ tables at the lock codes the model bench gives -31.4, -26.1 and -32.8 dBc, a str
 the pump's up and down pulse charges differ near zero error, which folds the modulator's phase into tones
 (doc/failures/loop-model-agreement.md).
 
-At the crossings the ring bench holds every row at ss, -40 C and 1.71 V (band 15 at 0.70 V 0.230 GHz, band 0 at
-1.00 V 1.452 GHz, overlap 238 %), and at ff, 125 C and 1.71 V misses range_low with band 15 at 0.695 GHz. The model
-bench there relocks in up to 13.6 us, since words 6.00 to 6.13 lock below band 15's reach, and at ss, -40 C it stops
-on the vforce tap at 0.95 V (signoff/pending, ring_range_ff_hot and vforce_tap_ss_cold).
-
-Later runs at the same crossings, on commits aae8f68 and f5c9581 (`signoff sim signoff/delmash.toml BENCH --corner C
---at temp=T --at vdd=1.71`, extracted ring, other blocks as schematics):
+At the crossings (ss at -40 C and 1.71 V, slow and cold; ff at 125 C and 1.71 V, fast and hot at low supply) the
+figures below come from `signoff sim signoff/delmash.toml BENCH --corner C --at temp=T --at vdd=1.71` runs on the
+commits named, and `make crossings` writes every bench's figures there, and with the passives against the transistors,
+to doc/crossings.md.
 
 | Crossing | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|
-| Lock code range (sequencer's mirror) | not reached | 7 to 16 |
-| Divider: wrong moduli, restart errors | 0, 0 | 0, 0 |
-| Divider: retimer setup and hold margin (ps) | 314.6, 42.7 | 214.7, 37.6 |
-| Pump, 16 samples: worst static phase (ps), worst dump offset (mV) | 144.6, 4.88 (ss codes 8 and 17) | 65.8, 6.66 |
-| Model: lock_us, worst relock (us), bandwidth (MHz) | stops on the vforce tap | 15.18, 13.67, 1.19 to 3.21 |
-| Transistor loop at word 12: locked, static phase (ps), spur (dBc), power (mW) | stops on the vforce tap | 1, 1.3, -43.5, 3.92 |
+| Lock code range (sequencer's mirror) | 4 to 8 | 7 to 16 |
+| Ring: band 15 at 0.70 V (GHz) | 0.230 (commit 098809a) | 0.695, range_low missed (commit 098809a) |
+| vforce: settling (ns), tap at 0.95 V (kOhm), leak onto vctrl (nA) | 261.4, 7.85, 0.006 | 149.2, 1.41, 0.124 |
+| Pump, 16 samples: worst static phase (ps), worst dump offset (mV) | see doc/crossings.md | 55.8, 3.37 (commit 05579bf) |
+| Divider: wrong moduli, restart errors, retimer setup and hold (ps) | 0, 0, 313.4, 48.1 (commit c138f06) | 0, 0, 214.1, 30.0 (commit c138f06) |
 
-The transistor loop locks at the fast and hot crossing in band 7 with code 14, and its agreement with the model is
-1.3 % on the phase step and 2.1 % on the frequency step. The dump offset there misses the 5 mV of its row at 0.35 V
-(signoff/pending, pump_dump_offset_hot), and the slow and cold crossing has no lock code range of its own, since its
-benches stop on the vforce tap first.
+The vforce figures are from commit 37bb7a0. At ff, 125 C the ring misses range_low, since the bias cell's current and
+the low Vt V-to-I both rise with temperature, so words 6.00 to 6.13 lock below band 15's reach and recalibrate
+(signoff/pending, ring_range_ff_hot); the ring's two-path bias is the fix.
 
 ## Jitter
 
 Integrated jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
-transient. The noise bench (`benches/noise.py`, `signoff sim signoff/delmash.toml noise --corner tt`) calibrates
-each word on its own short block runs, takes the ring's impulse sensitivity from 20 charge kicks of 1 fC in one
-transient at the lock point, and takes device noise from `.noise` at 24 bias points of the cycle. The bias lines
-(the bias cell's iring, the ring's own nbias and pbias mirror chain, and the bank switches' off level voff) go
-through the ring's measured sensitivity to each line. Every other source goes through the fitted loop, and the phase
-noise converts to jitter by L(f) = Sphi/2 and S_x = Sphi/(4 pi^2 nu0^2), integrated from 10 kHz to 50 MHz. The
-figures below are from that bench at tt (run13, 5.4 CPU minutes) on the sources of this release (extracted ring,
-other blocks as schematics), and `doc/phase_noise.png` draws the phase noise by source at words 6 + 1/64 and 12 - 1/64.
+transient. The noise bench (`benches/noise.py`, `signoff sim signoff/delmash.toml noise --corner tt`) takes the ring's
+impulse sensitivity from charge kicks in one transient at each band and vctrl level it needs, and device noise from
+`.noise` at ten points a decade from 10 kHz to 100 MHz at the cycle's bias points. The bias lines (the bias cell's
+iring, the ring's own nbias and pbias mirror chain, and the bank switches' off level voff) go through the ring's
+measured sensitivity to each line. Every other source goes through the fitted loop, and the phase noise converts to
+jitter by L(f) = Sphi/2 and S_x = Sphi/(4 pi^2 nu0^2), integrated from 10 kHz to 50 MHz.
 
-| Source (ps rms) | 6 + 1/64 | 6.5 | 11.5 | 12 - 1/64 |
-|---|---|---|---|---|
-| Band and code | 14, 6 | 13, 7 | 4, 9 | 4, 9 |
-| fc (MHz) and phase margin (deg) | 1.62, 63.4 | 1.77, 63.4 | 1.74, 63.4 | 1.61, 63.4 |
-| Ring stage devices | 7.87 | 7.27 | 8.28 | 7.98 |
-| Ring's nbias and pbias mirror chain | 41.86 | 32.91 | 25.56 | 25.58 |
-| Bias cell, through the ring's current sensitivity | 30.67 | 27.12 | 20.76 | 19.44 |
-| Bank switch off level (voff) | 0.18 | 0.19 | 1.10 | 1.10 |
-| Pump | 0.93 | 0.90 | 0.79 | 0.76 |
-| Filter R1 | 4.99 | 4.49 | 3.47 | 3.32 |
-| Reference buffer | 0.27 | 0.28 | 0.28 | 0.27 |
-| Retimer | 0.07 | 0.06 | 0.04 | 0.04 |
-| MASH 1-1 quantisation | 22.05 | 22.49 | 12.52 | 11.04 |
-| Pump mismatch folding the modulator's phase | 0.48 | 0 | 0 | 0.22 |
-| Total | 57.16 | 48.97 | 36.38 | 35.08 |
+The row is judged at its worst case. Besides the four calibrated words, the bench searches the reaches of the bands
+that calibrate words under 7 (bands 12 to 14 at tt), with the code scaled to the word as the sequencer scales it and
+each trim count one clk_div edge either way, and judges both reach ends, each band's lowest crossover and the highest
+crossover of the low words. Each case is taken at its own word and at the fractions k/64, with the modulator's own
+sequence (a bit-true model of rtl/mash11.sv, matched against the RTL in `make test`) at its reset setting, dither off,
+and a Hann window. The pump's mismatch folds the modulator's phase through the measured pulse tables.
 
-The estimate misses the 35 ps limit at every word. Flicker in the ring's nbias diode, which the 1 to 8
-mirror copies into every starving device, and in the bias cell's devices that set iring dominates, and the loop
-suppresses it only well below fc (doc/failures/jitter-ring-bias-flicker.md).
+The figures below are from run noise_tt on the merged pump, vforce and noise sources (extracted ring, other blocks as
+schematics, 8.1 CPU minutes).
+
+| Case | Band, code | vctrl (V) | fc (MHz) | At its own word (ps) | At its worst fraction (ps) |
+|---|---|---|---|---|---|
+| Word 6 + 1/64, calibrated | 14, 6 | 0.838 | 1.61 | 55.1 | 58.4 (3/8) |
+| Word 6.5, calibrated | 13, 7 | 0.852 | 1.76 | 45.6 | 56.5 (3/8) |
+| Word 11.5, calibrated | 4, 9 | 0.828 | 1.74 | 33.9 | |
+| Word 12 - 1/64, calibrated | 4, 9 | 0.860 | 1.61 | 35.4 | |
+| Word 6.00 taken directly, reach low end of band 12 | 12, 6 | 0.779 | 1.81 | 51.4 | 62.9 (3/8) |
+| Word 6.00 taken directly, reach low end of band 13 | 13, 6 | 0.808 | 1.72 | 51.3 | 61.6 (3/8) |
+| Lowest crossover, word 8.461 in band 12 | 12, 8 | 1.008 | 1.25 | 37.0 | 39.0 (3/8) |
+| Highest crossover of the low words, word 6.398 | 12, 7 | 0.812 | 1.93 | 53.3 | 60.7 |
+
+The worst case reads 62.9 ps against the 35 ps limit (56.6 ps with dither on), and it is a reach low end, not the
+lowest crossover, because the ring's bias terms are largest where the starving current is least.
+
+| Source at the worst case | ps rms | Share of the variance |
+|---|---|---|
+| Ring's nbias and pbias mirror chain | 38.0 | 36.5 % |
+| MASH 1-1, dither off, fraction 3/8 | 36.3 | 33.2 % |
+| Bias cell, through the ring's current sensitivity | 33.4 | 28.2 % |
+| Ring stage devices | 8.4 | 1.8 % |
+| Filter R1 | 3.8 | 0.4 % |
+| Pump, folding, voff, reference buffer, retimer | 0.8, 0.2, 0.3, 0.3, 0.1 | under 0.1 % |
+
+The white-noise formula for a dithered MASH 1-1 would give 23.5 ps through the same loop, against 36.3 ps from the
+undithered sequence. Flicker in the ring's nbias diode, which the 1 to 8 mirror copies into every starving device,
+and in the bias cell's devices that set iring, is the larger part, and the loop suppresses it only well below fc
+(doc/failures/jitter-ring-bias-flicker.md, jitter-worst-case.md). `doc/phase_noise.png` is from the bench's earlier
+run (run13), before the worst-case search.
 
 ## Ring layout
 
@@ -304,22 +322,21 @@ other part together.
 
 ## What was run and what was not
 
-Run on the sources of the commit that carries this datasheet, or on commits since a310ffd whose later changes touch
-only how the benches read raw files and look up lock code ranges: the model bench at tt, ss and ff, the loop bench at
-tt (run loop_tt), the top bench's deck (runs top_tt and topdiag), the divider bench at tt, ss and ff, the pump bench at tt, ss and
-ff with 16 samples at both ends of each lock code range, the noise bench and the flow bench once, the logic bench
-(43 cases, no failure), the unit tests and RTL benches (`make test`, 506 passed), and the divider, pump, model and loop benches
-at the crossings, given under Results. Run on the design of commit 098809a, at tt, ss and ff: the ring bench on the
-extracted ring, the loop bench at ss and ff before the divider had its restart, the word sweep (`make sweep`),
-`signoff run signoff/delmash_ring.toml` (DRC, LVS, extraction, range_high of the ring alone and its planted fault) and
-the planted fault bank_switch_off at tt (band_overlap -304.5 %). The ring and model benches were also run at the
-crossings ss, -40 C, 1.71 V and ff, 125 C, 1.71 V (`--at temp=T --at vdd=1.71`) on that design. The bias, refbuf,
-vforce and pump_amp benches were last run in the CI run of commit 0f1989b, and the bias, vforce and refbuf benches at
-the crossings in earlier runs on the schematic. The CI run of the commit that carries this datasheet runs every bench
-and fault again, with the top bench for its row top_lock.
+Run on the merged pump, vforce and noise sources of the commit that carries this datasheet: the model bench at tt,
+ss and ff (runs model_tt, model_ss and model_ff, and `make cases` at tt on the merged divider too) and the noise bench
+at tt (run noise_tt). Run on the branch sources as each figure names: the pump bench at tt, ss, ff and ff 125 C
+1.71 V with 16 samples at both ends of each lock code range (commit 05579bf), the vforce bench at tt, ss, ff and both
+crossings and the model bench at ss -40 C 1.71 V (commit 37bb7a0, before the pump's unit doubled), the divider bench
+at tt, ss and ff, the loop bench at tt and the top bench (commit 92b865d), and the divider deck, the loop deck and a
+top deck with a thirtieth-period step for `.option bypass=1` (doc/bypass.md). The unit tests and RTL benches (`make
+test`, 525 passed) ran on the commit that carries this datasheet. Run on the design of commit 098809a, at tt, ss and
+ff: the ring bench on the extracted ring, the loop bench at ss and ff before the divider had its restart, the word
+sweep (`make sweep`) and `signoff run signoff/delmash_ring.toml`. The CI run of the commit that carries this
+datasheet runs every bench and fault of the three configurations again; the crossings are in doc/crossings.md, as far
+as `make crossings` has run them.
 
-Not run: a layout of any block but the ring; the transistor loop at fractional words (the model
-covers them, and the top bench runs word 9.5); the noise bench at ss and ff, since the jitter row is set at tt; the
-noise bench and the passives against transistors at the crossings; a power figure of the logic from simulated
-activity; the tuning bench in CI, which no row uses (it draws doc/ring_tuning.png, from `signoff sim
-signoff/delmash.toml tuning --corner tt` on the extracted ring).
+Not run: a layout of any block but the ring; the transistor loop at fractional words (the model covers them, and the
+top bench runs word 9.5); the transistor loop at the crossings on these sources; the noise bench at ss and ff, since
+the jitter row is set at tt; `.option bypass=1` on the top deck; a power figure of the logic from simulated activity;
+the word sweep on these sources; the tuning bench in CI, which no row uses (it draws doc/ring_tuning.png, from
+`signoff sim signoff/delmash.toml tuning --corner tt` on the extracted ring).
