@@ -33,35 +33,30 @@ xr3 load m3 vssa vssa vdda vdda p3 sky130_fd_sc_hd__dfxtp_1
 * direct paths from the register, whose timing sets the divider's top speed.
 
 * restart clock
-* A separate clkbuf_2 keeps the restart flops' clock gates off ck.
+* A separate clkbuf_2 keeps the twelve flops' clock pins (about 22 fF) off ck.
 xrck ck vssa vssa vdda vdda rck sky130_fd_sc_hd__clkbuf_2
 
-* synchroniser
-* TSPC flops invert, so s1n and s3n are the inverse of the restart one and three cycles late.
-xs1 rck restart s1n vdda vssa divider_flop
-xs2 rck s1n s2 vdda vssa divider_flop
-xs3 rck s2 s3n vdda vssa divider_flop
+* synchroniser and start
+xs1 rck restart vssa vssa vdda vdda s1 sky130_fd_sc_hd__dfxtp_1
+xs2 rck s1 vssa vssa vdda vdda s2 sky130_fd_sc_hd__dfxtp_1
+xs3 rck s2 vssa vssa vdda vdda s3 sky130_fd_sc_hd__dfxtp_1
+xstart s3 s2 vssa vssa vdda vdda start sky130_fd_sc_hd__and2b_1
 
-* window latch
-* startn falls for the one cycle after a rising restart and sets the latch. The counter's last
-* stage falls after 16 ck cycles and clears it.
-xstart s2 s3n vssa vssa vdda vdda startn sky130_fd_sc_hd__nand2_1
-xset startn idle vssa vssa vdda vdda window sky130_fd_sc_hd__nand2_1
-xclear t4 window vssa vssa vdda vdda idle sky130_fd_sc_hd__nand2_1
-
-* window count
-* A ripple count of five toggle stages, held high while the latch is clear. Every stage toggles on
-* its clock's rise, so from all high t4 falls exactly on the 16th ck edge.
-xt0 rck t0 idle vdda vssa divider_toggle
-xt1 t0 t1 idle vdda vssa divider_toggle
-xt2 t1 t2 idle vdda vssa divider_toggle
-xt3 t2 t3 idle vdda vssa divider_toggle
-xt4 t3 t4 idle vdda vssa divider_toggle
-
-* hold flop
-* The hold drives the first cell's bit and enable, so it is a static dfxtp_1. A TSPC output dips
-* at every clock edge that keeps it high, and the dip would reach the first cell.
-xhold rck idle vssa vssa vdda vdda holdn sky130_fd_sc_hd__dfxtp_1
+* window
+* A Johnson counter that starts from all zeros, fills with ones for 8 cycles, empties for 8 and
+* stops, so the window (start, j1 or j8) lasts 16 cycles and the flops hold still between restarts.
+* dfxtp_1, the smallest flop, is enough, with at most two gates before a flop.
+xj1d j1 j8n start vssa vssa vdda vdda j1d sky130_fd_sc_hd__a21o_1
+xj1 rck j1d vssa vssa vdda vdda j1 sky130_fd_sc_hd__dfxtp_1
+xj2 rck j1 vssa vssa vdda vdda j2 sky130_fd_sc_hd__dfxtp_1
+xj3 rck j2 vssa vssa vdda vdda j3 sky130_fd_sc_hd__dfxtp_1
+xj4 rck j3 vssa vssa vdda vdda j4 sky130_fd_sc_hd__dfxtp_1
+xj5 rck j4 vssa vssa vdda vdda j5 sky130_fd_sc_hd__dfxtp_1
+xj6 rck j5 vssa vssa vdda vdda j6 sky130_fd_sc_hd__dfxtp_1
+xj7 rck j6 vssa vssa vdda vdda j7 sky130_fd_sc_hd__dfxtp_1
+xj8 rck j7 vssa vssa vdda vdda j8 j8n sky130_fd_sc_hd__dfxbp_1
+xopen start j1 j8 vssa vssa vdda vdda openn sky130_fd_sc_hd__nor3_1
+xhold rck openn vssa vssa vdda vdda holdn sky130_fd_sc_hd__dfxtp_1
 
 * forced bit and the stop of the first cell
 * The first cell's enable may fall at any time in its high phase, because its evaluation has
@@ -81,58 +76,4 @@ Cw3 c0 vssa 2f
 Cw4 p3 vssa 2f
 Cw5 rck vssa 3f
 
-.ends
-
-* TSPC flip-flop with an inverted output
-.subckt divider_flop ck d qn vdda vssa
-
-* input stage, open while ck is low
-* 1 um p devices pass d within half a ring period at ss; the n device only pulls x low.
-xp1 a d vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 x ck a vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 x d vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* precharged stage
-* A 1 um stack discharges y early in the high phase, which keeps the output's dip short when it
-* stays high; the precharge has the whole low phase and is small.
-xp3 y ck vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xn2 y x b vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn3 b ck vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* output stage
-* sized for one gate and a short wire
-xp4 qn y vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn4 qn ck c vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xn5 c y vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-.ends
-
-* TSPC toggle stage with a keeper, held high while set is high
-.subckt divider_toggle ck q set vdda vssa
-
-* input stage, as in divider_flop
-xp1 a q vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 x ck a vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 x q vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* precharged stage with the set device
-* Set discharges y beside the data device, so the output stays high while the clock runs or
-* stands high. It has the whole high phase for that and is small.
-xp3 y ck vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xn2 y x b vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn6 y set b vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xn3 b ck vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* output stage
-* The output clocks the next stage (four gates), so it is larger than divider_flop's, which
-* keeps that clock's edges sharp.
-xp4 q y vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xn4 q ck c vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn5 c y vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* keeper
-* While ck is low, x is the inverse of q, and this weak inverter holds q. Without it q floats
-* with ck low, and the operating point of the loop and top decks found no solution. L=1 keeps it
-* about a tenth of the output stage, which overrides it at each toggle.
-xp7 q x vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn7 q x vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

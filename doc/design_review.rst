@@ -580,7 +580,8 @@ changes.
        dump_offset_hot (3.37 mV, 16 samples at ff, 125 C, 1.71 V, codes 7 and
        16) is a row too. ``make crossings`` runs each block's shortest
        bench, the model and noise benches and the passives against the
-       transistors at both crossings (doc/crossings.md). The ring's part
+       transistors at both crossings and writes doc/crossings.md; its
+       first run on these sources did not finish. The ring's part
        (ring_range_ff_hot) stays in signoff/pending for the next change,
        whose ring bench at both crossings covers it.
    * - RR6
@@ -593,14 +594,16 @@ changes.
        starts beside the main configuration; each fault aimed at one row
        at one corner (bandwidth_tt and band_overlap_tt and their ss and ff
        rows), so that all seven run at once on one core each; the ring's
-       configuration beside them. The restart block's flops are TSPC flops of
-       kit transistors with a five-stage ripple window count, 129 transistors
-       in place of 320; ``.option bypass=1`` moved the divider's and the loop's
-       figures past their repeatability and is not used (doc/bypass.md).
+       configuration beside them. A restart of TSPC flops with a ripple
+       window count (129 transistors in place of 320) took the loop bench at
+       tt from 36.4 to 23.8 CPU minutes, but stopped the model and loop
+       benches at ff in their operating point in CI, so the divider keeps
+       its kit flip-flops (doc/failures/divider-restart-tspc-operating-point.md).
+       ``.option bypass=1`` moved the divider's and the loop's figures past
+       their repeatability and is not used (doc/bypass.md).
      - The CI log's wall time and each bench's CPU seconds, which
-       ``.ci/cpu_sum.py`` prints with their sum. The loop bench at tt takes
-       23.8 CPU minutes with the new restart, against 36.4; the top bench still
-       takes 46.0 (signoff/pending, bench_cpu).
+       ``.ci/cpu_sum.py`` prints with their sum. The loop and top benches
+       stay over their budgets (signoff/pending, bench_cpu).
    * - RR7
      - The logic's power and area are vectorless estimates far over the
        plan (5.70 mW, 23,794 um2).

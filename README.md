@@ -34,10 +34,9 @@ model and loop) simulates its extracted netlist, capacitance only, with the othe
 bias, refbuf and vforce benches simulate schematics, and the logic bench simulates RTL; the Netlist column says which.
 signoff reports every row as "met on the schematic" while any block of its bench has no layout. The model and noise
 figures are from `signoff sim signoff/delmash.toml BENCH --corner C` runs (model_tt, model_ss, model_ff and noise_tt)
-on the pump, vforce and noise sources merged, before the divider restart of the commit that carries this file was
-merged. The pump figures are from such runs on commit 05579bf (16 mismatch samples at both ends of
-each lock code range), the vforce figures on commit 37bb7a0, and the divider figures on commit 92b865d. The loop
-figures at tt are from a run on commit 92b865d (23.8 CPU minutes), those at ss and ff from runs on commit 098809a,
+on the pump, vforce and noise sources of the commit that carries this file. The pump figures are from such runs on commit 05579bf (16 mismatch samples at both ends of
+each lock code range), the vforce figures on commit 37bb7a0, and the divider figures on commit 098809a. The loop
+figures at tt are from a run on commit 4759a58 (36.4 CPU minutes), those at ss and ff from runs on commit 098809a,
 before the divider had its restart. The ring figures are from runs on the design of commit 098809a, whose ring did
 not change since, and the pump_amp, bias and refbuf figures from the CI run of commit 0f1989b. The CI run of the
 commit that carries this file runs every row again. Where a row has several values at a corner (16 mismatch samples,
@@ -48,12 +47,12 @@ built stand in `signoff/pending`.
 |---|---|---|---|---|---|---|---|---|
 | lock_tt | at least 1 |  | 1 |  |  | loop | extracted ring | met |
 | lock_all | at least 1 |  | 1 | 1 | 1 | loop | extracted ring | met |
-| static_phase | at most 120 | ps | 42.4 | 24.1 | 13.2 | loop | extracted ring | met |
+| static_phase | at most 120 | ps | 41.8 | 24.1 | 13.2 | loop | extracted ring | met |
 | ref_spur | at most -30 | dBc | -43.0 | -41.7 | -42.7 | loop | extracted ring | met |
-| power | at most 18 | mW | 3.85 |  |  | loop | extracted ring | met |
+| power | at most 18 | mW | 3.97 |  |  | loop | extracted ring | met |
 | duty (stretch) | 45 to 55 | % | 48.5 | 53.0 | 45.1 | loop | extracted ring | met |
-| agree_phase_step | at most 20 | % | 6.10 | 3.83 | 3.70 | loop | extracted ring | met |
-| agree_freq_step | at most 20 | % | 5.88 | 5.27 | 6.34 | loop | extracted ring | met |
+| agree_phase_step | at most 20 | % | 8.74 | 3.83 | 3.70 | loop | extracted ring | met |
+| agree_freq_step | at most 20 | % | 6.16 | 5.27 | 6.34 | loop | extracted ring | met |
 | route_violations | at most 0 |  | 0 |  |  | flow | RTL, placed and routed | met |
 | setup_slack | at least 0 | ns | 0.103 |  |  | flow | RTL, placed and routed | met (worst of slow and fast) |
 | hold_slack | at least 0 | ns | 0.099 |  |  | flow | RTL, placed and routed | met (worst of slow and fast) |
@@ -207,7 +206,6 @@ in and runs 42 CPU minutes, so it sets the wall time. On 2 cores the same run wo
 | doc/datasheet.md | Ports, registers, calibration sequence, characteristics and what was run |
 | doc/design_review.rst | Findings of the plan's design review and of the first loop's review, and the test or run that covers each |
 | doc/failures/ | One note for each design failure, with its cause and fix |
-| doc/crossings.md | Each block's shortest bench, the model and the noise bench at the crossings, written by `make crossings` |
 | doc/bypass.md | `.option bypass=1` against runs without it on the divider, loop and top decks |
 | doc/ring_tuning.png | Ring tuning curves, 16 bands, tt |
 | doc/ring_layout.png | Layout of the ring and its bank (`layout/plot_layout.py`) |

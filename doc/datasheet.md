@@ -105,12 +105,9 @@ At the end of Close the logic pulses div_restart for one clk_ref cycle. The divi
 its input clock and holds for 16 input cycles, stopping its first cell at the end of a cycle, and at the next input
 edge it counts a fresh cycle of the registered modulus, so the first fb edge follows the reference by a known count.
 The hold ends by itself, so a restart left high never stops clk_div. About 20 ring cycles pass from the restart's
-edge to the first counted edge. The restart is built from 129 transistors: three TSPC flops of kit transistors as the
-synchroniser, a NAND latch that opens the window, a five-stage TSPC ripple count that closes it on the 16th input
-edge, and a sky130_fd_sc_hd__dfxtp_1 as the hold flop, whose output has no dip at a clock edge. The divider bench
+edge to the first counted edge. The divider bench
 restarts the divider twice and then holds the restart high, and every first cycle counted the registered modulus at
-tt, ss and ff (`signoff sim signoff/delmash.toml divider --corner C` on commit 92b865d, restart_errors 0 and
-wrong_moduli 0).
+tt, ss and ff (`signoff sim signoff/delmash.toml divider --corner C`, restart_errors 0 andwrong_moduli 0).
 
 ## Top level
 
@@ -129,7 +126,7 @@ and the stop at 3.6 us) reset was released at 54.05 ns, Close ended at 651.5 ns,
 restart counted modulus 10 with fb 4.02 ns after clk_ref, the lock qualifier read windows of 63, 64, 65 and 64
 clk_div cycles, and the LOCK pin rose 3.217 us after reset release. Over the 259 divider cycles after Close the MASH
 drove 130 cycles of 9 and 129 of 10 (mean 9.4981, -203 ppm, inside the 813 ppm that a MASH 1-1 can leave over 259
-cycles). ngspice took 45.3 CPU minutes, against the plan's 25 (signoff/pending, bench_cpu). With the TSPC restart (commit 92b865d) the bench raised LOCK at the same 3.217 us with the same moduli, in 46.0 CPU minutes. In run top_tt, before the
+cycles). ngspice took 45.3 CPU minutes, against the plan's 25 (signoff/pending, bench_cpu). A restart of TSPC flops (commit 92b865d) gave LOCK at the same 3.217 us in 46.0 CPU minutes, and was taken out again (doc/failures/divider-restart-tspc-operating-point.md). In run top_tt, before the
 logic's bridges had one threshold, a clock edge that a time step left inside their 20 mV band clocked the logic
 twice, and the LOCK pin stayed low for 5 us (doc/failures/top-lock-pin.md). Run top5, on the divider whose first-cell
 bit came from a dfxbp_1, had raised LOCK at 3.157 us with the same bridges.
@@ -192,15 +189,15 @@ the pump's up and down pulse charges differ near zero error, which folds the mod
 At the crossings (ss at -40 C and 1.71 V, slow and cold; ff at 125 C and 1.71 V, fast and hot at low supply) the
 figures below come from `signoff sim signoff/delmash.toml BENCH --corner C --at temp=T --at vdd=1.71` runs on the
 commits named, and `make crossings` writes every bench's figures there, and with the passives against the transistors,
-to doc/crossings.md.
+to doc/crossings.md, which has not been written on these sources yet.
 
 | Crossing | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|
 | Lock code range (sequencer's mirror) | 4 to 8 | 7 to 16 |
 | Ring: band 15 at 0.70 V (GHz) | 0.230 (commit 098809a) | 0.695, range_low missed (commit 098809a) |
 | vforce: settling (ns), tap at 0.95 V (kOhm), leak onto vctrl (nA) | 261.4, 7.85, 0.006 | 149.2, 1.41, 0.124 |
-| Pump, 16 samples: worst static phase (ps), worst dump offset (mV) | see doc/crossings.md | 55.8, 3.37 (commit 05579bf) |
-| Divider: wrong moduli, restart errors, retimer setup and hold (ps) | 0, 0, 313.4, 48.1 (commit c138f06) | 0, 0, 214.1, 30.0 (commit c138f06) |
+| Pump, 16 samples: worst static phase (ps), worst dump offset (mV) | not run on these sources | 55.8, 3.37 (commit 05579bf) |
+| Divider: wrong moduli, restart errors, retimer setup and hold (ps) | 0, 0, 314.6, 42.7 (commit aae8f68) | 0, 0, 214.7, 37.6 (commit aae8f68) |
 
 The vforce figures are from commit 37bb7a0. At ff, 125 C the ring misses range_low, since the bias cell's current and
 the low Vt V-to-I both rise with temperature, so words 6.00 to 6.13 lock below band 15's reach and recalibrate
@@ -323,17 +320,18 @@ other part together.
 ## What was run and what was not
 
 Run on the merged pump, vforce and noise sources of the commit that carries this datasheet: the model bench at tt,
-ss and ff (runs model_tt, model_ss and model_ff, and `make cases` at tt on the merged divider too) and the noise bench
+ss and ff (runs model_tt, model_ss and model_ff, and `make cases` at tt) and the noise bench
 at tt (run noise_tt). Run on the branch sources as each figure names: the pump bench at tt, ss, ff and ff 125 C
 1.71 V with 16 samples at both ends of each lock code range (commit 05579bf), the vforce bench at tt, ss, ff and both
 crossings and the model bench at ss -40 C 1.71 V (commit 37bb7a0, before the pump's unit doubled), the divider bench
-at tt, ss and ff, the loop bench at tt and the top bench (commit 92b865d), and the divider deck, the loop deck and a
-top deck with a thirtieth-period step for `.option bypass=1` (doc/bypass.md). The unit tests and RTL benches (`make
+at tt, ss and ff, the loop bench at tt and the top bench with a restart of TSPC flops that was taken out again (commit
+92b865d), and the divider deck, the loop deck and a top deck with a thirtieth-period step for `.option bypass=1`
+(doc/bypass.md). The unit tests and RTL benches (`make
 test`, 525 passed) ran on the commit that carries this datasheet. Run on the design of commit 098809a, at tt, ss and
 ff: the ring bench on the extracted ring, the loop bench at ss and ff before the divider had its restart, the word
 sweep (`make sweep`) and `signoff run signoff/delmash_ring.toml`. The CI run of the commit that carries this
-datasheet runs every bench and fault of the three configurations again; the crossings are in doc/crossings.md, as far
-as `make crossings` has run them.
+datasheet runs every bench and fault of the three configurations again. `make crossings` has not completed a run on
+these sources.
 
 Not run: a layout of any block but the ring; the transistor loop at fractional words (the model covers them, and the
 top bench runs word 9.5); the transistor loop at the crossings on these sources; the noise bench at ss and ff, since

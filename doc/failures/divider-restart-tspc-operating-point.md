@@ -18,3 +18,18 @@ the output while the clock is low. The divider deck's operating point then conve
 5 ns piece of the top deck found its operating point by dynamic gmin stepping, and the divider bench was run again
 at every corner and crossing (commit 92b865d). The synchroniser's flops keep no keeper, because their outputs do not
 feed back.
+
+## The keeper is not enough at ff
+
+In the clean-clone CI run of commit 4627829, the model and loop benches at ff stopped in the ring and retimer block
+run (blocks_retime.sp, the ring, retimer and divider at vctrl 0.85 V, ff, -40 C, 1.89 V). ngspice failed dynamic gmin
+stepping, true gmin stepping and source stepping and then sat in its transient operating point for over 60 minutes,
+so the model bench passed its 30 minute time-out. The same deck, run alone outside signoff without the one-thread
+setting, reached its operating point by source stepping in under 100 s, so the convergence at ff rests on the
+numerics and not on the circuit. The toggle stages' and the synchroniser's outputs have no defined DC state while the
+clock is low, and the keeper holds only the toggle stages.
+
+The divider goes back to the restart of kit flip-flops (320 transistors), whose flops define their state at DC, and
+the loop bench's CPU time goes back over its budget (signoff/pending, bench_cpu). A TSPC restart needs every dynamic
+node held or reset at DC (a reset device on each stage driven by the restart's idle state) and an operating point
+run of every deck that holds the divider at every corner and crossing before it is merged.
