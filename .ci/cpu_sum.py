@@ -51,9 +51,16 @@ def main(folders):
         total += sum(by_bench.values())
 
         # Benches run under the planted faults
+        # A bench that a fault stops may end before it prints its CPU time, so such a run is listed and not counted.
         for fault in sorted((folder / "faults").glob("*/run/spec")):
-            seconds = sum(value for _, _, run in runs(fault) if (value := last_cpu(run)) is not None)
-            print(f"{folder.name} fault {fault.parent.parent.name}: {seconds:.1f} s ({seconds / 60:.1f} min)")
+            name, seconds = fault.parent.parent.name, 0.0
+            for bench, point, run in runs(fault):
+                value = last_cpu(run)
+                if value is None:
+                    print(f"{folder.name} fault {name} {bench} {point}: printed no cpu_s, not counted")
+                    continue
+                seconds += value
+            print(f"{folder.name} fault {name}: {seconds:.1f} s ({seconds / 60:.1f} min)")
             faults += seconds
 
     print(f"benches: {total:.1f} CPU s ({total / 60:.1f} min); under the faults: {faults:.1f} CPU s "
