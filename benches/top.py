@@ -107,6 +107,17 @@ def build_logic():
         raise BenchError(f"make cosim failed: {result.stderr.strip() or result.stdout.strip()}")
 
 
+def run_cost(log):
+    """Time points and Newton iterations that ngspice logged at the end of the run."""
+    counts = {}
+    for line in log.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in ("Accepted timepoints", "Rejected timepoints", "Transient iterations"):
+            counts[name.strip()] = value.strip()
+    return (f"top: {counts.get('Accepted timepoints', '?')} time points accepted, "
+            f"{counts.get('Rejected timepoints', '?')} rejected, {counts.get('Transient iterations', '?')} iterations")
+
+
 def first_after(times, after):
     later = times[times > after]
     return later[0] if len(later) else None
@@ -220,6 +231,7 @@ def main():
         output = folder / "top.txt"
         output.unlink(missing_ok=True)
         log = runner.run_deck("top", DECK)
+        print(run_cost(log), flush=True)
         if not output.exists():
             raise BenchError("ngspice wrote no waveforms")
         if "d_cosim" in log.lower() and "error" in log.lower():

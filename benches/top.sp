@@ -44,6 +44,11 @@ cload clk_out 0 500f
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+
+* keep the truncation tolerance of the other decks
+* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole deck. Here that
+* only adds time points and rejected steps, since the bridges and the logic hold no analog state.
+set xtrtol=7
 save v(xtop.clk_ref) v(xtop.clk_div) v(xtop.xcore.ckbuf) v(xtop.div_restart) v(xtop.xcore.xdivider.holdn)
 save v(xtop.xcore.xdivider.p0) v(xtop.xcore.xdivider.p1) v(xtop.xcore.xdivider.p2) v(xtop.xcore.xdivider.p3)
 save v(lock) v(pin_error) v(rst_n) v(xtop.xcore.vctrl) v(xtop.pfd_en)
@@ -78,6 +83,9 @@ let reset = v(rst_n)
 let vctrl = v(xtop.xcore.vctrl)
 let pfd = v(xtop.pfd_en)
 wrdata top.txt clk_ref clk_div ckbuf restart hold p0 p1 p2 p3 lockpin errorpin reset vctrl pfd
+
+* log the run's cost
+rusage accept rejected traniter
 .endc
 
 .end
