@@ -45,10 +45,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* keep the truncation tolerance of the other decks
-* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole deck. Here that
-* only adds time points and rejected steps, since the bridges and the logic hold no analog state.
-set xtrtol=7
+* XSPICE lowers trtol from 7 to 1 in this deck. With set xtrtol=7 it takes a quarter fewer iterations,
+* but LOCK had not risen 3.4 us into two such runs (doc/failures/top-bench-cpu.md), so trtol stays at 1.
 save v(xtop.clk_ref) v(xtop.clk_div) v(xtop.xcore.ckbuf) v(xtop.div_restart) v(xtop.xcore.xdivider.holdn)
 save v(xtop.xcore.xdivider.p0) v(xtop.xcore.xdivider.p1) v(xtop.xcore.xdivider.p2) v(xtop.xcore.xdivider.p3)
 save v(lock) v(pin_error) v(rst_n) v(xtop.xcore.vctrl) v(xtop.pfd_en)
