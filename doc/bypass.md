@@ -43,7 +43,9 @@ loop deck runs without it.
 
 ## Top deck
 
-No top run with bypass was made. The top bench on commit 92b865d took 2757.5 CPU seconds with the maximum step a
+A 150 ns copy of the top deck on commit 6831ccd with bypass failed its operating point (dynamic gmin stepping failed)
+and started with the error pin at 0.85 V and LOCK above mid-supply, so its run stopped at 0 s
+(doc/failures/top-bench-cpu.md). The top deck runs without bypass. The top bench on commit 92b865d took 2757.5 CPU seconds with the maximum step a
 fiftieth of the ring period and 2778.5 s with a thirtieth, with the same figures but restart_lag_ns (3.3698 and
 3.5194 ns): lock_pin 1, lock_us 3.2174, modulus_mean 9.4981, modulus_error_ppm -203.21, modulus_bound_ppm 812.84,
 modulus_cycles 259, restart_count 10, restart_modulus 10. The top deck's time points are therefore not set by its

@@ -33,6 +33,11 @@ to run, while the counts of points and iterations do not.
 | Supply ideal, without its ramp, package or 4 nH | 8694 | 1783 | 43208 | 177.9 |
 | Ring from its schematic in place of the extracted netlist | 8601 | 1760 | 43962 | 153.0 |
 
+The loop deck (benches/loop.sp with the preset of a `signoff sim signoff/delmash.toml loop --corner tt` run, band 2,
+code 9, on the same blocks and divider) took 9020 points, none rejected, 38660 iterations and 165.6 s in its first
+150 ns, one point per maximum step of 16.7 ps. Per nanosecond the two decks cost the same (1.10 and 1.11 s), since
+the top deck's rejected steps and extra iterations make up for its longer maximum step.
+
 Keeping trtol at 7 gives one point per maximum step (7125 in 150 ns, plus the breakpoints) with no rejected step, and
 saves a quarter of the Newton iterations. Without it the deck takes about 58 points a nanosecond, 1.11 CPU s a
 nanosecond and 3.8 ms an iteration.
