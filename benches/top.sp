@@ -46,7 +46,7 @@ set wr_vecnames
 set numdgt=12
 
 * XSPICE lowers trtol from 7 to 1 in this deck. With set xtrtol=7 it takes a quarter fewer iterations,
-* but LOCK had not risen 3.4 us into two such runs (doc/failures/top-bench-cpu.md), so trtol stays at 1.
+* but LOCK rose one lock window later in two such runs (doc/failures/top-bench-cpu.md), so trtol stays at 1.
 save v(xtop.clk_ref) v(xtop.clk_div) v(xtop.xcore.ckbuf) v(xtop.div_restart) v(xtop.xcore.xdivider.holdn)
 save v(xtop.xcore.xdivider.p0) v(xtop.xcore.xdivider.p1) v(xtop.xcore.xdivider.p2) v(xtop.xcore.xdivider.p3)
 save v(lock) v(pin_error) v(rst_n) v(xtop.xcore.vctrl) v(xtop.pfd_en)

@@ -62,8 +62,10 @@ fifty-first of the ring period, run by ngspice, raised LOCK 3.857 us after reset
 clk_div cycles (640 ns) later than the runs with trtol at 1 (3.217 us). Its other figures were restart_count 10,
 restart_modulus 10, restart_lag_ns 2.789, modulus_cycles 323, modulus_mean 9.49845, modulus_error_ppm -162.9 and
 modulus_bound_ppm 651.8, with 192,602 points accepted, 285 rejected and 888,493 iterations in 4254.7 CPU s for
-3.95 us (the machine was shared). `signoff sim signoff/delmash_top.toml top --corner tt -j 1` with the fiftieth had
-not raised LOCK 3.4 us into its run either. No run with trtol at 1 was finished on the kit-flop restart of commit
+3.95 us (the machine was shared). `signoff sim signoff/delmash_top.toml top --corner tt -j 1` with the fiftieth raised
+it at 3.847 us, also one window late, with restart_lag_ns 2.808, modulus_cycles 322, modulus_mean 9.4969,
+modulus_error_ppm -326.9 and modulus_bound_ppm 653.8, in 188,049 points, 520 rejected, 874,731 iterations and cpu_s
+4259.7. No run with trtol at 1 was finished on the kit-flop restart of commit
 6831ccd, so it is not known whether trtol or the restart moved LOCK by a window. The deck therefore keeps trtol at 1,
 and benches/top.sp logs the accepted and rejected points and the iterations of every run.
 
