@@ -44,6 +44,9 @@ cload clk_out 0 500f
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+
+* XSPICE lowers trtol from 7 to 1 in this deck. With set xtrtol=7 it takes a quarter fewer iterations,
+* but LOCK rose one lock window later in two such runs (doc/failures/top-bench-cpu.md), so trtol stays at 1.
 save v(xtop.clk_ref) v(xtop.clk_div) v(xtop.xcore.ckbuf) v(xtop.div_restart) v(xtop.xcore.xdivider.holdn)
 save v(xtop.xcore.xdivider.p0) v(xtop.xcore.xdivider.p1) v(xtop.xcore.xdivider.p2) v(xtop.xcore.xdivider.p3)
 save v(lock) v(pin_error) v(rst_n) v(xtop.xcore.vctrl) v(xtop.pfd_en)
@@ -78,6 +81,9 @@ let reset = v(rst_n)
 let vctrl = v(xtop.xcore.vctrl)
 let pfd = v(xtop.pfd_en)
 wrdata top.txt clk_ref clk_div ckbuf restart hold p0 p1 p2 p3 lockpin errorpin reset vctrl pfd
+
+* log the run's cost
+rusage accept rejected traniter
 .endc
 
 .end
