@@ -49,33 +49,23 @@ xs1 rck rckn restart s1 s1n restartn restart vdda vssa divider_sync
 xs2 rck rckn s1 s2 s2n restartn restart vdda vssa divider_sync
 xs3 rck rckn s2 s3 s3n restartn restart vdda vssa divider_sync
 
-* window latch
-* startn falls for the one cycle after a rising restart and sets the latch. The count's last
-* stage falls on the 16th ck edge after that and clears it.
-xstart s2 s3n vssa vssa vdda vdda startn sky130_fd_sc_hd__nand2_1
-* The latch has two stable states at DC. Its idle side pulls up with 1 um devices and its window
-* side with 0.42 um ones, so that the operating point settles idle.
-xw1 window startn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xw2 window idle vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xw3 window startn w1 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xw4 w1 idle vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xi1 idle t4 vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2 idle window vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi3 idle t4 i1 vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xi4 i1 window vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
+* start and hold
+* start is high for the one cycle after a rising restart. The hold flop then holds until the
+* count's last stage falls, and it is the only loop of the restart, so the restart has no
+* unclocked latch for the operating point to settle in.
+xstart s2n s3 vssa vssa vdda vdda start sky130_fd_sc_hd__nor2_1
+xholdd hold t4 start vssa vssa vdda vdda holdd sky130_fd_sc_hd__a21oi_1
+xhold rck rckn holdd holdn hold holdm vdda vssa divider_flop
 
 * window count
-* A ripple count of five toggle stages, held high while the latch is clear. Each stage toggles
-* as its clock rises, so from all high t4 falls on the 16th ck edge. The hold comes from window
-* rather than idle, so the latch has flipped before t4 rises again.
-xt0 rck rckn t0 d0 window vdda vssa divider_count
-xt1 t0 d0 t1 d1 window vdda vssa divider_count
-xt2 t1 d1 t2 d2 window vdda vssa divider_count
-xt3 t2 d2 t3 d3 window vdda vssa divider_count
-xt4 t3 d3 t4 d4 window vdda vssa divider_count
-
-* hold flop
-xhold rck rckn idle holdn holds holdm vdda vssa divider_flop
+* A ripple down count of five toggle stages, preset to 30 (t0 low, the rest high) while the hold
+* is off. Each stage toggles as its clock rises, so t4 falls on the 15th ck edge after the hold
+* starts, and the hold ends on the 16th.
+xt0 rck rckn t0 d0 hold holdn vdda vssa divider_first
+xt1 t0 d0 t1 d1 hold holdn vdda vssa divider_count
+xt2 t1 d1 t2 d2 hold holdn vdda vssa divider_count
+xt3 t2 d2 t3 d3 hold holdn vdda vssa divider_count
+xt4 t3 d3 t4 d4 hold holdn vdda vssa divider_count
 
 * forced bit and the stop of the first cell
 * The first cell's enable may fall at any time in its high phase, because its evaluation has
@@ -101,18 +91,17 @@ Cw5 rck vssa 3f
 .subckt divider_flop ck ckn d q qn m vdda vssa
 
 * master, open while ck is low
-* The smallest devices do, since no latch fights its own feedback: each feedback inverter is
-* clocked off while its latch is open.
 xm1 d ckn m vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm2 d ck m vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm3 mn m vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xm4 mn m vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * master feedback, on while ck is high
-xm5 mp mn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm6 m ckn mp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm7 m ck mm vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm8 mm mn vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* L=0.5 leaves it a third of the clear and preset devices, which must override it.
+xm5 mp mn vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm6 m ckn mp vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm7 m ck mm vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm8 mm mn vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * slave, open while ck is high
 xs1 mn ck qn vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -124,10 +113,10 @@ xs3 q qn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps
 xs4 q qn vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * slave feedback, on while ck is low
-xs5 sp q vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs6 qn ck sp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs7 qn ckn sm vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs8 sm q vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs5 sp q vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs6 qn ck sp vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs7 qn ckn sm vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs8 sm q vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 * Synchroniser flop, cleared while clearn is high and clear low
@@ -141,10 +130,24 @@ xc1 m clearn vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=
 xc2 qn clear vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
-* Toggle stage of the window count, held high while run is low
-.subckt divider_count ck ckn q d run vdda vssa
-* With run low, d stays high, so q and d, the next stage's clock pair, are both high and open
-* both of its latches through their n devices. Every stage then settles high, whatever its clock.
+* First stage of the window count, held low while run is low
+.subckt divider_first ck ckn q d run stop vdda vssa
+xd q stop vssa vssa vdda vdda d sky130_fd_sc_hd__nor2_1
+xflop ck ckn d q qn m vdda vssa divider_flop
+
+* preset
+* Both latches are cleared while the count is stopped, so the stage has one state at DC. Each
+* device overrides only a clocked feedback inverter of the smallest size.
+xp1 m stop vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 qn run vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+* Later stage of the window count, held high while run is low
+.subckt divider_count ck ckn q d run stop vdda vssa
 xd q run vssa vssa vdda vdda d sky130_fd_sc_hd__nand2_1
 xflop ck ckn d q qn m vdda vssa divider_flop
+
+* preset, as in divider_first
+xp1 m run vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 qn stop vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
