@@ -33,12 +33,13 @@ xr3 load m3 vssa vssa vdda vdda p3 sky130_fd_sc_hd__dfxtp_1
 * direct paths from the register, whose timing sets the divider's top speed.
 
 * restart clock pair
-* Two inverters keep the restart flops' clock gates off ck. They drive five flops, four
-* gates each, with about 8 fF, so their edges stay near those of ck.
+* Two inverters keep the restart flops' clock gates off ck. Each phase drives five flops, four
+* gates each, and rck is twice as strong as rckn, which drives rck too, so that the two phases
+* overlap by little more than one inverter delay.
 xck1 rckn ck vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xck2 rckn ck vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xck3 rck rckn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xck4 rck rckn vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xck3 rck rckn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck4 rck rckn vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * synchroniser
 * A low restart clears the three flops at once, so their state at DC is defined. A rising restart
@@ -54,13 +55,20 @@ xs3 rck rckn s2 s3 s3n restartn restart vdda vssa divider_sync
 * count's last stage falls, and it is the only loop of the restart, so the restart has no
 * unclocked latch for the operating point to settle in.
 xstart s2n s3 vssa vssa vdda vdda start sky130_fd_sc_hd__nor2_1
-xholdd hold t4 start vssa vssa vdda vdda holdd sky130_fd_sc_hd__a21oi_1
-xhold rck rckn holdd holdn hold holdm vdda vssa divider_flop
+* The flop's own node feeds back, ahead of the inverter, because start falls on the same edge
+* that sets the hold and the gap shows on holdd while the master is closed.
+xholdd holds t4 start vssa vssa vdda vdda holdd sky130_fd_sc_hd__a21oi_1
+xhold rck rckn holdd holdn holds holdm vdda vssa divider_flop
+
+* hold drives the count's eleven gates, so it comes from an inverter rather than the flop's own node.
+xhi hold holdn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhi2 hold holdn vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * window count
 * A ripple down count of five toggle stages, preset to 30 (t0 low, the rest high) while the hold
-* is off. Each stage toggles as its clock rises, so t4 falls on the 15th ck edge after the hold
-* starts, and the hold ends on the 16th.
+* is off. Each stage toggles as its clock rises, so t4 falls about five flop delays after the
+* 15th ck edge of the hold, and the hold ends on the 16th or, where the ripple takes longer than
+* a period, on the 17th.
 xt0 rck rckn t0 d0 hold holdn vdda vssa divider_first
 xt1 t0 d0 t1 d1 hold holdn vdda vssa divider_count
 xt2 t1 d1 t2 d2 hold holdn vdda vssa divider_count
@@ -97,10 +105,11 @@ xm3 mn m vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88
 xm4 mn m vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * master feedback, on while ck is high
-* L=0.5 leaves it a third of the clear and preset devices, which must override it.
+* The long device of each stack leaves it a third of the clear and preset devices, which must
+* override it. The clocked devices stay short to keep the clock load down.
 xm5 mp mn vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm6 m ckn mp vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm7 m ck mm vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm6 m ckn mp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm7 m ck mm vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm8 mm mn vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * slave, open while ck is high
@@ -114,8 +123,8 @@ xs4 q qn vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88
 
 * slave feedback, on while ck is low
 xs5 sp q vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs6 qn ck sp vdda sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs7 qn ckn sm vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs6 qn ck sp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs7 qn ckn sm vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs8 sm q vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
