@@ -33,3 +33,12 @@ The divider goes back to the restart of kit flip-flops (320 transistors), whose 
 the loop bench's CPU time goes back over its budget (signoff/pending, bench_cpu). A TSPC restart needs every dynamic
 node held or reset at DC (a reset device on each stage driven by the restart's idle state) and an operating point
 run of every deck that holds the divider at every corner and crossing before it is merged.
+
+## Outcome
+
+The restart is now built from static flops of kit transistors on one clock pair, with a five-stage ripple window
+count and no unclocked latch (doc/failures/divider-restart-static-operating-point.md). A low restart clears the
+synchroniser and a stopped count is preset in both latches, so only the hold flop has two states at DC, and every
+operating point in the benches' decks settled with the restart idle. The block holds 198 transistors in place of
+320, and the loop deck 844 in place of 966. The model bench's retimer deck at ff still needs source stepping, as it
+does with the kit restart and with no restart, because the 2/3 cells have dynamic nodes of their own.
