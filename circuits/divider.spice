@@ -23,7 +23,7 @@ xr3 load m3 vssa vssa vdda vdda p3 sky130_fd_sc_hd__dfxtp_1
 * third cell is bypassed, and the first cycle after m3 rises counts right.
 
 * Restart
-* A rising restart opens a hold window of 16 ck cycles, whatever the input does after it, so a
+* A rising restart opens a hold window of 16 or 17 ck cycles, whatever the input does after it, so a
 * restart left high never stops the divider. In the window the first cell stops at the end of its
 * cycle (out high), where every cell is in its start state and the register is no longer clocked,
 * and at the ck edge after the window the divider counts a fresh cycle of the registered modulus.
@@ -44,6 +44,7 @@ xck4 rck rckn vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 ad=0.38 as=0.38 pd=
 * synchroniser
 * A low restart clears the three flops at once, so their state at DC is defined. A rising restart
 * is then shifted in on ck, and a falling one only clears flops that have no start to give.
+* restart inverter, smallest size for the six clear devices it drives
 xrn restartn restart vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrn2 restartn restart vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1 rck rckn restart s1 s1n restartn restart vdda vssa divider_sync
