@@ -56,3 +56,5 @@ left a 120 ps pulse on holdd while the master was closed, which the flop's node,
 With these changes (commit b7f28f6) the hold runs from the ck edge after the start to the 17th ck edge at tt and
 1.2 GHz (t4 falls 770 ps after the 15th edge, after the 16th), and the divider bench at tt gave the first cycle of
 the registered modulus after each of its three restarts (9, 12 and 14), with no wrong modulus (cpu_s 620.0).
+The divider bench on commit b7f28f6 also passed at ff and ss with no wrong modulus and no restart error (first
+cycles 10, 14, 7 and 8, 10, 13 after the three restarts; cpu_s 607.3 and 528.9).

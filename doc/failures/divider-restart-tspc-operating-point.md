@@ -40,5 +40,6 @@ The restart is now built from static flops of kit transistors on one clock pair,
 count and no unclocked latch (doc/failures/divider-restart-static-operating-point.md). A low restart clears the
 synchroniser and a stopped count is preset in both latches, so only the hold flop has two states at DC, and every
 operating point in the benches' decks settled with the restart idle. The block holds 198 transistors in place of
-320, and the loop deck 844 in place of 966. The model bench's retimer deck at ff still needs source stepping, as it
+320, and the loop deck 844 in place of 966, but the loop bench at tt took longer than with the kit restart
+(doc/failures/loop-restart-flops-cpu.md). The model bench's retimer deck at ff still needs source stepping, as it
 does with the kit restart and with no restart, because the 2/3 cells have dynamic nodes of their own.

@@ -26,3 +26,15 @@ for the window, a ripple count of five toggle stages that ends the window on the
 the hold, 129 transistors in place of 320 (commit 92b865d). The loop deck holds 775 transistors in place of 966.
 `signoff sim signoff/delmash.toml loop --corner tt -j 1` then took 1430.7 CPU seconds in all (cpu_loop_s 1099.6),
 against 2182.1 (cpu_loop_s 1796.6) on commit 4759a58 before the change, with every row met.
+
+## Static restart
+
+The restart of static flops on one clock pair (doc/failures/divider-restart-static-operating-point.md) holds 196
+transistors in commit 48f2a25, so the loop deck holds 842. `signoff sim signoff/delmash.toml loop --corner tt -j 1`
+on that commit met every row (locked, static_phase_ps 4.66, ref_spur_dbc -41.49, power_mw 3.86, duty_pct 48.50,
+phase_step_agree_pct 2.84, freq_step_agree_pct 2.30) but took cpu_loop_s 2004.8 and cpu_s 2475.4, more than the
+kit restart's 1796.6 and 2182.1. The run shared the machine with two divider runs and other jobs, so part of the
+difference may be load, but 124 fewer transistors did not make the deck cheaper. Every flop of the static restart
+switches its transmission gates and clocked feedback on each ring edge, 20 gates on each clock phase, and the cost
+of each time point in this deck is not set by the device count alone. The TSPC restart (129 transistors) remains
+the only one measured well under the budget.
