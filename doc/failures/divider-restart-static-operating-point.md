@@ -58,3 +58,12 @@ With these changes (commit b7f28f6) the hold runs from the ck edge after the sta
 the registered modulus after each of its three restarts (9, 12 and 14), with no wrong modulus (cpu_s 620.0).
 The divider bench on commit b7f28f6 also passed at ff and ss with no wrong modulus and no restart error (first
 cycles 10, 14, 7 and 8, 10, 13 after the three restarts; cpu_s 607.3 and 528.9).
+
+## Miss at the cold crossing
+
+At ss, -40 C and 1.71 V (commit b7f28f6, restart run at 0.768 GHz) the divider bench gave one restart error: after
+the request at 40.1 ns the hold was released at 45.0 ns, about four ck cycles later in place of sixteen, and the
+first cycle counted 4 where the register held 5 (restart_errors 1, wrong_moduli 1, cpu_s 659.8). The other two
+restarts there, and all three at tt, ss, ff and the hot crossing, were right. The cause is not found yet. The hold
+flop's loop through holdd and the start's fall on the same edge are the first suspects, since that is where the
+hold collapsed at tt before commit b7f28f6.
