@@ -25,7 +25,7 @@ the stepping ran into a metastable solution or none. The kit restart is not clea
 tt, ss and both crossings, and at ss, -40 C and 1.71 V the first Johnson flop rose within 6 ns, so a window ran from
 the start of the run.
 
-The fix (circuits/divider.spice) leaves one loop in the restart, through the hold flop, whose input is
+The fix (commit 48f2a25) leaves one loop in the restart, through the hold flop, whose input is
 `not (hold and t4 or start)`. A low restart clears the three synchroniser flops, the hold being off presets every
 count stage in both latches (a down count from 30, so t4 falls on the 15th ck edge and the hold ends on the 16th),
 and the flops' clocked feedback inverters have L = 0.5 um so that the clear and preset devices override them. Without
@@ -67,3 +67,10 @@ first cycle counted 4 where the register held 5 (restart_errors 1, wrong_moduli 
 restarts there, and all three at tt, ss, ff and the hot crossing, were right. The cause is not found yet. The hold
 flop's loop through holdd and the start's fall on the same edge are the first suspects, since that is where the
 hold collapsed at tt before commit b7f28f6.
+
+## Not kept
+
+The static restart cost more CPU time in the loop bench than the kit restart (doc/failures/loop-restart-flops-cpu.md)
+and missed a restart at the cold crossing, so circuits/divider.spice keeps the restart of kit flip-flops. The kit
+restart's own operating point, with holdn low and at the cold crossing a window from the start of the run, is listed
+in signoff/pending (divider_restart_op).

@@ -36,10 +36,11 @@ run of every deck that holds the divider at every corner and crossing before it 
 
 ## Outcome
 
-The restart is now built from static flops of kit transistors on one clock pair, with a five-stage ripple window
-count and no unclocked latch (doc/failures/divider-restart-static-operating-point.md). A low restart clears the
-synchroniser and a stopped count is preset in both latches, so only the hold flop has two states at DC, and every
-operating point in the benches' decks settled with the restart idle. The block holds 198 transistors in place of
-320, and the loop deck 844 in place of 966, but the loop bench at tt took longer than with the kit restart
-(doc/failures/loop-restart-flops-cpu.md). The model bench's retimer deck at ff still needs source stepping, as it
-does with the kit restart and with no restart, because the 2/3 cells have dynamic nodes of their own.
+A restart of static flops of kit transistors on one clock pair, with a five-stage ripple window count and no
+unclocked latch, was built next (commits 1086d17 to b7f28f6, doc/failures/divider-restart-static-operating-point.md).
+A low restart clears its synchroniser and a stopped count is preset in both latches, so only the hold flop has two
+states at DC, and every operating point in the benches' decks settled with the restart idle. It held 198 transistors
+in place of 320, and the loop deck 844 in place of 966, but the loop bench at tt took longer than with the kit restart
+(doc/failures/loop-restart-flops-cpu.md) and the divider bench missed one restart at ss, -40 C, 1.71 V. The divider
+keeps the kit restart. The model bench's retimer deck at ff needs source stepping with any restart and with none,
+because the 2/3 cells have dynamic nodes of their own.

@@ -21,9 +21,9 @@ time point. A gated clock would save some power (about 0.3 mW of the 3.6 mW at 1
 flops' clock load, not a run) and no CPU time, so it was not built. What would save time is fewer devices in the
 block.
 
-The restart is now built from TSPC flops of kit transistors: a three-flop synchroniser, a latch of two nand2 cells
+The restart was then built from TSPC flops of kit transistors: a three-flop synchroniser, a latch of two nand2 cells
 for the window, a ripple count of five toggle stages that ends the window on the 16th ck edge, and one dfxtp_1 for
-the hold, 129 transistors in place of 320 (commit 92b865d). The loop deck holds 775 transistors in place of 966.
+the hold, 129 transistors in place of 320 (commit 92b865d). The loop deck held 775 transistors in place of 966.
 `signoff sim signoff/delmash.toml loop --corner tt -j 1` then took 1430.7 CPU seconds in all (cpu_loop_s 1099.6),
 against 2182.1 (cpu_loop_s 1796.6) on commit 4759a58 before the change, with every row met.
 
@@ -38,3 +38,6 @@ difference may be load, but 124 fewer transistors did not make the deck cheaper.
 switches its transmission gates and clocked feedback on each ring edge, 20 gates on each clock phase, and the cost
 of each time point in this deck is not set by the device count alone. The TSPC restart (129 transistors) remains
 the only one measured well under the budget.
+
+The kit restart stays in circuits/divider.spice. The TSPC restart failed the ff operating point in CI
+(doc/failures/divider-restart-tspc-operating-point.md) and the static one was slower.
