@@ -160,8 +160,8 @@ you work on one block, run its bench at one corner with `signoff sim signoff/del
 
 `.ci/run` installs the packages it uses, netlists every schematic, draws the ring and runs `make test`. It then
 starts `signoff run` on `signoff/delmash.toml`, `signoff/delmash_top.toml` and `signoff/delmash_ring.toml` at the
-same time, the top and ring configurations on one core each and the main one on the rest, so the top bench does not
-wait behind the locked rows. signoff runs the main configuration's planted faults together after its rows, one core
+same time, the top and ring configurations on one core each and the main one on the rest at a lower priority, so the
+top bench neither waits behind the locked rows nor yields its core to them. signoff runs the main configuration's planted faults together after its rows, one core
 each, and each fault is aimed at one bench at one corner. `.ci/run` prints `signoff/pending`, each bench's CPU
 seconds as the bench printed them (`.ci/cpu_sum.py`) with their sum, and fails on SIGNOFF FAIL from any
 configuration or on a bench run that printed no CPU figure.
