@@ -580,8 +580,8 @@ changes.
        dump_offset_hot (3.37 mV, 16 samples at ff, 125 C, 1.71 V, codes 7 and
        16) is a row too. ``make crossings`` runs each block's shortest
        bench, the model and noise benches and the passives against the
-       transistors at both crossings and writes doc/crossings.md; its
-       first run on these sources did not finish. The ring's part
+       transistors at both crossings and writes doc/crossings.md (run on
+       commit 6831ccd, misses listed in signoff/pending, crossings). The ring's part
        (ring_range_ff_hot) stays in signoff/pending for the next change,
        whose ring bench at both crossings covers it.
    * - RR6
@@ -599,8 +599,15 @@ changes.
        tt from 36.4 to 23.8 CPU minutes, but stopped the model and loop
        benches at ff in their operating point in CI, so the divider keeps
        its kit flip-flops (doc/failures/divider-restart-tspc-operating-point.md).
+       A restart of static flops (198 transistors) was slower in the loop
+       bench and missed a restart at the cold crossing
+       (doc/failures/divider-restart-static-operating-point.md).
        ``.option bypass=1`` moved the divider's and the loop's figures past
-       their repeatability and is not used (doc/bypass.md).
+       their repeatability and is not used (doc/bypass.md). In the top deck
+       XSPICE lowers trtol to 1, which sets its step; with trtol kept at 7
+       LOCK rose one lock window later, so it stays at 1
+       (doc/failures/top-bench-cpu.md). The main configuration runs at a
+       lower priority than the top bench.
      - The CI log's wall time and each bench's CPU seconds, which
        ``.ci/cpu_sum.py`` prints with their sum. The loop and top benches
        stay over their budgets (signoff/pending, bench_cpu).

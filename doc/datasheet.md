@@ -188,16 +188,20 @@ the pump's up and down pulse charges differ near zero error, which folds the mod
 
 At the crossings (ss at -40 C and 1.71 V, slow and cold; ff at 125 C and 1.71 V, fast and hot at low supply) the
 figures below come from `signoff sim signoff/delmash.toml BENCH --corner C --at temp=T --at vdd=1.71` runs on the
-commits named, and `make crossings` writes every bench's figures there, and with the passives against the transistors,
-to doc/crossings.md, which has not been written on these sources yet.
+commits named. `make crossings` writes every bench's figures there, and with the passives against the transistors, to
+doc/crossings.md (run on commit 6831ccd). That run adds these misses: static phase with mismatch 142.1 ps cold and
+125.7 ps at ff with high passives, against 120; hot, relock 13.64 us and bandwidth up to 3.26 MHz at the words that lock
+below band 15's reach; with the passives swapped, lock codes outside the sequencer's ranges at ss and ff, and at ff with
+high passives a band overlap of -10.3 % and 3 wrong moduli at a 2.64 GHz ring. The noise bench stopped at both
+crossings (signoff/pending, crossings).
 
 | Crossing | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|
 | Lock code range (sequencer's mirror) | 4 to 8 | 7 to 16 |
 | Ring: band 15 at 0.70 V (GHz) | 0.230 (commit 098809a) | 0.695, range_low missed (commit 098809a) |
 | vforce: settling (ns), tap at 0.95 V (kOhm), leak onto vctrl (nA) | 261.4, 7.85, 0.006 | 149.2, 1.41, 0.124 |
-| Pump, 16 samples: worst static phase (ps), worst dump offset (mV) | not run on these sources | 55.8, 3.37 (commit 05579bf) |
-| Divider: wrong moduli, restart errors, retimer setup and hold (ps) | 0, 0, 314.6, 42.7 (commit aae8f68) | 0, 0, 214.7, 37.6 (commit aae8f68) |
+| Pump, 16 samples: worst static phase (ps), worst dump offset (mV) | 142.1, 4.67 (commit 6831ccd) | 55.8, 3.37 (commit 6831ccd) |
+| Divider: wrong moduli, restart errors, retimer setup and hold (ps) | 0, 0, 314.6, 50.0 (commit 6831ccd) | 0, 0, 214.7, 28.4 (commit 6831ccd) |
 
 The vforce figures are from commit 37bb7a0. At ff, 125 C the ring misses range_low, since the bias cell's current and
 the low Vt V-to-I both rise with temperature, so words 6.00 to 6.13 lock below band 15's reach and recalibrate
@@ -330,8 +334,8 @@ at tt, ss and ff, the loop bench at tt and the top bench with a restart of TSPC 
 test`, 525 passed) ran on the commit that carries this datasheet. Run on the design of commit 098809a, at tt, ss and
 ff: the ring bench on the extracted ring, the loop bench at ss and ff before the divider had its restart, the word
 sweep (`make sweep`) and `signoff run signoff/delmash_ring.toml`. The CI run of the commit that carries this
-datasheet runs every bench and fault of the three configurations again. `make crossings` has not completed a run on
-these sources.
+datasheet runs every bench and fault of the three configurations again. `make crossings` ran on commit 6831ccd, whose
+sources are those of this datasheet apart from the bench's logging and CI's priorities.
 
 Not run: a layout of any block but the ring; the transistor loop at fractional words (the model covers them, and the
 top bench runs word 9.5); the transistor loop at the crossings on these sources; the noise bench at ss and ff, since
