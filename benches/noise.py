@@ -531,7 +531,8 @@ class NoiseBench:
         lines += [f".param {key}={value:.12g}" for key, value in values.items()]
         if vectors:
             lines += [".control", "setplot const"]
-            lines += [f"compose {key} values " + " ".join(f"{value:.9g}" for value in row)
+            # Bracket each value, since compose reads "a -b" as one difference.
+            lines += [f"compose {key} values " + " ".join(f"({value:.9g})" for value in row)
                       for key, row in vectors.items()]
             lines.append(".endc")
         text = "\n".join(lines) + "\n"

@@ -23,8 +23,8 @@ core (`circuits/delmash.spice`, subcircuit `delmash_core`) are hand-written SPIC
 synthesisable SystemVerilog in `rtl/`, and the loop model is real-number SystemVerilog in `model/` that runs the
 logic RTL itself in Icarus. Benches are ngspice decks and short Python scripts in `benches/`. The top level
 (`circuits/delmash_top.spice`) joins the analog core and the logic, which runs in ngspice as a d_cosim model compiled
-by Icarus; its bench raises LOCK on transistors at 3.22 us after reset at tt, in 46 CPU minutes against the plan's 25
-(`signoff/pending`, bench_cpu), and its row top_lock runs in CI in `signoff/delmash_top.toml`. The logic goes through the
+by Icarus; its bench raises LOCK on transistors at 3.22 us after reset at tt, in 61.4 CPU minutes in CI (46.0 alone)
+against the plan's 25 (`signoff/pending`, bench_cpu), and its row top_lock runs in CI in `signoff/delmash_top.toml`. The logic goes through the
 stock OpenROAD flow on sky130hd (`flow/`).
 
 ## Results
@@ -166,38 +166,36 @@ each, and each fault is aimed at one bench at one corner. `.ci/run` prints `sign
 seconds as the bench printed them (`.ci/cpu_sum.py`) with their sum, and fails on SIGNOFF FAIL from any
 configuration or on a bench run that printed no CPU figure.
 
-CPU minutes of each bench at each corner in the CI run of commit 0f1989b on 8 cores, with the benches that changed
-since then measured in `signoff sim` runs on the sources of the commit that carries this file (marked). The command
-benches print their own CPU time, summed over their ngspice, Icarus and flow runs. For the deck benches, signoff runs
-one ngspice thread a deck, and the figure is the wall time of each run from its run folder's file times while
-several runs shared the cores, so it is an upper bound of the CPU time.
+CPU minutes of each bench at each corner in the clean-clone CI run of commit 6e0a2ae (`.ci/run`, empty HOME,
+8 cores, the three configurations at once), as each bench printed them in cpu_s and `.ci/cpu_sum.py` read them.
+Several runs shared the cores, so a figure is higher than the same run alone (the top bench took 46.0 minutes alone on
+commit 92b865d).
 
-| Bench | tt | ss | ff | Budget a corner | Source |
-|---|---|---|---|---|---|
-| loop (blocks, fit, presets, 2.4 us on transistors, model) | 30.1 | 30.7 | 33.4 | 25 | printed cpu_s, CI run of b098be6; 35.9 at tt in run loop_tt |
-| model (blocks, fit, pulse tables at three codes, words 6.00 to 12.00), marked | 8.3 | 8.0 | 7.1 | 5 | printed cpu_s, up to eight runs sharing the cores |
-| pump, 16 mismatch samples at two codes, marked | 8.3 | 8.3 | 7.8 | 8 | printed cpu_s |
-| divider, with the restart runs, marked | 11.1 | 10.5 | 12.5 | 4 | wall time |
-| noise, four words, marked | 5.4 | | | 5 | printed cpu_s |
-| flow, slow and fast, marked | 14.6 | | | 20 | printed cpu_s |
-| ring | 3.8 | 3.1 | 4.7 | 3 | wall time |
-| refbuf | 0.9 | 0.9 | 1.2 | 2 | wall time |
-| vforce | 0.3 | 0.2 | 0.3 | 1 | wall time |
-| pump_amp | under 0.1 | under 0.1 | under 0.1 | | wall time |
-| bias | under 0.1 | under 0.1 | under 0.1 | 1 | wall time |
-| logic (43 cases and the reset test, once), marked | 1.4 | | | 3 | printed cpu_s |
-| top, reset to LOCK at 3.22 us | 42.1 | | | 30 | printed cpu_s, CI run of b098be6; 47.5 in run top_tt2, 78.6 in run top_tt, whose bridges clocked the logic twice |
-| ring alone, `signoff/delmash_ring.toml` | 0.6 | 0.4 | 0.8 | | wall time |
-| fault pump_mirror_half (model bench, three corners) | 4.5 | 6.0 | 4.4 | | printed cpu_s |
-| fault bank_switch_off (ring bench, three corners) | 2.8 | 2.2 | 3.4 | | wall time |
-| fault band_search_reversed (logic bench, once) | 0.8 | | | | printed cpu_s |
-| fault bank_via_missing (Magic and LVS) | under 0.1 | | | | signoff's seconds |
+| Bench | tt | ss | ff | Budget a corner |
+|---|---|---|---|---|
+| loop (blocks, fit, presets, 2.4 us on transistors, model) | 39.3 | 37.6 | 41.8 | 28 |
+| top, reset to LOCK at 3.217 us, `signoff/delmash_top.toml` | 61.4 | | | 25 |
+| model (blocks, fit, pulse tables, words 6.00 to 12.00) | 6.7 | 7.1 | 6.2 | 8 |
+| pump, 16 mismatch samples at both ends of the lock code range | 7.2 | 6.9 | 6.5 | 8 |
+| pump at ff, 125 C, 1.71 V (dump_offset_hot) | | | 6.4 | |
+| divider, with the restart runs | 10.6 | 9.8 | 10.9 | 8 |
+| noise, worst case | 8.9 | | | 10 |
+| flow, slow and fast | 14.8 | | | 15 |
+| ring | 2.3 | 2.0 | 2.9 | 4 |
+| refbuf | 0.5 | 0.6 | 0.7 | 1 |
+| vforce, with the tap cold and the leak hot | 0.2 | 0.2 | 0.6 | 1 |
+| bias, pump_amp | under 0.1 | under 0.1 | under 0.1 | 1 |
+| logic (cases and the reset test, once) | 1.1 | | | 2 |
+| ring alone, `signoff/delmash_ring.toml` | 0.6 | 0.5 | 0.7 | |
+| fault pump_mirror_half (model bench, one corner each) | 6.1 | 6.3 | 5.6 | |
+| fault bank_switch_off (ring bench, one corner each) | 2.3 | 2.0 | 3.0 | |
+| fault band_search_reversed (logic bench, once) | 0.5 | | | |
 
-The model, pump, divider, loop and top benches are over their budgets (signoff/pending, bench_cpu); the noise bench
-took 4.3 CPU minutes in the CI run of commit b098be6. That CI run (`.ci/run` on a clean clone, 8 cores) took 77
-minutes of wall time and 278 CPU minutes: the sign-off's spec check 60 minutes, its faults 14. The loop corners start
-first, because their rows come first, but the top bench, whose row comes after the locked rows, starts about 20 minutes
-in and runs 42 CPU minutes, so it sets the wall time. On 2 cores the same run would take well over 2 hours.
+The benches printed 295.6 CPU minutes and the faults 25.7. The run took 63.3 minutes of wall time and 326 CPU
+minutes (`times`). The main configuration ended after 49 minutes, its faults taking the last 6.5, and the top bench
+ended after 61, so the top bench sets the wall time. The loop, top and divider benches are over their budgets
+(signoff/pending, bench_cpu), and so is the whole run against the plan's 60 minutes and 260 CPU minutes. On 2 cores
+the same run would take well over 2 hours.
 
 ## Documents
 

@@ -333,8 +333,10 @@ at tt, ss and ff, the loop bench at tt and the top bench with a restart of TSPC 
 (doc/bypass.md). The unit tests and RTL benches (`make
 test`, 525 passed) ran on the commit that carries this datasheet. Run on the design of commit 098809a, at tt, ss and
 ff: the ring bench on the extracted ring, the loop bench at ss and ff before the divider had its restart, the word
-sweep (`make sweep`) and `signoff run signoff/delmash_ring.toml`. The CI run of the commit that carries this
-datasheet runs every bench and fault of the three configurations again. `make crossings` ran on commit 6831ccd, whose
+sweep (`make sweep`) and `signoff run signoff/delmash_ring.toml`. The clean-clone CI run of commit 6e0a2ae (the sources of this datasheet apart from the
+noise bench's hold vector, doc/failures/noise-compose-negative-hold.md) ran every bench and fault of the three
+configurations: every row but jitter met (and the stretch row frac_spur missed), the seven faults caught, the top bench's LOCK at 3.217 us, 63.3 minutes
+and 326 CPU minutes on 8 cores. `make crossings` ran on commit 6831ccd, whose
 sources are those of this datasheet apart from the bench's logging and CI's priorities.
 
 Not run: a layout of any block but the ring; the transistor loop at fractional words (the model covers them, and the

@@ -65,8 +65,9 @@ modulus_bound_ppm 651.8, with 192,602 points accepted, 285 rejected and 888,493 
 3.95 us (the machine was shared). `signoff sim signoff/delmash_top.toml top --corner tt -j 1` with the fiftieth raised
 it at 3.847 us, also one window late, with restart_lag_ns 2.808, modulus_cycles 322, modulus_mean 9.4969,
 modulus_error_ppm -326.9 and modulus_bound_ppm 653.8, in 188,049 points, 520 rejected, 874,731 iterations and cpu_s
-4259.7. No run with trtol at 1 was finished on the kit-flop restart of commit
-6831ccd, so it is not known whether trtol or the restart moved LOCK by a window. The deck therefore keeps trtol at 1,
+4259.7. In the clean-clone CI run of commit 6e0a2ae, with trtol at 1 on the kit-flop restart, LOCK rose
+3.21743 us after reset release (202,569 points accepted, 49,482 rejected, 1,048,698 iterations, cpu_s 3682.6 beside
+the other runs), as with the TSPC restart, so it is trtol that moves LOCK by a window. The deck keeps trtol at 1,
 and benches/top.sp logs the accepted and rejected points and the iterations of every run.
 
 ## What remains
@@ -75,5 +76,5 @@ The deck stays over its budget. Its cost is one point per 17 ps of simulated tim
 close it:
 
 - a divider restart with fewer devices, which takes about 30 % of every iteration,
-- trtol kept at 7, once a run with trtol at 1 on the same divider shows where LOCK rises, and then the maximum step,
-  which sets the points once trtol is 7.
+- trtol kept at 7, if the lock window that it moves is shown to be the loop's own settling and not the step's error,
+  and then the maximum step, which sets the points once trtol is 7.
