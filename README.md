@@ -23,7 +23,7 @@ core (`circuits/delmash.spice`, subcircuit `delmash_core`) are hand-written SPIC
 synthesisable SystemVerilog in `rtl/`, and the loop model is real-number SystemVerilog in `model/` that runs the
 logic RTL itself in Icarus. Benches are ngspice decks and short Python scripts in `benches/`. The top level
 (`circuits/delmash_top.spice`) joins the analog core and the logic, which runs in ngspice as a d_cosim model compiled
-by Icarus; its bench raises LOCK on transistors at 3.22 us after reset at tt, in 61.4 CPU minutes in CI (46.0 alone)
+by Icarus; its bench raises LOCK on transistors at 3.22 us after reset at tt, in 61.4 CPU minutes in the CI run of commit 6e0a2ae (46.0 alone on commit 92b865d)
 against the plan's 25 (`signoff/pending`, bench_cpu), and its row top_lock runs in CI in `signoff/delmash_top.toml`. The logic goes through the
 stock OpenROAD flow on sky130hd (`flow/`).
 
