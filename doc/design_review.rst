@@ -669,3 +669,10 @@ changes.
      - The CI log: ``.ci/cpu_sum.py`` prints each bench's CPU seconds and
        their sum, and signoff/pending (bench_cpu) names each bench still
        over its budget.
+   * - DC1
+     - The documents left the bandwidth's definition unsaid and omitted two
+       hot use conditions.
+     - Misleads a reader
+     - fc defined as the open loop's unity-gain frequency, and both
+       conditions stated.
+     - README and datasheet, signoff/pending (ring_range_ff_hot).

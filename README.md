@@ -62,7 +62,7 @@ built stand in `signoff/pending`.
 | static_phase_mismatch | at most 120 | ps | 83.4 | 85.3 | 94.9 | pump | schematic | met at both ends of each lock code range |
 | lock_time | at most 20 | us | 13.82 | 13.82 | 15.83 | model | extracted ring | met |
 | relock_time | at most 3 | us | 1.20 | 1.64 | 0.94 | model | extracted ring | met |
-| bandwidth | 1 to 3 | MHz | 1.25 to 1.92 | 1.12 to 1.91 | 1.33 to 2.04 | model | extracted ring | met |
+| bandwidth (fc, the open loop's unity-gain frequency) | 1 to 3 | MHz | 1.25 to 1.92 | 1.12 to 1.91 | 1.33 to 2.04 | model | extracted ring | met |
 | phase_margin | at least 50 | deg | 62.4 | 61.7 | 60.4 | model | extracted ring | met |
 | frac_spur (stretch) | at most -40 | dBc | -33.1 | -34.0 | -30.7 | model | extracted ring | printed, missed at every corner (dither off) |
 | jitter | at most 35 | ps | 62.9 |  |  | noise | extracted ring | missed, pending (estimate at the worst case) |

@@ -91,10 +91,13 @@ step, read with a state monitor that is not in the tree.
 | Close | 16 | vctrl still forced; at its end the ladder lets go, the detector turns on and div_restart pulses |
 | Lock | at least 261 | LOCK after 4 clean 64-cycle windows |
 
-A calibration whose LOCK does not come within 16 windows, or that a slip ends within 15 windows of LOCK, runs
-again; a second one in a row stops with NO_LOCK. With MANUAL set, Start goes straight to Close with the MANUAL
-band and code. A lost reference (no change of the clk_ref Gray count seen in clk_div for 32 cycles) clears LOCK at
-once, sets REF_LOST and the error pin, and holds until the reference returns; then calibration starts again.
+A calibration whose LOCK does not come within 16 windows, or that a slip ends within 15 windows of LOCK, runs again;
+a second one in a row stops with NO_LOCK. A slip after that starts a new calibration too. A band calibrated near
+-40 C may not hold lock at the upper words once the die reaches 125 C. The loop then slips, LOCK falls and calibration
+runs again, so LOCK stays low for a whole calibration while the search moves clk_out through the bands. With MANUAL
+set, Start goes straight to Close with the MANUAL band and code. A lost reference (no change of the clk_ref Gray
+count seen in clk_div for 32 cycles) clears LOCK at once, sets REF_LOST and the error pin, and holds until the
+reference returns; then calibration starts again.
 
 Calibration takes 13.7 to 15.8 us from reset release to LOCK over the words and corners (model bench and word sweep,
 below). A word taken inside the reach scales the code as round(K_TRIM x word / (calibrated word x (c2 - c1))).
@@ -150,8 +153,8 @@ and before the pump's unit doubled.
 | Band and pump code chosen at word 12 | 4, 9 | 2, 16 | 8, 7 | model |
 | vctrl in lock at word 12 (V) | 0.861 | 0.876 | 0.880 | model |
 | Ring gain at lock, word 12 (GHz/V) | 1.47 | 0.84 | 1.81 | model |
-| Loop bandwidth and phase margin at word 12 (MHz, deg) | 1.65, 63.4 | 1.57, 63.2 | 1.72, 62.5 | model |
-| Bandwidth over calibrations, 2 % changes and reach ends (MHz) | 1.25 to 1.92 | 1.12 to 1.91 | 1.33 to 2.04 | model |
+| Loop bandwidth (fc, the unity-gain frequency of the open loop) and phase margin at word 12 (MHz, deg) | 1.65, 63.4 | 1.57, 63.2 | 1.72, 62.5 | model |
+| fc over calibrations, 2 % changes and reach ends (MHz) | 1.25 to 1.92 | 1.12 to 1.91 | 1.33 to 2.04 | model |
 | Phase margin with the pump forced to fc 3 MHz (deg) | 59.5 | 55.5 | 62.1 | model |
 | Lock time from reset release, worst word (us) | 13.82 | 13.82 | 15.83 | model |
 | Relock after a 2 % change, worst, every change counted (us) | 1.20 | 1.64 | 0.94 | model |
@@ -203,9 +206,14 @@ crossings (signoff/pending, crossings).
 | Pump, 16 samples: worst static phase (ps), worst dump offset (mV) | 142.1, 4.67 (commit 6831ccd) | 55.8, 3.37 (commit 6831ccd) |
 | Divider: wrong moduli, restart errors, retimer setup and hold (ps) | 0, 0, 314.6, 50.0 (commit 6831ccd) | 0, 0, 214.7, 28.4 (commit 6831ccd) |
 
-The vforce figures are from commit 37bb7a0. At ff, 125 C the ring misses range_low, since the bias cell's current and
-the low Vt V-to-I both rise with temperature, so words 6.00 to 6.13 lock below band 15's reach and recalibrate
-(signoff/pending, ring_range_ff_hot); the ring's two-path bias is the fix.
+The vforce figures are from commit 37bb7a0. At ff, 125 C, at 1.71 V and at 1.89 V, the ring misses range_low, since
+the bias cell's current and the low Vt V-to-I both rise with temperature. The low words then lock below band 15's
+reach, and every 2 % change from them recalibrates (signoff/pending, ring_range_ff_hot). More of the low words are
+affected at 1.89 V than at 1.71 V. Words 6.00 to 6.13 lock below the reach at 1.71 V, and every word below 7.81 does
+at 1.89 V, where band 15 runs 0.731 GHz at vctrl 0.70 V and the worst relock takes 14.88 us. The same ring run reads a
+band overlap of -21.7 % between bands 0 and 1, which no word uses there. The 1.89 V figures are from the ring and model
+benches at ff, 125 C, 1.89 V on commit 6e91ad2 (extracted ring, other blocks as schematics). The ring's two-path bias
+is the fix.
 
 ## Jitter
 
