@@ -207,13 +207,12 @@ crossings (signoff/pending, crossings).
 | Divider: wrong moduli, restart errors, retimer setup and hold (ps) | 0, 0, 314.6, 50.0 (commit 6831ccd) | 0, 0, 214.7, 28.4 (commit 6831ccd) |
 
 The vforce figures are from commit 37bb7a0. At ff, 125 C, at 1.71 V and at 1.89 V, the ring misses range_low, since
-the bias cell's current and the low Vt V-to-I both rise with temperature. The low words then lock below band 15's
-reach, and every 2 % change from them recalibrates (signoff/pending, ring_range_ff_hot). More of the low words are
-affected at 1.89 V than at 1.71 V. Words 6.00 to 6.13 lock below the reach at 1.71 V, and every word below 7.81 does
-at 1.89 V, where band 15 runs 0.731 GHz at vctrl 0.70 V and the worst relock takes 14.88 us. The same ring run reads a
-band overlap of -21.7 % between bands 0 and 1, which no word uses there. The 1.89 V figures are from the ring and model
-benches at ff, 125 C, 1.89 V on commit 6e91ad2 (extracted ring, other blocks as schematics). The ring's two-path bias
-is the fix.
+the bias cell's current and the low Vt V-to-I both rise with temperature. More of the low words are affected at 1.89 V
+than at 1.71 V. Words 6.00 to 6.13 lock below band 15's reach at 1.71 V, and every word below 7.81 does at 1.89 V, so
+every 2 % change from them recalibrates (signoff/pending, ring_range_ff_hot). At 1.89 V band 15 runs 0.731 GHz at
+vctrl 0.70 V and the worst relock takes 14.88 us. The same ring run reads a band overlap of -21.7 % between bands 0
+and 1, which no word uses there. The 1.89 V figures are from the ring and model benches at ff, 125 C, 1.89 V on commit
+6e91ad2 (extracted ring, other blocks as schematics). The ring's two-path bias is the fix.
 
 ## Jitter
 
